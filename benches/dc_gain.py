@@ -1,0 +1,14 @@
+# dc_gain post script
+from postlib import gm, load, report, settled
+
+wave = load("dc_gain.txt", ["time", "v(inp)", "v(out)", "v(xdut.xp)"])
+
+# average both levels over whole limit cycles
+levels = {}
+for name, (start, stop) in {"low": (45e-6, 70e-6), "high": (105e-6, 130e-6)}.items():
+    out, cycles = settled(wave, "v(out)", start, stop)
+    pin, _ = settled(wave, "v(inp)", start, stop)
+    levels[name] = (out, pin - out)
+    print(f"level {name}: {cycles[2]} cycles, out {out:.6f} V, vD {(pin - out) * 1e3:+.4f} mV", flush=True)
+
+report("loop_gain_db", gm.dc_loop_gain_db(levels["low"][0], levels["high"][0], levels["low"][1], levels["high"][1]))

@@ -1,0 +1,14 @@
+* offset: input offset at VDD/2, one mismatch sample a run
+.include benches/follower.inc
+
+vsrc src 0 pwl(0 0 10u {vdd/2})
+
+.control
+set num_threads=1
+save v(src) v(out) v(xdut.xp)
+tran 5n 40u uic
+set wr_singlescale
+set wr_vecnames
+wrdata offset.txt v(src) v(out) v(xdut.xp)
+.endc
+.end

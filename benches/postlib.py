@@ -1,0 +1,33 @@
+# Bench post-script helpers
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+import glowmeasure as gm  # noqa: E402
+
+
+def run_dir():
+    # Fail when the run folder is unknown rather than read a stale file elsewhere
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise gm.MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def load(name, vectors):
+    return gm.read_wrdata(run_dir() / name, names=vectors)
+
+
+def settled(wave, node, start, stop, clock="v(xdut.xp)", min_cycles=3):
+    """Average of a node over whole limit cycles of the clock node inside [start, stop]."""
+    t = wave["time"]
+    window = (t >= start) & (t <= stop)
+    level = float(wave[clock][window].mean())
+    t0, t1, count = gm.whole_cycles(t, wave[clock], level, start, stop, min_cycles=min_cycles)
+    return gm.cycle_average(t, wave[node], t0, t1), (t0, t1, count)
+
+
+def report(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}", flush=True)

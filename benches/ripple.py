@@ -1,0 +1,19 @@
+# ripple post script
+from postlib import gm, load, report
+
+wave = load("ripple.txt", ["time", "v(out)", "v(xdut.xp)"])
+t = wave["time"]
+
+# peak-to-peak over whole cycles, last 15 us of each level
+ripple = {}
+for name, (start, stop) in {"mid": (25e-6, 40e-6), "high": (55e-6, 70e-6), "low": (85e-6, 100e-6)}.items():
+    window = (t >= start) & (t <= stop)
+    level = float(wave["v(xdut.xp)"][window].mean())
+    t0, t1, count = gm.whole_cycles(t, wave["v(xdut.xp)"], level, start, stop)
+    ripple[name] = gm.ripple_pp(t, wave["v(out)"], t0, t1) * 1e3
+    print(f"level {name}: {count} cycles, ripple {ripple[name]:.3f} mVpp", flush=True)
+
+report("ripple_mvpp", ripple["mid"])
+report("ripple_high_mvpp", ripple["high"])
+report("ripple_low_mvpp", ripple["low"])
+report("ripple_full_scale_mvpp", max(ripple["high"], ripple["low"]))

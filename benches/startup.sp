@@ -1,0 +1,14 @@
+* startup: settling after a supply ramp
+.include benches/follower.inc
+
+vsrc src 0 pwl(0 0 10u {vdd/2})
+
+.control
+set num_threads=1
+save v(out) v(xdut.xp)
+tran 5n 100u uic
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(out) v(xdut.xp)
+.endc
+.end

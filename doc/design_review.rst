@@ -1,0 +1,85 @@
+Design review
+=============
+
+The plan was reviewed against the specification and the PDK's model files before any design work, and again after the first transistor-level runs. Each finding below was worked from a concrete failing case. The table keeps the case, its severity, the fix and the run that covers it. Figures in the last column name the bench that produces them.
+
+Plan findings
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - The input inverter at 4 um2 per device has 100 to 120 fF at ``xp`` once the Miller term of its overlap capacitance is counted, twice the first estimate. At R = 3 MOhm tau_x reaches 0.31 us and A0 at slow_cold falls to about 30 dB.
+     - serious
+     - C_in budgeted at about 100 fF, input devices at minimum overlap width (0.4 um nMOS, 1 um pMOS), R set to 2.5 MOhm, PM aimed at 63 to 66 deg.
+     - ``node`` bench (``tau_x_us``, ``c_in_ff``), ``dc_gain`` at every corner
+   * - DR2
+     - The budget asked for A0 of 35 dB and tau_x of 0.2 us at the same time, which needs R both above and below 2.9 MOhm. A GBW floor of 40 kHz at slow_cold leaves A0 at 22 to 28 dB.
+     - serious
+     - tau_x is derived from R and C_in. GBW has a floor of 35 / (2 pi C_L R) at each corner and a typical target of 150 to 250 kHz.
+     - ``loop`` and ``dc_gain`` at every corner
+   * - DR3
+     - Gm taken from the peak-to-peak of a triangle at ``xp`` overestimates GBW by 58 %, because the lag-dominated limit cycle gives a rounded wave whose slope at V_T is 1.5 to 1.65 times the triangle's.
+     - serious
+     - Gm = I_drive / (2 V_eff) with V_eff = s_x T / 2. Gm is measured on the CM-loop block with ``out`` held and DC steps of vD.
+     - ``cm_loop`` bench (``gm_us``, ``v_eff_mv``, ``slope_v_per_us``)
+   * - DR4
+     - At VDD/2 + 250 mV and 1.08 V the pull-up keeps 0.75 to 0.8 of its mid-scale current, so the follow error at exactly 30 dB is 10.4 to 11 mV.
+     - serious
+     - The function rows allow 20 mV. I x Rs is kept under 50 mV. The drive of each unit is measured at five output levels.
+     - ``follow`` (``error_mv``, ``a0_full_db``), ``drive`` bench (``i_up_ratio_high``, ``i_dn_ratio_low``)
+   * - DR5
+     - Taking ``pb`` one stage before ``p`` shortens one pulse per crossing by a gate delay and opens a dead zone. The two-level method then reads 28.2 dB at slow_cold for a true 31 dB with w = 2 mV.
+     - serious
+     - The complement is taken from the stage before, where edges are sharp (a gate delay of tens of ps against a limit cycle of about 1 us). The dead zone is measured and must stay under 0.3 mV at slow_cold.
+     - ``cm_loop`` bench (``dead_zone_mv``), ``dc_gain``
+   * - DR6
+     - A fixed source amplitude gives vD of about 5 mV below the crossing, where a dead zone's describing function reads GBW 21 % low and PM 6 deg high.
+     - serious
+     - Each source amplitude is scaled from a first pass to \|vD\| of about 15 mV, the points are taken at 0.7, 1 and 1.4 times the crossing, and the crossing is repeated at half amplitude. The bench fails when the two GBW values differ by more than 5 %.
+     - ``loop`` (``gbw_amplitude_spread_pct``)
+   * - DR7
+     - GBW x t_eff follows I_drive C_cmp / (2 pi C_L I_cm). Drivers of different construction move this ratio when the resistor and MOS corners move apart, and MIM at wcs alone costs 2.7 deg.
+     - minor
+     - Both drivers are built from one ``gf_tristate`` unit with one degeneration resistor, and the ratio is set by unit count (six and two).
+     - ``phase_margin`` at every corner
+   * - DR8
+     - A minimum-size second inverter adds 2.3 mV of offset sigma through a first-stage gain of 20.
+     - minor
+     - The second inverter (``gf_inv2``) has 0.5 um2 and 1 um2 of gate, and the first stage's gain is about 100.
+     - ``offset_sigma`` (30 samples)
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The converter disconnects its 20 pF sampling capacitor at every conversion. With nothing else on ``out`` the crossing frequency rises about 40 times and the margin is lost during every hold, while every bench keeps the 20 pF connected.
+     - serious
+     - C_out of about 30 pF (four cap_cmim units) is part of the output stage, and I_drive was raised from four to six units, so the margin holds with and without the load.
+     - ``loop_unloaded`` (``phase_margin_deg``) at every corner, project row ``phase_margin_unloaded``
+   * - R2
+     - Ripple is held only at VDD/2, where the network draws almost no current from ``out``. At VDD/2 +- 250 mV the network draws about 100 nA, the crossings split the period unevenly, and ``out`` droops between pulses by more than 3 mV.
+     - serious
+     - The ripple bench also measures both full-scale levels, held to 3 mV in the project row ``ripple_full_scale``. C_out divides the droop.
+     - ``ripple`` (``ripple_full_scale_mvpp``) at every corner
+   * - R3
+     - The rows that the specification gives on extracted transistors are judged on the schematic in a configuration of kind models. 30 fF of layout capacitance at ``xp`` beyond the estimate would cost about 0.8 dB of A0 with every check still passing.
+     - serious
+     - A configuration of kind analog for ``gf_buffer`` will run these benches on the extracted netlist. Until it exists the rows stay on the pending list.
+     - pending until the layout is drawn

@@ -1,0 +1,28 @@
+* gf_output_stage
+.subckt gf_output_stage p pb n nb out vdd vss
+
+* decoder
+xup pb n up vdd vss gf_nor2
+xdn p nb dn vdd vss gf_nor2
+
+* Six units give I_drive for PM near 66 deg with the 20 pF load disconnected and
+* near 76 deg with it connected. The ratio to the CM extractor's two units sets
+* GBW x t_eff, so both counts change together.
+xu1 up dn out vdd vss gf_tristate
+xu2 up dn out vdd vss gf_tristate
+xu3 up dn out vdd vss gf_tristate
+xu4 up dn out vdd vss gf_tristate
+xu5 up dn out vdd vss gf_tristate
+xu6 up dn out vdd vss gf_tristate
+
+* C_out, four 7.4 pF MIM units: keeps the loop stable while the converter's
+* sampling capacitor is disconnected, and divides the full-scale ripple
+xc1 out vss cap_cmim w=70u l=70u
+xc2 out vss cap_cmim w=70u l=70u
+xc3 out vss cap_cmim w=70u l=70u
+xc4 out vss cap_cmim w=70u l=70u
+
+* wire loads
+cwu up vss 5f
+cwd dn vss 5f
+.ends
