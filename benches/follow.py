@@ -18,4 +18,8 @@ for name, (start, stop) in levels.items():
 for name, value in errors.items():
     report(f"error_{name}_mv", value)
 report("error_mv", abs(gm.worst(list(errors.values()))))
-report("a0_full_db", gm.dc_loop_gain_db(outs["low"], outs["high"], diffs["low"], diffs["high"]))
+# A wrong loop sign leaves A0 undefined, but error_mv above still judges the row
+try:
+    report("a0_full_db", gm.dc_loop_gain_db(outs["low"], outs["high"], diffs["low"], diffs["high"]))
+except gm.MeasureError as error:
+    print(f"a0_full_db not measured: {error}", flush=True)

@@ -7,7 +7,7 @@ from ngspice_run import simulate
 from postlib import gm, report
 
 TARGET_VD = 15e-3
-SETTLE = 20e-6
+SETTLE = 30e-6
 FIRST_GUESS = 150e3
 VECTORS = ["v(inp)", "v(out)"]
 

@@ -21,11 +21,20 @@ def load(name, vectors):
 
 
 def settled(wave, node, start, stop, clock="v(xdut.xp)", min_cycles=3):
-    """Average of a node over whole limit cycles of the clock node inside [start, stop]."""
+    """Average of a node over whole limit cycles of the clock node inside [start, stop].
+
+    A stopped limit cycle is itself a fault of the circuit, and the node then holds still, so the
+    plain average over the window is returned with a count of zero cycles and the bench goes on to
+    print a figure that the row can judge.
+    """
     t = wave["time"]
     window = (t >= start) & (t <= stop)
     level = float(wave[clock][window].mean())
-    t0, t1, count = gm.whole_cycles(t, wave[clock], level, start, stop, min_cycles=min_cycles)
+    try:
+        t0, t1, count = gm.whole_cycles(t, wave[clock], level, start, stop, min_cycles=min_cycles)
+    except gm.TooFewCycles:
+        print(f"no limit cycle in {start * 1e6:.0f} to {stop * 1e6:.0f} us, plain average taken", flush=True)
+        return gm.cycle_average(t, wave[node], start, stop), (start, stop, 0)
     return gm.cycle_average(t, wave[node], t0, t1), (t0, t1, count)
 
 

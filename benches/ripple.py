@@ -6,7 +6,7 @@ t = wave["time"]
 
 # peak-to-peak over whole cycles, last 15 us of each level
 ripple = {}
-for name, (start, stop) in {"mid": (25e-6, 40e-6), "high": (55e-6, 70e-6), "low": (85e-6, 100e-6)}.items():
+for name, (start, stop) in {"mid": (45e-6, 60e-6), "high": (90e-6, 105e-6), "low": (135e-6, 150e-6)}.items():
     window = (t >= start) & (t <= stop)
     level = float(wave["v(xdut.xp)"][window].mean())
     t0, t1, count = gm.whole_cycles(t, wave["v(xdut.xp)"], level, start, stop)

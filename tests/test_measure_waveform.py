@@ -5,6 +5,7 @@ import pytest
 
 from glowmeasure import (
     MeasureError,
+    TooFewCycles,
     crossings,
     cycle_average,
     ripple_pp,
@@ -207,3 +208,10 @@ def test_settling_never_reached():
 def test_settling_reference_outside_record():
     with pytest.raises(MeasureError, match="t_ref"):
         settling_time([0.0, 1.0], [1.0, 1.0], 1.0, 0.1, -1.0)
+
+
+def test_whole_cycles_too_few_is_its_own_error():
+    t = np.linspace(0.0, 2.5, 2501)
+    x = np.sin(2 * np.pi * (t - 0.25))
+    with pytest.raises(TooFewCycles, match="2 whole cycle"):
+        whole_cycles(t, x, 0.0, 0.0, 2.5, min_cycles=3)

@@ -1,6 +1,6 @@
 """Waveform measurements for the glow follower"""
 
-from .errors import MeasureError
+from .errors import MeasureError, TooFewCycles
 from .loop import dc_loop_gain_db, phase_margin, unity_crossing
 from .spectrum import gain_phase, tone, wrap_phase
 from .stats import sigma, worst
@@ -15,6 +15,7 @@ __all__ = [
     "gain_phase",
     "phase_margin",
     "read_wrdata",
+    "TooFewCycles",
     "ripple_pp",
     "settling_time",
     "sigma",

@@ -3,7 +3,7 @@
 import numpy as np
 
 from . import _checks
-from .errors import MeasureError
+from .errors import MeasureError, TooFewCycles
 
 EDGES = ("rise", "fall", "both")
 
@@ -93,7 +93,7 @@ def whole_cycles(t, x, level, start, stop, min_cycles=3, hysteresis=0.0):
     rises = rises[(rises >= start) & (rises <= stop)]
     cycles = rises.size - 1
     if cycles < min_cycles:
-        raise MeasureError(
+        raise TooFewCycles(
             f"{max(cycles, 0)} whole cycle(s) through level {level!r} in "
             f"[{start!r}, {stop!r}], at least {min_cycles} needed"
         )

@@ -4,9 +4,13 @@ Each entry is a failure met while the buffer was built, with its cause and the f
 
 ## Full-scale ripple above 3 mV
 
-At VDD/2 + 250 mV and VDD/2 - 250 mV the network draws about 100 nA from `out`, and the output stage only conducts near the limit-cycle crossings. With the 20 pF load alone the `ripple` bench gave 5.3 mV and 6.7 mV at tt, against 0.82 mV at VDD/2. The cause is the droop of `out` between pulses, I_load x (gap between pulses) / C_L.
+At VDD/2 + 250 mV and VDD/2 - 250 mV the network draws about 100 nA from `out`, and the output stage only conducts near the limit-cycle crossings. With the 20 pF load alone the `ripple` bench gave 5.3 mV and 6.7 mV at tt, against 0.82 mV at VDD/2. The cause is the droop of `out` between pulses, I_load x (gap between pulses) / C_L. A second term comes from the long-channel drivers. Each pull-down pulse first lifts `out` by about 1 mV at slow_cold, because the channel charge of the 10 um devices is drawn from `out` before their current flows, and the charge returns at turn-off. The useful charge of one pulse (0.6 uA for about 30 ns a unit) is smaller than that channel charge.
 
-Fix (first attempt): C_out of about 30 pF (four 70 um x 70 um cap_cmim units) was added inside the output stage, and the stage went from four to six driver units to keep Gm / C. This gave 2.3 mV and 3.5 mV at tt. The low side still exceeds 3 mV, so the project row `ripple_full_scale` stays on the pending list.
+Attempt 1: C_out of about 29.4 pF (four 70 um x 70 um cap_cmim units) was added inside the output stage, and the stage went from four to six driver units to keep the phase margin with the load disconnected. The whole sign-off run then gave 2.44 mV at tt, 6.68 mV at slow_cold and 3.31 mV at fast_hot.
+
+The slow_cold figure was mostly the bench. Its full-scale levels lasted 30 us, and the 500 mV step from the high to the low level slews for about 12 us at slow_cold and creeps another 2 mV until about 90 us, inside the window. The full-scale levels now last 45 us and are measured over their last 15 us. slow_cold then gave 2.31 mV, and fast_hot still 3.31 mV at the low level.
+
+Attempt 2: C_out was raised to about 38.4 pF (four 80 um x 80 um units). The results are in the row `ripple_full_scale` of the last whole run.
 
 ## Loop margin with the sampling capacitor disconnected
 

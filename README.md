@@ -1,0 +1,84 @@
+# glow-follower
+
+glow-follower is a biasless unity-gain buffer on IHP SG13G2 for the 10-bit converter of an ECG and respiration patch. It follows a 10 kOhm source and drives the converter's 20 pF sampling capacitor from 1.08 V to 1.32 V and 0 to 70 C, with no reference, bias current or start-up circuit. It is a digital-based OTA built from sg13_lv inverters, NOR gates and tri-state drivers, rhigh resistors and cap_cmim capacitors. You connect `inn` to `out` to make the follower.
+
+```
+            rhigh summing network        chain P (gf_inv_in, gf_inv2, gf_inv x 2)
+ inp --[R]--+-- xp ------------------------> p, pb ---+----> 2 x gf_nor2 -> 6 x gf_tristate --> out --+-- C_out 30 pF
+ cmp --[R]--+                                          |                                            +-- 20 pF load
+ cmp --[R]--+-- xn ------------------------> n, nb ---+----> 2 x gf_nor2 -> 2 x gf_tristate --> cmp --+-- C_cmp 5 pF
+ inn --[R]--+            chain N (matched)                                            (fed back to the network)
+```
+
+The network forms `xp = (inp + cmp)/2` and `xn = (inn + cmp)/2`, and each chain squares its node against the trip point of its input inverter. The common-mode extractor closes a relay loop through `cmp`, which settles into a limit cycle of about 1.3 us at typical. A differential input shifts the two crossings of each cycle apart, and the output stage conducts for that interval, so the averaged circuit is a single-pole transconductor.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| inp | input | non-inverting input |
+| inn | input | inverting input, tied to `out` in the follower |
+| out | output | buffer output |
+| vdd | supply | 1.08 V to 1.32 V |
+| vss | supply | ground |
+
+## Results
+
+Every figure below comes from the schematic (xschem leaf cells and hand-written SPICE levels with estimated wire loads), in the follower with the 10 kOhm source and the 20 pF load, from one whole `signoff run signoff/follower.toml` of this release. No layout has been drawn yet, so no figure is from an extracted netlist, and the specification asks for several of them on extracted transistors.
+
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| follow error (mV) | at most 20 | 4.02 | 3.54 | 5.73 | met |
+| DC loop gain, two-level (dB) | at least 30 | 39.5 | 39.5 | 38.8 | met, schematic only |
+| GBW (kHz) | at least 20 | 114 | 86.8 | 146 | met, schematic only |
+| phase margin (deg) | at least 60 | 75.1 | 75.3 | 76.3 | met, schematic only |
+| phase margin, load disconnected (deg) | at least 60 | 65.0 | 66.4 | 65.6 | met |
+| offset sigma, 30 samples (mV) | at most 4 (stretch 2) | 3.66 | | | met, stretch missed, schematic only |
+| ripple at VDD/2 (mVpp) | at most 3 | 0.42 | 0.86 | 0.06 | met, schematic only |
+| ripple at VDD/2 +- 250 mV (mVpp) | at most 3 | 2.44 | 6.68 | 3.31 | missed, pending |
+| power (uW) | at most 30 (stretch 10) | 4.82 | | | met |
+| start-up settling (us) | at most 200 | 8.7 | 12.7 | 6.2 | met |
+| THD of the model (%) | at most 1 | | | | model not built |
+| model GBW against transistors (%) | at most 15 | | | | model not built |
+
+The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 70 C, bcs). Open items are listed in `signoff/pending`, which CI prints.
+
+## Tools
+
+The project needs these tools on the machine:
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list |
+| ngspice 45 | every simulation, one thread a run |
+| xschem | netlists the leaf cells |
+| IHP SG13G2 PDK under `$PDK_ROOT` | device models and xschem symbols |
+| Python 3.11 with numpy | the `glowmeasure` package and the post scripts |
+
+## Usage
+
+| command | what it does |
+|---|---|
+| `make` | netlists the cells and runs the follow bench at typical |
+| `make test` | runs the measurement tests, then `signoff run` whole on each configuration in `signoff/` |
+| `make bench BENCH=loop CORNER=slow_cold` | runs one bench at one corner |
+| `make blocks CORNER=tt` | runs the block benches that measure the design point |
+| `make crossings` | runs the loop and block benches at the crossings of the specification's ranges, outside CI |
+
+`.ci/run` installs what the build needs and calls `make test`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `cells/` | xschem leaf cells: `gf_inv_in`, `gf_inv2`, `gf_inv`, `gf_nor2`, `gf_tristate` |
+| `spice/` | hand-written levels: `gf_sum_network`, `gf_chain`, `gf_output_stage`, `gf_cm_extractor`, `gf_buffer` |
+| `benches/` | ngspice decks, post scripts and the command benches; `benches/blocks/` holds the block benches |
+| `python/glowmeasure/` | measurement package (cycle averaging, tone gain and phase, two-level loop gain, ripple, settling) |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | measurement tests, `tests/cases/` for inputs written here, `tests/faults/` for planted faults |
+| `doc/` | design review table and design notes |
+
+## References
+
+The design follows the digital-based OTA described in *Digital-Based Amplifier on Flexible Substrate: Analysis and Design* (Master's thesis, Politecnico di Torino, 2022), Chapter 4, and in *A pseudo-CMOS digital-based OTA in 600 nm flexible IGZO TFT technology*, Section II. The transient FFT method for gain and phase follows Section III of the latter.
