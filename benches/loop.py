@@ -8,11 +8,11 @@ from postlib import gm, report
 
 TARGET_VD = 15e-3
 SETTLE = 30e-6
-FIRST_GUESS = 150e3
+FIRST_GUESS = 100e3
 VECTORS = ["v(inp)", "v(out)"]
 
 
-def tone_run(name, freq, amplitude, loaded, periods_settle=2, periods_measure=4):
+def tone_run(name, freq, amplitude, loaded, periods_settle=1, periods_measure=3):
     """Sine of the given source amplitude on VDD/2; return the loop gain L = out / vD and |vD| at freq."""
     start = SETTLE + periods_settle / freq
     stop = start + periods_measure / freq

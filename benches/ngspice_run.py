@@ -12,22 +12,24 @@ FAILURES = ("fatal", "timestep too small", "simulation interrupted")
 MAX_STEP = 10e-9
 
 
-def fixture(loaded=True):
-    """The follower fixture with its includes made absolute, for decks written outside the project.
-
-    With loaded False the 20 pF load is left off, as while the converter holds its sample.
-    """
+def include_fixture(path, leave_out=()):
+    """A fixture file with its includes made absolute, less the lines that start with a prefix of leave_out."""
     lines, dropped = [], 0
-    for line in (ROOT / "benches" / "follower.inc").read_text().splitlines():
+    for line in Path(path).read_text().splitlines():
         if line.lower().startswith(".include "):
             line = f".include {ROOT / line.split(None, 1)[1]}"
-        if not loaded and line.lower().startswith("cload "):
+        if leave_out and line.lower().startswith(leave_out):
             dropped += 1
             continue
         lines.append(line)
-    if not loaded and dropped != 1:
-        raise gm.MeasureError("the fixture has no single 'cload' line to leave off")
+    if dropped != len(leave_out):
+        raise gm.MeasureError(f"{path}: expected one line each for {leave_out}, found {dropped}")
     return "\n".join(lines)
+
+
+def fixture(loaded=True):
+    """The follower fixture; with loaded False the 20 pF load is left off, as while the converter holds its sample."""
+    return include_fixture(ROOT / "benches" / "follower.inc", () if loaded else ("cload ",))
 
 
 def header():
@@ -41,27 +43,41 @@ def header():
     return "\n".join(lines)
 
 
-def simulate(name, body, vectors, tstop, tstep, loaded=True):
-    """Write NAME.sp in the run folder, run ngspice on one thread and read NAME.txt back."""
+def simulate(name, body, vectors, tstop, tstep, loaded=True, fixture_text=None, max_step=MAX_STEP):
+    """Write NAME.sp in the run folder, run ngspice on one thread and read NAME.txt back.
+
+    The deck holds the follower fixture unless fixture_text gives another one.
+    """
     folder = run_dir()
     deck = folder / f"{name}.sp"
     data = folder / f"{name}.txt"
+    log = folder / f"{name}.log"
     data.unlink(missing_ok=True)
     deck.write_text("\n".join([
-        f"* {name}", header(), fixture(loaded), body,
+        f"* {name}", header(), fixture(loaded) if fixture_text is None else fixture_text, body,
         ".control", "set num_threads=1", "save " + " ".join(vectors),
-        f"tran {tstep:.4g} {tstop:.6g} 0 {min(tstep, MAX_STEP):.4g} uic",
+        f"tran {tstep:.4g} {tstop:.6g} 0 {min(tstep, max_step):.4g} uic",
         "set wr_singlescale", "set wr_vecnames",
         f"wrdata {data.name} " + " ".join(vectors),
         ".endc", ".end", ""]))
+
+    # Use the PDK's own spiceinit, because the caller's PDK setting may name another kit
     spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    env = dict(os.environ, PDK="ihp-sg13g2")
     if not (folder / ".spiceinit").exists():
         (folder / ".spiceinit").write_text(spiceinit.read_text())
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / f"{name}.log").read_text().lower()
-    failed = [word for word in FAILURES if word in text]
-    if result.returncode != 0 or failed:
-        raise gm.MeasureError(f"ngspice failed on {deck} ({', '.join(failed) or f'exit {result.returncode}'}), see {name}.log")
-    return gm.read_wrdata(data, names=["time", *vectors])
+    print(f"{name}: running ngspice to {tstop * 1e6:.1f} us", flush=True)
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=dict(os.environ, PDK="ihp-sg13g2"),
+                                stdout=stream, stderr=subprocess.STDOUT)
+
+    # Fail on an error line, a failure word or a run cut short
+    text = log.read_text()
+    problems = [line.strip() for line in text.splitlines() if line.strip().lower().startswith("error")]
+    problems += [word for word in FAILURES if word in text.lower()]
+    if result.returncode != 0 or problems:
+        detail = problems[0] if problems else f"exit code {result.returncode}"
+        raise gm.MeasureError(f"ngspice failed on {deck} ({detail}), see {log.name}")
+    wave = gm.read_wrdata(data, names=["time", *vectors])
+    if wave["time"][-1] < tstop * (1 - 1e-6):
+        raise gm.MeasureError(f"{name}: the run stopped at {wave['time'][-1]:.6g} s of {tstop:.6g} s")
+    return wave

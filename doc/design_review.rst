@@ -71,7 +71,7 @@ Second reading of the plan
    * - R1
      - The converter disconnects its 20 pF sampling capacitor at every conversion. With nothing else on ``out`` the crossing frequency rises about 40 times and the margin is lost during every hold, while every bench keeps the 20 pF connected.
      - serious
-     - C_out of about 30 pF (four cap_cmim units) is part of the output stage, and I_drive was raised from four to six units, so the margin holds with and without the load.
+     - C_out of about 38 pF (four cap_cmim units) is part of the output stage, and I_drive was raised from four to six units, so the margin holds with and without the load.
      - ``loop_unloaded`` (``phase_margin_deg``) at every corner, project row ``phase_margin_unloaded``
    * - R2
      - Ripple is held only at VDD/2, where the network draws almost no current from ``out``. At VDD/2 +- 250 mV the network draws about 100 nA, the crossings split the period unevenly, and ``out`` droops between pulses by more than 3 mV.

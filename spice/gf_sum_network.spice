@@ -1,7 +1,7 @@
 * gf_sum_network
 .subckt gf_sum_network inp inn cmp xp xn vss
-* Each leg is five 169.16 um rhigh segments (0.5 um wide, about 500 kOhm each), so
-* R = 2.5 MOhm at typical and the twenty segments can be placed common-centroid.
+* Each leg is five 169.16 um rhigh segments (0.5 um wide, about 550 kOhm each), so
+* R = 2.74 MOhm at typical and the twenty segments can be placed common-centroid.
 * leg inp to xp
 xa1 inp a1 vss rhigh w=0.5u l=169.16u
 xa2 a1 a2 vss rhigh w=0.5u l=169.16u

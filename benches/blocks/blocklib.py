@@ -1,6 +1,5 @@
 # Block bench helpers
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -8,19 +7,19 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from ngspice_run import ROOT, header  # noqa: E402
+from ngspice_run import include_fixture, simulate as run_deck  # noqa: E402
 from postlib import gm, report, run_dir  # noqa: E402
 
 FIXTURE = Path(__file__).resolve().with_name("loop_block.inc")
 
-# Settled xp sits at a common input level; the trip search ramps that level
+# trip search, coarse span as fractions of VDD, fine span in volts about the coarse result
 COARSE_SPAN = (0.3, 0.7)
 COARSE_RAMP = 10e-6
 FINE_SPAN = 4e-3
-FINE_RAMP = 20e-6
+FINE_RAMP = 10e-6
 
-__all__ = ["gm", "report", "run_dir", "supply", "fixture", "simulate", "edge_times", "trip_point",
-           "step_time_constant", "line_fit", "level_mean"]
+__all__ = ["gm", "report", "run_dir", "supply", "simulate", "edge_times", "trip_point",
+           "step_time_constant", "line_fit"]
 
 
 def supply():
@@ -36,50 +35,9 @@ def supply():
     return vdd
 
 
-def fixture():
-    """The loop block fixture with its includes made absolute."""
-    lines = []
-    for line in FIXTURE.read_text().splitlines():
-        if line.lower().startswith(".include "):
-            line = f".include {ROOT / line.split(None, 1)[1]}"
-        lines.append(line)
-    return "\n".join(lines)
-
-
 def simulate(name, body, vectors, tstop, tstep):
-    """Write NAME.sp in the run folder with the loop block fixture, run it and read NAME.txt back."""
-    folder = run_dir()
-    deck = folder / f"{name}.sp"
-    data = folder / f"{name}.txt"
-    log = folder / f"{name}.log"
-    data.unlink(missing_ok=True)
-    deck.write_text("\n".join([
-        f"* {name}", header(), fixture(), body,
-        ".control", "set num_threads=1", "save " + " ".join(vectors),
-        f"tran {tstep:.4g} {tstop:.6g} uic",
-        "set wr_singlescale", "set wr_vecnames",
-        f"wrdata {data.name} " + " ".join(vectors),
-        ".endc", ".end", ""]))
-
-    # Use the kit's own spiceinit, because a user's PDK setting may point at another kit
-    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if not (folder / ".spiceinit").exists():
-        (folder / ".spiceinit").write_text(spiceinit.read_text())
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    print(f"{name}: running ngspice to {tstop * 1e6:.1f} us", flush=True)
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                                stdout=stream, stderr=subprocess.STDOUT)
-
-    # Fail on any error line or a run cut short
-    errors = [line.strip() for line in log.read_text().splitlines() if line.strip().lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit code {result.returncode}"
-        raise gm.MeasureError(f"ngspice failed on {deck.name} ({detail}), see {log.name}")
-    wave = gm.read_wrdata(data, names=["time", *vectors])
-    if wave["time"][-1] < tstop * (1 - 1e-6):
-        raise gm.MeasureError(f"{name}: the run stopped at {wave['time'][-1]:.6g} s of {tstop:.6g} s")
-    return wave
+    """Run a deck on the loop block fixture."""
+    return run_deck(name, body, vectors, tstop, tstep, fixture_text=include_fixture(FIXTURE), max_step=tstep)
 
 
 def edge_times(t, y, level, edge, start, stop):
@@ -89,10 +47,6 @@ def edge_times(t, y, level, edge, start, stop):
     if times.size == 0:
         raise gm.MeasureError(f"no {edge} crossing of {level:.6g} V in [{start * 1e6:.3f}, {stop * 1e6:.3f}] us")
     return times
-
-
-def level_mean(t, y, start, stop):
-    return gm.cycle_average(t, y, start, stop)
 
 
 def _trip_body(vdd, low, high, ramp, start):
@@ -119,7 +73,7 @@ def _trip_search(name, vdd, low, high, ramp):
     # Average xp at the rising and the falling switch of p, so that the lag of the chain cancels
     start = 4e-6
     vectors = ["v(xblk.xp)", "v(xblk.xn)", "v(xblk.p)", "v(xblk.n)"]
-    wave = simulate(name, _trip_body(vdd, low, high, ramp, start), vectors, start + 2 * ramp, 5e-9)
+    wave = simulate(name, _trip_body(vdd, low, high, ramp, start), vectors, start + 2 * ramp, 20e-9)
     t = wave["time"]
     trips = {}
     for chain, node in (("p", "xp"), ("n", "xn")):
@@ -150,8 +104,8 @@ def step_time_constant(t, x, edge_middle, before, after):
     before and after are (start, stop) windows where x is settled at its old
     and its new level.
     """
-    old = level_mean(t, x, *before)
-    new = level_mean(t, x, *after)
+    old = gm.cycle_average(t, x, *before)
+    new = gm.cycle_average(t, x, *after)
     target = old + (1 - np.exp(-1)) * (new - old)
     passes = edge_times(t, x, target, "rise" if new > old else "fall", edge_middle, after[0])
     return float(passes[0] - edge_middle), old, new

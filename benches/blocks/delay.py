@@ -8,9 +8,9 @@ from blocklib import edge_times, gm, report, simulate, supply, trip_point
 OVERDRIVE = 5e-3
 XN_BELOW = 20e-3
 EDGE = 10e-9
-FIRST = 6e-6
-SECOND = 10e-6
-STOP = 14e-6
+FIRST = 5e-6
+SECOND = 8e-6
+STOP = 10e-6
 
 # chain output, NOR output and pMOS gate in order, True where a net moves with xp
 STAGES = [("xblk.p", True), ("xblk.xout.up", True), ("xblk.xout.xu1.upb", False)]
@@ -41,7 +41,7 @@ def step_body(vdd, trip):
 
 
 def delay(t, wave, trip, vdd, start, stop, direction):
-    # From xp passing the trip point to the gate nets passing mid-supply
+    # Time each gate net from xp passing the trip point to the net passing mid-supply
     xp_edges = edge_times(t, wave["v(xblk.xp)"], trip, direction, start, stop)
     if xp_edges.size > 1:
         print(f"xp crosses the trip point {xp_edges.size} times after the {direction} step, the first is taken",
@@ -63,7 +63,7 @@ def main():
 
     # Step xp to the trip point plus and minus the overdrive
     vectors = ["v(xblk.xp)", "v(xblk.n)", *(f"v({label})" for label, _ in STAGES)]
-    wave = simulate("delay_step", step_body(vdd, trip), vectors, STOP, 1e-9)
+    wave = simulate("delay_step", step_body(vdd, trip), vectors, STOP, 2e-9)
     t = wave["time"]
 
     # Check that chain n stays low, so that up follows p alone

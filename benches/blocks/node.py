@@ -49,7 +49,7 @@ def step_body(vdd, trip):
 
 
 def time_constants(t, x, label):
-    # Take both steps and average them
+    # Time both steps and average them
     middle = EDGE / 2
     rise, old, new = step_time_constant(t, x, FIRST + middle, (FIRST - SETTLE, FIRST), (SECOND - SETTLE, SECOND))
     fall, _, _ = step_time_constant(t, x, SECOND + middle, (SECOND - SETTLE, SECOND), (STOP - SETTLE, STOP))
@@ -67,7 +67,7 @@ def main():
     wave = simulate("node_step", step_body(vdd, trip), vectors, STOP, 2e-9)
     t = wave["time"]
 
-    # Leg resistance from the settled leg current
+    # Take the leg resistance from the settled leg current
     current = -gm.cycle_average(t, wave["i(vhigh)"], FIRST - SETTLE, FIRST)
     drop = gm.cycle_average(t, wave["v(rinp)"] - wave["v(rxp)"], FIRST - SETTLE, FIRST)
     if current <= 0:
@@ -75,7 +75,7 @@ def main():
     resistance = drop / current
     print(f"leg: {drop * 1e3:.3f} mV across, {current * 1e9:.4f} nA", flush=True)
 
-    # Node lag, loaded and bare
+    # Time the node lag, loaded and bare
     tau_x = time_constants(t, wave["v(xblk.xp)"], "xp loaded")
     tau_res = time_constants(t, wave["v(bxp)"], "xp bare")
     c_res = tau_res / (resistance / 2)

@@ -4,7 +4,7 @@ glow-follower is a biasless unity-gain buffer on IHP SG13G2 for the 10-bit conve
 
 ```
             rhigh summing network        chain P (gf_inv_in, gf_inv2, gf_inv x 2)
- inp --[R]--+-- xp ------------------------> p, pb ---+----> 2 x gf_nor2 -> 6 x gf_tristate --> out --+-- C_out 30 pF
+ inp --[R]--+-- xp ------------------------> p, pb ---+----> 2 x gf_nor2 -> 6 x gf_tristate --> out --+-- C_out 38 pF
  cmp --[R]--+                                          |                                            +-- 20 pF load
  cmp --[R]--+-- xn ------------------------> n, nb ---+----> 2 x gf_nor2 -> 2 x gf_tristate --> cmp --+-- C_cmp 5 pF
  inn --[R]--+            chain N (matched)                                            (fed back to the network)
@@ -28,18 +28,35 @@ Every figure below comes from the schematic (xschem leaf cells and hand-written 
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| follow error (mV) | at most 20 | 4.02 | 3.54 | 5.73 | met |
-| DC loop gain, two-level (dB) | at least 30 | 39.5 | 39.5 | 38.8 | met, schematic only |
-| GBW (kHz) | at least 20 | 114 | 86.8 | 146 | met, schematic only |
-| phase margin (deg) | at least 60 | 75.1 | 75.3 | 76.3 | met, schematic only |
-| phase margin, load disconnected (deg) | at least 60 | 65.0 | 66.4 | 65.6 | met |
+| follow error (mV) | at most 20 | 4.03 | 3.55 | 5.74 | met |
+| DC loop gain, two-level (dB) | at least 30 | 39.5 | 39.4 | 38.8 | met, schematic only |
+| GBW (kHz) | at least 20 | 96.6 | 72.9 | 124 | met, schematic only |
+| phase margin (deg) | at least 60 | 77.4 | 77.8 | 78.3 | met, schematic only |
+| phase margin, load disconnected (deg) | at least 60 | 71.0 | 71.8 | 71.2 | met |
 | offset sigma, 30 samples (mV) | at most 4 (stretch 2) | 3.66 | | | met, stretch missed, schematic only |
-| ripple at VDD/2 (mVpp) | at most 3 | 0.42 | 0.86 | 0.06 | met, schematic only |
-| ripple at VDD/2 +- 250 mV (mVpp) | at most 3 | 2.44 | 6.68 | 3.31 | missed, pending |
+| ripple at VDD/2 (mVpp) | at most 3 | 0.35 | 0.32 | 0.05 | met, schematic only |
+| ripple at VDD/2 +- 250 mV (mVpp) | at most 3 | 2.06 | 1.95 | 2.82 | met, schematic only |
 | power (uW) | at most 30 (stretch 10) | 4.82 | | | met |
-| start-up settling (us) | at most 200 | 8.7 | 12.7 | 6.2 | met |
+| start-up settling (us) | at most 200 | 10.1 | 14.7 | 7.3 | met |
 | THD of the model (%) | at most 1 | | | | model not built |
 | model GBW against transistors (%) | at most 15 | | | | model not built |
+
+The block benches measure the design point on the same schematic. The figures below are from `signoff sim` runs of the `node`, `delay`, `cm_loop` and `drive` benches at each corner.
+
+| figure | tt | slow_cold | fast_hot | budget |
+|---|---|---|---|---|
+| R, one leg (MOhm) | 2.74 | 3.64 | 1.86 | |
+| trip point V_T (V) | 0.574 | 0.498 | 0.662 | |
+| C_in at `xp` (fF) | 120 | 113 | 122 | about 100 |
+| tau_x (us) | 0.277 | 0.356 | 0.190 | 0.15 to 0.3 at typical |
+| t_d for 5 mV (ns) | 200 | 268 | 159 | at most 100, missed |
+| limit-cycle period T (us) | 1.25 | 1.67 | 0.92 | |
+| V_eff (mV) | 60.5 | 54.6 | 58.2 | |
+| Gm (uS) | 34.8 | 27.9 | 42.2 | |
+| dead zone (mV) | 0.19 | 0.41 | -0.29 | at most 0.3 at slow_cold, missed |
+| I_cm (uA) | 1.30 | 0.89 | 1.47 | at least 2.5 x network current |
+| I_up at VDD/2 + 250 mV over VDD/2 | 0.75 | 0.77 | 0.74 | at least 0.85, missed |
+| I_dn at VDD/2 - 250 mV over VDD/2 | 0.69 | 0.69 | 0.70 | at least 0.85, missed |
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 70 C, bcs). Open items are listed in `signoff/pending`, which CI prints.
 
