@@ -18,7 +18,7 @@ Plan findings
    * - DR1
      - The input inverter at 4 um2 per device has 100 to 120 fF at ``xp`` once the Miller term of its overlap capacitance is counted, twice the first estimate. At R = 3 MOhm tau_x reaches 0.31 us and A0 at slow_cold falls to about 30 dB.
      - serious
-     - C_in budgeted at about 100 fF, input devices at minimum overlap width (0.4 um nMOS, 1 um pMOS), R set to 2.5 MOhm, PM aimed at 63 to 66 deg.
+     - C_in budgeted at about 100 fF, input devices at minimum overlap width (0.4 um nMOS, 1 um pMOS), R set to 2.5 MOhm, PM aimed at 63 to 66 deg. Measured: C_in 120 fF, R 2.74 MOhm and tau_x 0.28 us at tt.
      - ``node`` bench (``tau_x_us``, ``c_in_ff``), ``dc_gain`` at every corner
    * - DR2
      - The budget asked for A0 of 35 dB and tau_x of 0.2 us at the same time, which needs R both above and below 2.9 MOhm. A GBW floor of 40 kHz at slow_cold leaves A0 at 22 to 28 dB.
@@ -33,12 +33,12 @@ Plan findings
    * - DR4
      - At VDD/2 + 250 mV and 1.08 V the pull-up keeps 0.75 to 0.8 of its mid-scale current, so the follow error at exactly 30 dB is 10.4 to 11 mV.
      - serious
-     - The function rows allow 20 mV. I x Rs is kept under 50 mV. The drive of each unit is measured at five output levels.
+     - The function rows allow 20 mV. I x Rs is kept under 50 mV. The drive of each unit is measured at five output levels. The long-channel drivers keep only 0.69 to 0.77 of their mid-scale current, so the rows ``pull_up_full_scale`` and ``pull_down_full_scale`` are open, while the follow error is 5.7 mV at worst.
      - ``follow`` (``error_mv``, ``a0_full_db``), ``drive`` bench (``i_up_ratio_high``, ``i_dn_ratio_low``)
    * - DR5
      - Taking ``pb`` one stage before ``p`` shortens one pulse per crossing by a gate delay and opens a dead zone. The two-level method then reads 28.2 dB at slow_cold for a true 31 dB with w = 2 mV.
      - serious
-     - The complement is taken from the stage before, where edges are sharp (a gate delay of tens of ps against a limit cycle of about 1 us). The dead zone is measured and must stay under 0.3 mV at slow_cold.
+     - The complement is taken from the stage before, where edges are sharp (a gate delay of tens of ps against a limit cycle of about 1 us). The dead zone is measured and must stay under 0.3 mV at slow_cold. It measures 0.41 mV there, so the row ``dead_zone`` is open, while the two-level loop gain is 39.4 dB.
      - ``cm_loop`` bench (``dead_zone_mv``), ``dc_gain``
    * - DR6
      - A fixed source amplitude gives vD of about 5 mV below the crossing, where a dead zone's describing function reads GBW 21 % low and PM 6 deg high.

@@ -24,15 +24,15 @@ The network forms `xp = (inp + cmp)/2` and `xn = (inn + cmp)/2`, and each chain 
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells and hand-written SPICE levels with estimated wire loads), in the follower with the 10 kOhm source and the 20 pF load, from one whole `signoff run signoff/follower.toml` of this release. No layout has been drawn yet, so no figure is from an extracted netlist, and the specification asks for several of them on extracted transistors.
+Every figure below comes from the schematic (xschem leaf cells and hand-written SPICE levels with estimated wire loads), in the follower with the 10 kOhm source and the 20 pF load, from the whole `signoff run signoff/follower.toml` that `make test` runs in CI (verdict SIGNOFF OPEN, because the model and some block budgets are still open). No layout has been drawn yet, so no figure is from an extracted netlist, and the specification asks for several of them on extracted transistors.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | follow error (mV) | at most 20 | 4.03 | 3.55 | 5.74 | met |
 | DC loop gain, two-level (dB) | at least 30 | 39.5 | 39.4 | 38.8 | met, schematic only |
-| GBW (kHz) | at least 20 | 96.6 | 72.9 | 124 | met, schematic only |
-| phase margin (deg) | at least 60 | 77.4 | 77.8 | 78.3 | met, schematic only |
-| phase margin, load disconnected (deg) | at least 60 | 71.0 | 71.8 | 71.2 | met |
+| GBW (kHz) | at least 20 | 97.0 | 73.5 | 124 | met, schematic only |
+| phase margin (deg) | at least 60 | 77.4 | 77.6 | 78.4 | met, schematic only |
+| phase margin, load disconnected (deg) | at least 60 | 70.7 | 71.7 | 71.2 | met |
 | offset sigma, 30 samples (mV) | at most 4 (stretch 2) | 3.66 | | | met, stretch missed, schematic only |
 | ripple at VDD/2 (mVpp) | at most 3 | 0.35 | 0.32 | 0.05 | met, schematic only |
 | ripple at VDD/2 +- 250 mV (mVpp) | at most 3 | 2.06 | 1.95 | 2.82 | met, schematic only |
@@ -41,7 +41,7 @@ Every figure below comes from the schematic (xschem leaf cells and hand-written 
 | THD of the model (%) | at most 1 | | | | model not built |
 | model GBW against transistors (%) | at most 15 | | | | model not built |
 
-The block benches measure the design point on the same schematic. The figures below are from `signoff sim` runs of the `node`, `delay`, `cm_loop` and `drive` benches at each corner.
+The block benches measure the design point on the same schematic. The figures below are from the same run, except the `node` figures, which no row uses and which come from `signoff sim` runs of that bench at each corner.
 
 | figure | tt | slow_cold | fast_hot | budget |
 |---|---|---|---|---|

@@ -10,7 +10,7 @@ Attempt 1: C_out of about 29.4 pF (four 70 um x 70 um cap_cmim units) was added 
 
 The slow_cold figure was mostly the bench. Its full-scale levels lasted 30 us, and the 500 mV step from the high to the low level slews for about 12 us at slow_cold and creeps another 2 mV until about 90 us, inside the window. The full-scale levels now last 45 us and are measured over their last 15 us. slow_cold then gave 2.31 mV, and fast_hot still 3.31 mV at the low level.
 
-Attempt 2: C_out was raised to about 38.4 pF (four 80 um x 80 um units). The results are in the row `ripple_full_scale` of the last whole run.
+Attempt 2: C_out was raised to about 38.4 pF (four 80 um x 80 um units). The whole sign-off run then gave 2.06 mV at tt, 1.95 mV at slow_cold and 2.82 mV at fast_hot, so the row is met.
 
 ## Loop margin with the sampling capacitor disconnected
 
@@ -31,3 +31,11 @@ One loop pass at fast_hot stopped with "timestep too small" at node `inp` during
 ## Two sign-off runs in one folder
 
 Two `signoff sim` calls of the same bench at different corners share `build/signoff/follower.sim.BENCH`, and the second refuses to start. Give each concurrent run its own `--out` folder (the Makefile's `bench` and `blocks` targets do).
+
+## Windows inside the start-up transient
+
+With C_out at 38 pF, start-up at slow_cold settles near 30 us, and the ripple bench's VDD/2 window of 25 to 40 us read 3.02 mV against a steady 0.32 mV. The mid level now lasts until 60 us and is measured over its last 15 us. The offset and power windows moved to end at 60 us, and the loop bench starts its sine at 30 us.
+
+## Loop bench CPU time
+
+With C_out the crossing falls to 70 to 125 kHz, so each of the five transients of the loop bench runs for 60 to 90 us. The sine now runs for one settling period and three measured periods, and the bench still took 3 min 47 s at tt on one core. In the whole CI run on 8 cores the loop benches took 3.3 to 4.1 min each, over the 3 min aimed at for one bench. The other benches took at most 3 min (ripple at fast_hot), and the offset bench at most 42 s a sample.
