@@ -20,6 +20,14 @@ def load(name, vectors):
     return gm.read_wrdata(run_dir() / name, names=vectors)
 
 
+def limit_cycles(wave, start, stop, clock="v(xdut.xp)", min_cycles=3):
+    """(t0, t1, count) of the whole limit cycles of the clock node inside [start, stop], about its mean."""
+    t = wave["time"]
+    window = (t >= start) & (t <= stop)
+    level = float(wave[clock][window].mean())
+    return gm.whole_cycles(t, wave[clock], level, start, stop, min_cycles=min_cycles)
+
+
 def settled(wave, node, start, stop, clock="v(xdut.xp)", min_cycles=3):
     """Average of a node over whole limit cycles of the clock node inside [start, stop].
 
@@ -28,10 +36,8 @@ def settled(wave, node, start, stop, clock="v(xdut.xp)", min_cycles=3):
     print a figure that the row can judge.
     """
     t = wave["time"]
-    window = (t >= start) & (t <= stop)
-    level = float(wave[clock][window].mean())
     try:
-        t0, t1, count = gm.whole_cycles(t, wave[clock], level, start, stop, min_cycles=min_cycles)
+        t0, t1, count = limit_cycles(wave, start, stop, clock, min_cycles)
     except gm.TooFewCycles:
         print(f"no limit cycle in {start * 1e6:.0f} to {stop * 1e6:.0f} us, plain average taken", flush=True)
         return gm.cycle_average(t, wave[node], start, stop), (start, stop, 0)

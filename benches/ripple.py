@@ -1,5 +1,5 @@
 # ripple post script
-from postlib import gm, load, report
+from postlib import gm, limit_cycles, load, report
 
 wave = load("ripple.txt", ["time", "v(out)", "v(xdut.xp)"])
 t = wave["time"]
@@ -7,9 +7,7 @@ t = wave["time"]
 # peak-to-peak over whole cycles, last 15 us of each level
 ripple = {}
 for name, (start, stop) in {"mid": (45e-6, 60e-6), "high": (90e-6, 105e-6), "low": (135e-6, 150e-6)}.items():
-    window = (t >= start) & (t <= stop)
-    level = float(wave["v(xdut.xp)"][window].mean())
-    t0, t1, count = gm.whole_cycles(t, wave["v(xdut.xp)"], level, start, stop)
+    t0, t1, count = limit_cycles(wave, start, stop)
     ripple[name] = gm.ripple_pp(t, wave["v(out)"], t0, t1) * 1e3
     print(f"level {name}: {count} cycles, ripple {ripple[name]:.3f} mVpp", flush=True)
 

@@ -9,13 +9,13 @@ from .wrdata import read_wrdata
 
 __all__ = [
     "MeasureError",
+    "TooFewCycles",
     "crossings",
     "cycle_average",
     "dc_loop_gain_db",
     "gain_phase",
     "phase_margin",
     "read_wrdata",
-    "TooFewCycles",
     "ripple_pp",
     "settling_time",
     "sigma",
