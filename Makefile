@@ -3,12 +3,16 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BLOCKS := node delay cm_loop drive
-CROSSINGS := ss_hot_res_bcs,ff_lowv_hot,ss_cold_res_bcs,ff_res_wcs,sf,fs
-PYTHON ?= python3
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
+
+.DEFAULT_GOAL := all
 
 include mk/cells.mk
+include mk/layout.mk
+include mk/runs.mk
 
-.PHONY: all test pytest signoff blocks bench crossings clean
+.PHONY: all test pytest signoff blocks bench clean
 
 # follow bench at typical
 all: cells
@@ -17,8 +21,16 @@ all: cells
 # unit tests, then every sign-off configuration whole
 test: pytest signoff
 
-pytest:
+pytest: $(VENV)/.installed
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
+
+# venv with the test extras, made on first use
+$(VENV)/.installed: pyproject.toml
+	@echo "installing the Python packages into $(VENV)"
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --upgrade pip
+	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
+	@touch $@
 
 signoff: cells
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
@@ -34,10 +46,6 @@ blocks: cells
 # one bench at one corner, for example make bench BENCH=loop CORNER=slow_cold
 bench: cells
 	signoff sim signoff/follower.toml $(BENCH) --corner $(CORNER) --out build/signoff/$(BENCH)_$(CORNER)
-
-# loop gain, margin and block design point at the crossings outside CI
-crossings: cells
-	signoff sim -j 4 signoff/extra/crossings.toml dc_gain loop $(BLOCKS) --corner $(CROSSINGS) --out build/signoff/crossings
 
 clean:
 	rm -rf build
