@@ -1,26 +1,69 @@
 # Command-bench deck runner
 import os
+import re
 import subprocess
 from pathlib import Path
 
 from postlib import gm, run_dir
 
 ROOT = Path(__file__).resolve().parents[1]
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 FAILURES = ("fatal", "timestep too small", "simulation interrupted")
 
 # A 10 ns step ceiling avoids "timestep too small" at fast_hot, seen with the default 25 ns.
 MAX_STEP = 10e-9
 
 
+def subcircuits(text):
+    return {name.lower() for name in SUBCKT.findall(text)}
+
+
+def netlist_cells():
+    """Names of the subcircuits that the sign-off netlist brings (leaf cells, and drawn blocks as extracted)."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path or not Path(path).is_file():
+        raise gm.MeasureError("SIGNOFF_NETLIST does not name a file")
+    return subcircuits(Path(path).read_text())
+
+
+def without_subcircuits(text, names):
+    """SPICE text less the .subckt blocks whose names are in names."""
+    kept, skipping = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() in names:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        elif words and words[0].lower() == ".ends":
+            skipping = False
+    if skipping:
+        raise gm.MeasureError("a .subckt has no .ends")
+    return "\n".join(kept)
+
+
 def include_fixture(path, leave_out=()):
-    """A fixture file with its includes made absolute, less the lines that start with a prefix of leave_out."""
+    """A fixture file with its includes made absolute, less the lines that start with a prefix of leave_out.
+
+    An included file that defines a subcircuit which the sign-off netlist also brings is written in
+    place without it, so a drawn block runs as extracted and never beside its schematic copy.
+    """
+    taken = netlist_cells()
     lines, dropped = [], 0
     for line in Path(path).read_text().splitlines():
-        if line.lower().startswith(".include "):
-            line = f".include {ROOT / line.split(None, 1)[1]}"
         if leave_out and line.lower().startswith(leave_out):
             dropped += 1
             continue
+        if line.lower().startswith(".include "):
+            target = ROOT / line.split(None, 1)[1]
+            text = target.read_text()
+            shadowed = subcircuits(text) & taken
+            if shadowed:
+                print(f"{target.relative_to(ROOT)}: {', '.join(sorted(shadowed))} taken from the sign-off netlist",
+                      flush=True)
+                lines.append(without_subcircuits(text, shadowed))
+                continue
+            line = f".include {target}"
         lines.append(line)
     if dropped != len(leave_out):
         raise gm.MeasureError(f"{path}: expected one line each for {leave_out}, found {dropped}")
