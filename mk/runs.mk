@@ -1,10 +1,44 @@
 # Long runs outside CI
 
-CROSSINGS := ss_hot_res_bcs,ff_lowv_hot,ss_cold_res_bcs,ff_res_wcs,sf,fs
+JOBS ?= 4
+RUNS_DIR := build/signoff
 
-.PHONY: crossings
+# Each target writes the command into its log ahead of the output of signoff sim, and its
+# summary script reads both back. signoff sim exits 1 on any missed row, so its status is
+# left to the summary, which fails on every run that printed no figure.
+define run_logged
+	@mkdir -p $(RUNS_DIR)
+	@echo "command: $(1)" > $(2)
+	$(1) 2>&1 | tee -a $(2)
+endef
 
-# loop gain, margin and block design point at the crossings
+.PHONY: mismatch startup-ramps crossings
+
+# offset under fixed-seed mismatch at tt
+SAMPLES ?= 300
+MISMATCH_RUN = signoff sim signoff/follower.toml offset --corner tt --samples $(SAMPLES) -j $(JOBS) --out $(RUNS_DIR)/mismatch
+MISMATCH_DOC ?= doc/mismatch.md
+
+mismatch: cells
+	$(call run_logged,$(MISMATCH_RUN),$(RUNS_DIR)/mismatch.log)
+	python3 benches/extra/offset_summary.py $(RUNS_DIR)/mismatch --samples $(SAMPLES) --output $(MISMATCH_DOC)
+
+# start-up after 1 us, 10 us and 1 ms supply ramps at slow_cold
+STARTUP_RUN = signoff sim signoff/extra/ramps.toml startup_1us startup startup_1ms --corner slow_cold -j $(JOBS) --out $(RUNS_DIR)/startup_ramps
+STARTUP_DOC ?= doc/startup.md
+
+startup-ramps: cells
+	$(call run_logged,$(STARTUP_RUN),$(RUNS_DIR)/startup_ramps.log)
+	python3 benches/extra/startup_summary.py $(RUNS_DIR)/startup_ramps --corner slow_cold --output $(STARTUP_DOC)
+
+# loop and block benches at the crossings of the ranges
+CROSSINGS_CONFIG := signoff/extra/crossings.toml
+CROSSINGS = $(shell python3 benches/extra/crossings_summary.py --list-corners $(CROSSINGS_CONFIG))
+CROSSING_BENCHES ?= dc_gain loop ripple $(BLOCKS)
+CROSSINGS_RUN = signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out $(RUNS_DIR)/crossings
+CROSSINGS_DOC ?= doc/crossings.md
+
 crossings: cells
-	signoff sim -j 4 signoff/extra/crossings.toml dc_gain loop $(BLOCKS) --corner $(CROSSINGS) --out build/signoff/crossings
-
+	@test -n "$(CROSSINGS)" || { echo "no crossing corner in $(CROSSINGS_CONFIG)" >&2; exit 1; }
+	$(call run_logged,$(CROSSINGS_RUN),$(RUNS_DIR)/crossings.log)
+	python3 benches/extra/crossings_summary.py $(RUNS_DIR)/crossings --config $(CROSSINGS_CONFIG) --output $(CROSSINGS_DOC)
