@@ -15,7 +15,7 @@ include mk/runs.mk
 .PHONY: all test pytest signoff blocks bench clean
 
 # follow bench at typical
-all: cells
+all: cells layout
 	signoff sim signoff/follower.toml follow --corner tt --out build/signoff/make_follow
 
 # unit tests, then every sign-off configuration whole
@@ -32,7 +32,8 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
 	@touch $@
 
-signoff: cells
+# Both configurations read the drawn buffer's GDS and LVS schematic from build/.
+signoff: cells layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
@@ -40,11 +41,11 @@ signoff: cells
 	done
 
 # block design point at one corner
-blocks: cells
+blocks: cells layout
 	signoff sim signoff/follower.toml $(BLOCKS) --corner $(CORNER) --out build/signoff/blocks_$(CORNER)
 
 # one bench at one corner, for example make bench BENCH=loop CORNER=slow_cold
-bench: cells
+bench: cells layout
 	signoff sim signoff/follower.toml $(BENCH) --corner $(CORNER) --out build/signoff/$(BENCH)_$(CORNER)
 
 clean:

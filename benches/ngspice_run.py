@@ -96,10 +96,12 @@ def simulate(name, body, vectors, tstop, tstep, loaded=True, fixture_text=None, 
     data = folder / f"{name}.txt"
     log = folder / f"{name}.log"
     data.unlink(missing_ok=True)
+
+    # Print the stop time to nine digits, because at six it can fall short of tstop by more than the end check allows
     deck.write_text("\n".join([
         f"* {name}", header(), fixture(loaded) if fixture_text is None else fixture_text, body,
         ".control", "set num_threads=1", "save " + " ".join(vectors),
-        f"tran {tstep:.4g} {tstop:.6g} 0 {min(tstep, max_step):.4g} uic",
+        f"tran {tstep:.4g} {tstop:.9g} 0 {min(tstep, max_step):.4g} uic",
         "set wr_singlescale", "set wr_vecnames",
         f"wrdata {data.name} " + " ".join(vectors),
         ".endc", ".end", ""]))

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {gf_inv2} 0 -200 0 0 0.5 0.5 {}
-T {>= 0.5 um2 gate: trip offset at input < 1 mV} 240 -100 0 0 0.25 0.25 {}
-T {>= 0.5 um2 gate: trip offset at input < 1 mV} 240 40 0 0 0.25 0.25 {}
+T {small gate: light load on s1 for t_d; first-stage gain over 50 keeps its offset small} 240 -100 0 0 0.25 0.25 {}
+T {small gate: light load on s1 for t_d} 240 40 0 0 0.25 0.25 {}
 N 120 -30 120 0 {lab=y}
 N 120 0 120 30 {lab=y}
 N 120 0 240 0 {lab=y}
@@ -23,7 +23,7 @@ C {devices/ipin.sym} 0 0 0 0 {name=p1 lab=a}
 C {devices/opin.sym} 240 0 0 0 {name=p2 lab=y}
 C {devices/iopin.sym} 120 -120 3 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} 120 120 1 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -60 0 0 {name=M2 w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=M1 w=0.5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -60 0 0 {name=M2 w=0.3u l=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=M1 w=0.3u l=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 160 -60 2 0 {name=p5 lab=vdd}
 C {devices/lab_pin.sym} 160 60 2 0 {name=p6 lab=vss}

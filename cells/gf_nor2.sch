@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {gf_nor2} 0 -280 0 0 0.5 0.5 {}
-T {series stack: wide for balanced rise} 200 -180 0 0 0.25 0.25 {}
-T {series stack: wide for balanced rise} 200 -90 0 0 0.25 0.25 {}
+T {series stack 4 um wide: rise as fast as fall, so short pulses keep their width (dead zone)} 200 -180 0 0 0.25 0.25 {}
+T {series stack 4 um wide: rise as fast as fall} 200 -90 0 0 0.25 0.25 {}
 T {minimum length: fast decode} 340 40 0 0 0.25 0.25 {}
 N 120 -200 120 -170 {lab=vdd}
 N 120 -110 120 -80 {lab=mid}
@@ -31,8 +31,8 @@ C {devices/ipin.sym} 0 -50 0 0 {name=p2 lab=b}
 C {devices/opin.sym} 340 20 0 0 {name=p3 lab=y}
 C {devices/iopin.sym} 120 -200 3 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} 200 140 1 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -140 0 0 {name=M3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -50 0 0 {name=M4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -140 0 0 {name=M3 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -50 0 0 {name=M4 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 50 0 0 {name=M1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 50 0 0 {name=M2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 60 50 0 0 {name=p6 lab=a}

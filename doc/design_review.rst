@@ -81,5 +81,50 @@ Second reading of the plan
    * - R3
      - The rows that the specification gives on extracted transistors are judged on the schematic in a configuration of kind models. 30 fF of layout capacitance at ``xp`` beyond the estimate would cost about 0.8 dB of A0 with every check still passing.
      - serious
-     - A configuration of kind analog for ``gf_buffer`` will run these benches on the extracted netlist. Until it exists the rows stay on the pending list.
-     - pending until the layout is drawn
+     - ``gf_buffer`` is drawn, DRC and LVS clean in a configuration of kind analog, and the models configuration simulates its extracted netlist in every follower bench, command benches included.
+     - every follower row on the extracted netlist, ``signoff/gf_buffer.toml``
+
+Review of the first cut
+-----------------------
+
+The first cut was read and run as a new user would: netlists, cells, benches, post scripts, tests, the fault patch, the pending list, the Makefile and README, a clean-clone CI run, the 30 offset samples and the follow waveforms at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - FC1
+     - ``make`` netlists the cells and stops, because the first rule of an included makefile (``cells``) becomes the default goal. The README says that ``make`` runs the follow bench.
+     - serious
+     - ``.DEFAULT_GOAL := all`` in the Makefile.
+     - ``make`` on a fresh clone
+   * - FC2
+     - ``make test`` on a fresh machine stops at "No module named pytest", because only ``.ci/run`` built the venv.
+     - serious
+     - ``make test`` builds ``build/venv`` with the test extras when it is missing, and ``.ci/run`` only installs the apt packages and calls ``make test``.
+     - ``.ci/run`` on a clean clone with an empty HOME
+   * - FC3
+     - Offset sigma 3.66 mV against 4 mV from 30 samples. The 95 % upper bound of sigma from 30 samples is about 4.7 mV.
+     - serious
+     - Runs with mismatch on one group of devices at a time put 3.12 mV on the gf_inv_in pair and under 0.3 mV on everything after it. Each input device is now two fingers (nMOS 2 x 0.5/10, pMOS 2 x 1.25/4), drawn ABBA with dummies.
+     - ``offset_sigma`` (30 samples, extracted), ``make mismatch`` (300 samples)
+   * - FC4
+     - Full-scale ripple 2.82 mV against 3 mV at fast_hot. ``out`` droops under the network's load between the pulses of a limit cycle, and the gate charge of six long-channel drivers kicks it at every pulse. Layout capacitance cannot be counted on to reduce it.
+     - serious
+     - The driver unit carries twice the current with half the channel length, the output stage has two units and the CM extractor one, so the driver gate area falls from 34 um2 to 5.6 um2. C_cmp of 2 pF sets Gm for the margin with the load disconnected.
+     - ``ripple_full_scale`` at every corner, extracted
+   * - FC5
+     - Four budget rows pending with no attempt: chain delay, dead zone and the two full-scale drive ratios.
+     - minor
+     - t_d and the dead zone are met by a smaller second inverter and 4 um series pMOS in gf_nor2. The drive ratios stay at 0.69 to 0.77, because a rail-driven gate keeps the driver in triode over the whole output range. Three attempts are recorded in the design notes, and the rows stay on the pending list.
+     - ``delay``, ``cm_loop`` and ``drive`` benches
+   * - FC6
+     - C_out takes 25,600 um2 of MIM, more than the rest of the buffer.
+     - minor
+     - C_out is 28.8 pF in four units of 4,800 um2 (under the 5,625 um2 limit of one plate), drawn over the circuit with its Metal5 plate on ``vss``. The whole block is about 22,000 um2.
+     - ``ripple_full_scale`` and ``phase_margin_unloaded`` at every corner, LVS of ``gf_buffer``

@@ -2,9 +2,9 @@
 
 # set device sizes and unit counts
 # Input pair: width and length of one finger, fingers per device
-set in_n_w 0.4
+set in_n_w 0.5
 set in_n_l 10
-set in_p_w 1
+set in_p_w 1.25
 set in_p_l 4
 set in_fingers 2
 set inv2_n {0.3 0.6}
@@ -21,11 +21,11 @@ set n_cm 1
 set res_w 0.5
 set res_l 169.16
 set res_order ADBCDCABDCABCBABDACD
-set c_out_w 80
-set c_out_l 80
-set c_out_n 3
-set c_cmp_w 42.4
-set c_cmp_l 42.4
+set c_out_w 69.28
+set c_out_l 69.28
+set c_out_n 4
+set c_cmp_w 36.6
+set c_cmp_l 36.6
 
 # set drawing rules
 set mim_max_area 5625.0

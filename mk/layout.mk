@@ -42,7 +42,3 @@ layout-plot: $(LAYOUT_PNG)
 
 $(LAYOUT_PNG): $(LAYOUT_GDS) layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
-
-# Build the drawn block before any sign-off run, because signoff/gf_buffer.toml
-# reads its GDS and LVS schematic from build/.
-signoff: layout

@@ -19,7 +19,7 @@ SAMPLES ?= 300
 MISMATCH_RUN = signoff sim signoff/follower.toml offset --corner tt --samples $(SAMPLES) -j $(JOBS) --out $(RUNS_DIR)/mismatch
 MISMATCH_DOC ?= doc/mismatch.md
 
-mismatch: cells
+mismatch: cells layout
 	$(call run_logged,$(MISMATCH_RUN),$(RUNS_DIR)/mismatch.log)
 	python3 benches/extra/offset_summary.py $(RUNS_DIR)/mismatch --samples $(SAMPLES) --output $(MISMATCH_DOC)
 
@@ -27,7 +27,7 @@ mismatch: cells
 STARTUP_RUN = signoff sim signoff/extra/ramps.toml startup_1us startup startup_1ms --corner slow_cold -j $(JOBS) --out $(RUNS_DIR)/startup_ramps
 STARTUP_DOC ?= doc/startup.md
 
-startup-ramps: cells
+startup-ramps: cells layout
 	$(call run_logged,$(STARTUP_RUN),$(RUNS_DIR)/startup_ramps.log)
 	python3 benches/extra/startup_summary.py $(RUNS_DIR)/startup_ramps --corner slow_cold --output $(STARTUP_DOC)
 
@@ -38,7 +38,7 @@ CROSSING_BENCHES ?= dc_gain loop ripple $(BLOCKS)
 CROSSINGS_RUN = signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out $(RUNS_DIR)/crossings
 CROSSINGS_DOC ?= doc/crossings.md
 
-crossings: cells
+crossings: cells layout
 	@test -n "$(CROSSINGS)" || { echo "no crossing corner in $(CROSSINGS_CONFIG)" >&2; exit 1; }
 	$(call run_logged,$(CROSSINGS_RUN),$(RUNS_DIR)/crossings.log)
 	python3 benches/extra/crossings_summary.py $(RUNS_DIR)/crossings --config $(CROSSINGS_CONFIG) --output $(CROSSINGS_DOC)

@@ -5,13 +5,13 @@
 xup p n up vdd vss gf_nor2
 xdn pb nb dn vdd vss gf_nor2
 
-* Two units give I_cm of about 1.4 uA, at least 2.5 times the network's
+* One unit gives I_cm of about 1.3 uA, at least 2.5 times the network's
 * full-swing current into cmp at every corner
 xu1 up dn cmp vdd vss gf_tristate
-xu2 up dn cmp vdd vss gf_tristate
 
-* C_cmp, 5 pF MIM
-xc cmp vss cap_cmim w=57.7u l=57.7u
+* C_cmp, 2 pF MIM: sets the slope of xp, and with it Gm, for PM near 65 deg
+* with the load disconnected
+xc cmp vss cap_cmim w=36.6u l=36.6u
 
 * wire loads
 cwu up vss 5f

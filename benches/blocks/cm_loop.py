@@ -120,7 +120,8 @@ def main():
     # Run the staircase through the closed CM loop
     vectors = ["v(inp)", "v(inn)", "v(cmp)", "v(xblk.xp)", "i(vout)"]
     stop = START + len(LEVELS_MV) * HOLD
-    wave = simulate("cm_loop_staircase", loop_body(), vectors, stop, 20e-9)
+    # Step at most 10 ns, because 20 ns stopped with "timestep too small" at tt and slow_cold on some sizes
+    wave = simulate("cm_loop_staircase", loop_body(), vectors, stop, 10e-9)
     t = wave["time"]
 
     # Average each level over whole cycles; ngspice gives i(vout) into the held source, so it is the sourced current

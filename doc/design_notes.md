@@ -39,3 +39,136 @@ With C_out at 38 pF, start-up at slow_cold settles near 30 us, and the ripple be
 ## Loop bench CPU time
 
 With C_out the crossing falls to 70 to 125 kHz, so each of the five transients of the loop bench runs for 60 to 90 us. The sine now runs for one settling period and three measured periods, and the bench still took 3 min 47 s at tt on one core. In the whole CI run on 8 cores the loop benches took 3.3 to 4.1 min each, over the 3 min aimed at for one bench. The other benches took at most 3 min (ripple at fast_hot), and the offset bench at most 42 s a sample.
+
+## Offset sigma close to the 4 mV row
+
+The first cut gave 3.66 mV over the 30 fixed-seed samples. To find its sources, the `offset` bench was run at tt with the kit's mismatch switched off (`mm_ok=0`) on every device outside one group. The rhigh network kept its mismatch in each run, and by hand it adds about 0.03 mV.
+
+| devices with mismatch | samples | sigma (mV) |
+|---|---|---|
+| gf_inv_in only | 30 | 3.12 |
+| gf_inv2 only | 16 | 0.21 |
+| gf_inv, gf_nor2, gf_tristate only | 16 | 0.14 |
+
+The input pair sets the offset. The kit's coefficients (3.9 mV um for nMOS, 2.2 mV um for pMOS) give a trip sigma of 1.12 mV for each 4 um2 inverter, and the difference of two trip points referred to vD through the network's factor of two gives 3.17 mV, which matches the 3.12 mV of the pair alone. The 3.66 mV of the first cut is 15 % above that, within the spread of a sigma taken from 30 samples. The delay skew of the later stages and the second inverter's trip offset together stay under 0.3 mV. Both groups carry the same systematic offset of about -0.3 mV.
+
+Each gf_inv_in device is now two equal fingers, drawn as separate instances so that the pair can be placed ABBA with dummies. Two fingers of the old size (nMOS 2 x 0.4/10, pMOS 2 x 1/4) double the gate area, so the expected sigma falls to 2.24 mV, and the 30 samples gave 2.92 mV with the second inverter of the delay entry below. One sample sits at -8.4 mV. The fingers were then widened to nMOS 2 x 0.5/10 and pMOS 2 x 1.25/4 (10 um2 for each device type), which gives an expected 2.0 mV, and the same seeds gave 2.52 mV. Meeting the 2 mV stretch goal on these seeds needs about 16 um2 a device type, and it was not taken, because C_in and tau_x grow in proportion and the unloaded margin is already set by C_cmp at its floor. C_in is now 353 fF at tt (120 fF in the first cut), and each input inverter draws about 2.4 uA at its trip point, over the plan's 2 uA. The power at tt is 7.0 uW.
+
+## Full-scale ripple from driver channel charge
+
+At fast_hot and VDD/2 - 250 mV the first cut gave 2.82 mV. Its `ripple` waveform shows that the limit cycle there splits its two pulses 45:55 (0.45 us and 0.53 us between xp crossings), not 30:70, and the droop between pulses is about 1.3 mV under a 134 nA network load. The rest is a spike of +1.7 mV about 30 ns long at each pull-down pulse, which is the gate charge of the six long-channel drivers coupled into `out` when `dn` rises.
+
+For a given total current, the driver channel area grows with the square of the unit count, because every unit sits at the 0.15 um minimum width. The unit now carries twice the current with half the channel length (pMOS 0.15/3.75, nMOS three 0.15/5 in series, each degeneration 8.5 um of rhigh, about 25 kOhm), and the output stage uses two units and the CM extractor one. The driver gate area in the output stage falls from 34 um2 to 5.6 um2. With three output units and one CM unit, fast_hot gave 1.84 mV, and with the two units and the C_cmp of the next entry it gave 1.43 mV at tt, 1.49 mV at slow_cold and 1.43 mV at fast_hot.
+
+## Phase margin after the larger input pair
+
+The larger C_in raised tau_x from 0.28 us to 0.51 us at tt with the first pair of fingers, so the margin with the load disconnected fell. With three of the new units in the output stage, `loop_unloaded` at tt gave 53.4 deg (GBW 201 kHz). Two units gave 63.0 deg at tt and about 61 deg at fast_hot, where the bench also failed its 5 % amplitude check. C_cmp then sets Gm through the slope of `xp`, because V_eff grows with I_cm / C_cmp. With C_out at four units, C_cmp of 3.6 pF gave 65.3 to 68.2 deg.
+
+The ripple then had margin, so C_out went from four to three 80 um x 80 um units (28.8 pF, 19,200 um2, now drawn as four units, see the layout entries), and C_cmp to 2.7 pF to hold the unloaded margin at the smaller load. That gave 64.6 to 68.3 deg. The wider input fingers of the offset entry raised tau_x to 0.60 us and Gm with it, and the unloaded margin at fast_hot fell to 59.9 deg. C_cmp of 2.3 pF gave 63.0 deg, and C_cmp is now 2 pF (36.6 um x 36.6 um), the plan's floor, which gives 65.2 deg.
+
+With these sizes the full-scale ripple is 1.58 to 1.66 mV, under the 2 mV aimed at, and the two-level loop gain is 34.6 dB at fast_hot, above the 33 dB kept in the plan. A further step to two C_out units would need C_cmp well under the 2 pF floor, or fewer output units, and would take the ripple near 2 mV.
+
+## Chain delay over 100 ns
+
+The `delay` bench steps `xp` by 5 mV through R/2, so the overdrive at the first inverter grows at the slope set by tau_x, and the first inverter's output slews at gm / C_s1 into the second inverter's gate. Shortening t_d therefore needs more current in gf_inv_in or less capacitance on its output. Each attempt below was run on the `delay` bench with the other sizes of that step.
+
+| attempt | tt (ns) | slow_cold (ns) | result |
+|---|---|---|---|
+| first cut | 200 | 268 | missed |
+| gf_inv_in with two fingers a device | 129 | | missed, the extra current is offset by the larger tau_x |
+| and gf_inv2 pMOS 0.5/1 | 100 | 148 | missed at slow_cold |
+| gf_inv_in with W/L 0.125 (nMOS 2 x 0.5/8, pMOS 2 x 1.25/3.2), with the decoder change below | 65 | 98.8 | met, with 2.9 uA of crowbar in each input inverter and 8.6 uW at tt |
+| gf_inv2 at 0.3/0.6 for both devices, gf_inv_in back to 2 x 0.4/10 and 2 x 1/4 | 61 | 94 | met, 6.1 uW at tt |
+| gf_inv_in widened to 2 x 0.5/10 and 2 x 1.25/4 for the offset | 54 | 82 | met, kept (35 ns at fast_hot) |
+
+gf_inv2 is below the plan's 0.5 um2 rule, and the plan's other condition holds instead: the first-stage gain is about 90 at tt (s1 moves 0.47 V for 5 mV at the trip point). A wire load on s1 from the layout adds to t_d directly.
+
+## Dead zone at slow_cold
+
+The `cm_loop` bench read 0.41 mV at slow_cold in the first cut and 0.48 mV after the driver change above. The dead zone corresponds to 3 to 4 ns of pulse width at the slope of `xp`. A short pulse through gf_nor2 loses the difference between its rise through the two series pMOS and its fall through one nMOS, and widening that pMOS is what cut the dead zone below.
+
+| attempt | slow_cold (mV) | result |
+|---|---|---|
+| chain inverters gf_inv at L 0.13 um, so that `p` follows `pb` sooner | 0.47 | missed, the skew between `pb` and `p` is not the cause |
+| gf_nor2 series pMOS 2 um wide | 0.42 | missed |
+| gf_nor2 series pMOS 4 um wide | 0.29 | met |
+| 4 um pMOS with gf_inv at L 0.13 um and gf_inv2 at 0.3/0.6 | 0.19 | met |
+| the same with the final gf_inv_in and C_cmp | 0.09 | met, kept |
+
+A 6 um pMOS gave 0.06 mV to 0.15 mV but added about 1 ns to t_d.
+
+## Full-scale drive ratios below 0.85
+
+The pull-up keeps 0.77 of its mid-scale current at VDD/2 + 250 mV at slow_cold, and the pull-down 0.69 at VDD/2 - 250 mV. Both drivers are switched with their gate at the rail, so their overdrive is about 0.6 V at slow_cold while their channel has 0.24 V to 0.5 V across it. The channel is in triode at every output level of the range, and a degeneration of at most 50 mV cannot take it out. Each attempt below was run on the `drive` bench at slow_cold.
+
+| attempt | pull-up ratio | pull-down ratio | result |
+|---|---|---|---|
+| unit at half the channel length, twice the current (kept for the ripple) | 0.774 | 0.693 | missed, the triode ratio does not depend on W/L |
+| degeneration at the 50 mV budget (13 um rhigh, pMOS 0.15/3.5, nMOS three 0.15/4.7) | 0.772 | 0.693 | missed, the channel still sets the current |
+| short channels near velocity saturation (0.15/0.5) with the current set by 180 um and 190 um of rhigh, several hundred millivolts across each | 0.666 | 0.611 | missed and worse, the resistor now sets a current that follows VDD - out |
+
+Meeting 0.85 needs a driver gate that turns on to a level one threshold from its source rather than to the rail, for example from a diode-connected replica inside gf_tristate. That is a change of topology and was not made, because the layout is drawn from the present netlists. The follow error (at most 6.4 mV against 20 mV) and the loop gain rows are met with the present ratios.
+
+## Loop bench stop time
+
+At the final sizes the `loop` bench at tt stopped with "point_0.7: the run stopped at 0.000100335 s of 0.000100335 s". The deck wrote the stop time with six digits, which fell short of the requested time by more than the end check in `benches/ngspice_run.py` allows. The stop time is now written with nine digits.
+
+## Timestep too small in the CM-loop bench
+
+The `cm_loop` staircase stopped with "timestep too small" twice: at slow_cold on intermediate sizes (node `inn`, 52 us), and at tt on the final sizes (node `xblk.xnet.a1`, 24 us). Its step ceiling was 20 ns. The staircase now steps at most 10 ns, as the follower benches do, and the final sizes then complete at all three corners in about 1 min each. The dead zone at slow_cold moved from 0.091 mV to 0.098 mV with the finer step.
+
+## Figures of the final sizes
+
+Every figure below is from the schematic, from `signoff sim` runs in `build/signoff/design_final` (the CM-loop figures in `build/signoff/design_final_cm_loop`, the offset in `build/signoff/design_final_offset`).
+
+| row or figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| follow error (mV) | 5.37 | 4.93 | 6.94 |
+| DC loop gain, two-level (dB) | 35.8 | 36.0 | 34.6 |
+| GBW (kHz) | 72.6 | 51.5 | 102 |
+| phase margin (deg) | 75.2 | 76.8 | 75.3 |
+| phase margin, load disconnected (deg) | 66.0 | 69.2 | 65.2 |
+| ripple at VDD/2 (mVpp) | 0.18 | 0.21 | 0.05 |
+| ripple at VDD/2 +- 250 mV (mVpp) | 1.58 | 1.66 | 1.58 |
+| power (uW) | 6.99 | 2.85 | 17.3 |
+| start-up settling (us) | 12.2 | 17.7 | 8.6 |
+| t_d for 5 mV (ns) | 53.8 | 82.5 | 35.1 |
+| I_up at VDD/2 + 250 mV over VDD/2 | 0.75 | 0.77 | 0.74 |
+| I_dn at VDD/2 - 250 mV over VDD/2 | 0.70 | 0.69 | 0.71 |
+| C_in at `xp` (fF) | 353 | 324 | 400 |
+| tau_x (us) | 0.60 | 0.74 | 0.45 |
+| limit-cycle period T (us) | 1.03 | 1.40 | 0.72 |
+| Gm (uS) | 22.7 | 17.0 | 30.0 |
+| dead zone (mV) | -0.01 | 0.10 | -0.04 |
+| I_cm (uA) | 1.28 | 0.89 | 1.46 |
+
+The offset sigma over the 30 fixed-seed samples at tt is 2.52 mV.
+
+
+## C_out units over the MIM area limit
+
+An 80 um x 80 um cap_cmim has 6,400 um2 of plate, over the PDK's limit of 5,625 um2 for one MIM (MIM.g), so the layout's first C_out failed DRC. The schematic now holds C_out as four 69.28 um x 69.28 um units with the same 19,200 um2 in all, and the layout cuts it into four columns of the block's height. LVS compares the total plate area of parallel MIM devices, so the columns need not match the schematic's units one for one.
+
+## Layout faults met while drawing
+
+Each item below was found by the kit's DRC deck or by LVS through `signoff run signoff/gf_buffer.toml --only drc,lvs`, and the fix is in `layout/gf_buffer.tcl`.
+
+| fault | cause | fix |
+|---|---|---|
+| every device drawn at the origin | the kit's draw procedures reset the box to 0,0 | each parameter set is drawn once into a cell of its own, probed there and placed as an instance, and the block is flattened at the end |
+| M1.b, 256 errors | with the kit's default gate-to-contact distance of 0.22 um, the gate contact's Metal1 on short devices came 0.15 um from the diffusion contact | the distance is set to 0.3 um |
+| M1.d | a contact with only a via on it was under the Metal1 minimum area | its pad is widened away from the gate |
+| floating dummy terminals | the Metal1 sheet of a dummy reached only its gate | the sheet covers the whole device |
+| NW.e | the N-well tap strip had 0.2 um of well enclosure | the strip is inset to 0.4 um |
+| MIM.b and TM1.b | TopMetal1 needs 1.64 um between plates | plates of one net share one TopMetal1 sheet, with 1.3 um between nets |
+| M2.b and M3.b notches | two via pads of one net 0.6 um apart left a 0.185 um notch | the pads are merged, and the nMOS and pMOS of a column share one gate via |
+| LVS short of `out` and `cmp` | an `out` island's Metal4 line crossed the `cmp` bus | `out` islands sit only right of the `out` bus line |
+| LVS short of `xp` and `xn` | their Metal2 drops crossed each other's tracks | the bus order is `xn`, `cmp`, `xp` |
+| LVS open at a degeneration resistor | the rails of a narrow row did not reach the resistor of a wider one | every rail runs to the common right edge |
+| power 9.2 uW against 4.8 uW on the schematic | `xn` ran beside `cm_up` with 3.7 fF, a one-sided kick at every CM pulse | `xp` and `xn` run between `vss` shields, and the extracted power then matched within 3 % |
+| p and pb loaded 19 fF against 9 fF on n and nb | the decoders sat beside chain N | the decoder row is centred under the pair's axis |
+| s1 loaded with 12 fF | the L = 10 um fingers lay flat, so the pair was 71 um wide | the fingers stand upright, the pair is about 15 um wide and s1 carries 7.5 fF |
+
+## Timestep too small on the extracted netlist
+
+The first runs of the follower on the extracted netlist stopped with "Timestep too small ... trouble with node inp" in 4 of the first 50 offset samples at tt (samples 11, 16, 47 and 48) and in one loop pass at slow_cold, 25 to 72 us into the run. The schematic never stopped this way. `inp` carries only the rhigh terminal capacitance and about 0.6 fF of wiring behind the 10 kOhm source, and Magic adds small couplings from it to `cmp` and to the floating rhigh bodies. Rerunning each failed deck with `abstol=1e-13`, with `method=trap`, or with a 2 ns step ceiling let every one of them finish. The sign-off options now add `abstol=1e-13` to `method=gear reltol=1e-4`, which tightens the solver rather than relaxing it.
