@@ -10,8 +10,9 @@ ROOT = Path(__file__).resolve().parents[1]
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 FAILURES = ("fatal", "timestep too small", "simulation interrupted")
 
-# A 10 ns step ceiling avoids "timestep too small" at fast_hot, seen with the default 25 ns.
-MAX_STEP = 10e-9
+# A 2 ns step ceiling avoids "timestep too small" at node inp on the extracted
+# netlist, which 10 ns did not (see the design notes).
+MAX_STEP = 2e-9
 
 
 def subcircuits(text):

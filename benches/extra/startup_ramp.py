@@ -31,7 +31,7 @@ def main():
         f"vsrc src 0 pwl(0 0 {ramp:.6g} {{vdd/2}})",
     ])
     name = f"startup_{args.ramp_us:g}us"
-    wave = simulate(name, body, VECTORS, stop, STEP, fixture_text=fixture, max_step=STEP)
+    wave = simulate(name, body, VECTORS, stop, STEP, fixture_text=fixture)
     t = wave["time"]
 
     # Final value over the last 20 us, then the 5 mV band from the end of the ramp

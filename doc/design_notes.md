@@ -171,4 +171,17 @@ Each item below was found by the kit's DRC deck or by LVS through `signoff run s
 
 ## Timestep too small on the extracted netlist
 
-The first runs of the follower on the extracted netlist stopped with "Timestep too small ... trouble with node inp" in 4 of the first 50 offset samples at tt (samples 11, 16, 47 and 48) and in one loop pass at slow_cold, 25 to 72 us into the run. The schematic never stopped this way. `inp` carries only the rhigh terminal capacitance and about 0.6 fF of wiring behind the 10 kOhm source, and Magic adds small couplings from it to `cmp` and to the floating rhigh bodies. Rerunning each failed deck with `abstol=1e-13`, with `method=trap`, or with a 2 ns step ceiling let every one of them finish. The sign-off options now add `abstol=1e-13` to `method=gear reltol=1e-4`, which tightens the solver rather than relaxing it.
+The first runs of the follower on the extracted netlist stopped with "Timestep too small ... trouble with node inp" in 4 of the first 50 offset samples at tt and in one loop pass at slow_cold, 25 to 120 us into the run. The schematic never stopped this way. `inp` carries only the rhigh terminal capacitance and about 0.6 fF of wiring behind the 10 kOhm source, and Magic adds couplings of a few aF from it to `cmp` and to the rhigh bodies.
+
+Each remedy below was tried on the offset deck of one extracted netlist over 36 fixed seeds (101 to 136) at tt, run by hand outside the sign-off flow.
+
+| remedy | runs stopped |
+|---|---|
+| none, 5 ns step ceiling | 4 of the first 50 sign-off samples |
+| `abstol=1e-13` in the sign-off options | 8 of the first 73 sign-off samples, other seeds than before |
+| rhigh next to `inp` written with `inp` as its first terminal | 6 of 36 |
+| couplings under 10 aF or under 0.1 fF left out | 1 of 36 |
+| `method=trap` | 1 of 36 |
+| 2 ns step ceiling | 0 of 36 |
+
+The ripple deck, which always ran with a 2 ns step, never stopped. Every follower deck and command bench now runs with a 2 ns step ceiling, which costs about 20 % more CPU time, and the sign-off options stay at `method=gear reltol=1e-4`.
