@@ -4,13 +4,13 @@ glow-follower is a biasless unity-gain buffer on IHP SG13G2 for the 10-bit conve
 
 ```
             rhigh summing network        chain P (gf_inv_in, gf_inv2, gf_inv x 2)
- inp --[R]--+-- xp ------------------------> p, pb ---+----> 2 x gf_nor2 -> 6 x gf_tristate --> out --+-- C_out 38 pF
+ inp --[R]--+-- xp ------------------------> p, pb ---+----> 2 x gf_nor2 -> 2 x gf_tristate --> out --+-- C_out 28.8 pF
  cmp --[R]--+                                          |                                            +-- 20 pF load
- cmp --[R]--+-- xn ------------------------> n, nb ---+----> 2 x gf_nor2 -> 2 x gf_tristate --> cmp --+-- C_cmp 5 pF
+ cmp --[R]--+-- xn ------------------------> n, nb ---+----> 2 x gf_nor2 -> 1 x gf_tristate --> cmp --+-- C_cmp 2 pF
  inn --[R]--+            chain N (matched)                                            (fed back to the network)
 ```
 
-The network forms `xp = (inp + cmp)/2` and `xn = (inn + cmp)/2`, and each chain squares its node against the trip point of its input inverter. The common-mode extractor closes a relay loop through `cmp`, which settles into a limit cycle of about 1.3 us at typical. A differential input shifts the two crossings of each cycle apart, and the output stage conducts for that interval, so the averaged circuit is a single-pole transconductor.
+The network forms `xp = (inp + cmp)/2` and `xn = (inn + cmp)/2`, and each chain squares its node against the trip point of its input inverter. The common-mode extractor closes a relay loop through `cmp`, which settles into a limit cycle of about 1 us at typical. A differential input shifts the two crossings of each cycle apart, and the output stage conducts for that interval, so the averaged circuit is a single-pole transconductor.
 
 ## Ports
 
@@ -71,16 +71,25 @@ The project needs these tools on the machine:
 | xschem | netlists the leaf cells |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models and xschem symbols |
 | Python 3.11 with numpy | the `glowmeasure` package and the post scripts |
+| Magic | draws the layout with the PDK's device generators, and extracts it inside `signoff` |
+| Netgen | LVS inside `signoff` |
+| KLayout with its Python module (`$PYTHON_EXE`) | adds the rhigh marker layers to the GDS, DRC inside `signoff`, and the layout plot |
 
 ## Usage
 
 | command | what it does |
 |---|---|
-| `make` | netlists the cells and runs the follow bench at typical |
-| `make test` | runs the measurement tests, then `signoff run` whole on each configuration in `signoff/` |
+| `make` | netlists the cells, draws the layout and runs the follow bench at typical on the extracted netlist |
+| `make test` | builds its venv with the test packages when it is missing, runs the measurement tests, then `signoff run` whole on each configuration in `signoff/` |
+| `make layout` | builds `build/layout/gf_buffer.gds` and the LVS schematic `build/lvs/gf_buffer.spice` |
+| `make layout-plot` | redraws `doc/layout.png` from the GDS |
 | `make bench BENCH=loop CORNER=slow_cold` | runs one bench at one corner |
 | `make blocks CORNER=tt` | runs the block benches that measure the design point |
-| `make crossings` | runs the loop and block benches at the crossings of the specification's ranges, outside CI |
+| `make crossings` | runs dc_gain, loop, ripple and the block benches at the corners of `signoff/extra/crossings.toml` and writes `doc/crossings.md`, outside CI |
+| `make mismatch` | runs the offset bench at tt with 300 fixed-seed mismatch samples (`SAMPLES`, on `JOBS` cores, default 4) and writes `doc/mismatch.md`, outside CI |
+| `make startup-ramps` | runs start-up after 1 us, 10 us and 1 ms supply ramps at slow_cold and writes `doc/startup.md`, outside CI |
+
+Each of the last three keeps its runs in `build/signoff/NAME/` and the output of `signoff sim` in `build/signoff/NAME.log`. It fails when a figure is missing, and its table still records the failures.
 
 `.ci/run` installs what the build needs and calls `make test`.
 
@@ -90,11 +99,12 @@ The project needs these tools on the machine:
 |---|---|
 | `cells/` | xschem leaf cells: `gf_inv_in`, `gf_inv2`, `gf_inv`, `gf_nor2`, `gf_tristate` |
 | `spice/` | hand-written levels: `gf_sum_network`, `gf_chain`, `gf_output_stage`, `gf_cm_extractor`, `gf_buffer` |
-| `benches/` | ngspice decks, post scripts and the command benches; `benches/blocks/` holds the block benches |
+| `layout/` | the Magic script that draws `gf_buffer`, the GDS layer step and the plot script |
+| `benches/` | ngspice decks, post scripts and the command benches; `benches/blocks/` holds the block benches, `benches/extra/` the runs outside CI |
 | `python/glowmeasure/` | measurement package (cycle averaging, tone gain and phase, two-level loop gain, ripple, settling) |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations (`follower.toml` of kind models, `gf_buffer.toml` of kind analog), the locked limits and the pending list; `signoff/extra/` holds the configurations run outside CI |
 | `tests/` | measurement tests, `tests/cases/` for inputs written here, `tests/faults/` for planted faults |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes, the tables of the runs outside CI and the layout plot |
 
 ## References
 
