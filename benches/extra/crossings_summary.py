@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from runlib import RunError, SimLog, bench_figures, write  # noqa: E402
+from runlib import RunError, SimLog, bench_figures, netlist_sentence, write  # noqa: E402
 
 # bench, figure and column heading
 COLUMNS = [
@@ -61,7 +61,7 @@ def main():
         entries = corners(args.config)
         folder = Path(args.folder)
         log = SimLog(folder.with_name(folder.name + ".log"))
-        netlist = log.netlist
+        netlist = netlist_sentence(folder, list(dict.fromkeys(bench for bench, _, _ in COLUMNS)))
     except RunError as error:
         print(f"crossings_summary: {error}", file=sys.stderr, flush=True)
         return 1
@@ -91,7 +91,7 @@ def main():
         "process corners. Each block's shortest bench runs once at each of them, with `dc_gain`, `loop` and "
         "`ripple` on the whole follower. A cell that reads failed gives the reason that the run printed.",
         "",
-        f"The figures come from {netlist}.",
+        netlist,
         "",
         "| corner | conditions | " + " | ".join(heading for _, _, heading in COLUMNS) + " |",
         "|---|---|" + "---|" * len(COLUMNS),

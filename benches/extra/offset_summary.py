@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from runlib import RunError, SimLog, bench_log, figures, write  # noqa: E402
+from runlib import RunError, SimLog, bench_log, figures, netlist_sentence, write  # noqa: E402
 
 BENCH = "offset"
 FIGURE = "offset_mv"
@@ -40,7 +40,7 @@ def samples(folder, corner):
     return sorted(found)
 
 
-def document(log, corner, records):
+def document(log, corner, records, netlist):
     offsets = np.array([offset for _, _, offset in records])
     worst = records[int(np.argmax(np.abs(offsets)))]
     mean, sigma = float(offsets.mean()), float(offsets.std(ddof=1))
@@ -52,7 +52,7 @@ def document(log, corner, records):
         f"Every sample draws the PDK's mismatch models at {corner} with its own fixed seed, so you get the same "
         "samples each time you run `make mismatch`.",
         "",
-        f"The figures come from {log.netlist}.",
+        netlist,
         "",
         "| figure | value |",
         "|---|---|",
@@ -108,7 +108,7 @@ def main():
         if len(records) < 2:
             raise RunError("a sigma needs at least two samples")
 
-        text, mean, sigma, worst = document(log, args.corner, records)
+        text, mean, sigma, worst = document(log, args.corner, records, netlist_sentence(folder, [BENCH]))
     except RunError as error:
         print(f"offset_summary: {error}", file=sys.stderr, flush=True)
         return 1

@@ -11,6 +11,7 @@ VALUE_LIST = re.compile(r"^\w+=[^,]+(, \w+=[^,]+)*$")
 ROW = re.compile(r"^row (\w+), (.+?): (.*)$")
 SOURCE = re.compile(r"^Not a sign-off\. (.*); runs in ")
 COMMAND = "command: "
+EXTRACTED = "extracted by Magic"
 REASON_LENGTH = 160
 
 
@@ -110,6 +111,31 @@ def bench_figures(folder, log, bench, point):
         return figures(bench_log(run)), ""
     except RunError as error:
         return {}, str(error)[:REASON_LENGTH]
+
+
+def bench_netlist(folder, bench):
+    """'the extracted layout' or 'the schematic': what every run of a bench simulated, read from its cells."""
+    runs = sorted((Path(folder) / "spec" / bench).glob("*/cells.spice"))
+    if not runs:
+        raise RunError(f"{folder}: no run of {bench} has its cells.spice")
+    kinds = {"the extracted layout" if EXTRACTED in run.read_text() else "the schematic" for run in runs}
+    if len(kinds) != 1:
+        raise RunError(f"{folder}: the runs of {bench} simulated different netlists")
+    return kinds.pop()
+
+
+def netlist_sentence(folder, benches):
+    """One sentence that says which netlist each bench simulated."""
+    groups = {}
+    for bench in benches:
+        groups.setdefault(bench_netlist(folder, bench), []).append(f"`{bench}`")
+    if len(groups) == 1:
+        return f"The figures come from {next(iter(groups))}."
+    parts = []
+    for netlist, names in groups.items():
+        listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+        parts.append(f"those of {listed} from {netlist}" if parts else f"The figures of {listed} come from {netlist}")
+    return ", and ".join(parts) + "."
 
 
 def write(path, text):

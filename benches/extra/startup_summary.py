@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from runlib import RunError, SimLog, bench_figures, write  # noqa: E402
+from runlib import RunError, SimLog, bench_figures, netlist_sentence, write  # noqa: E402
 
 # ramp, bench and the row that judges it
 RAMPS = [("1 us", "startup_1us", "startup_ramp_1us"), ("10 us", "startup", "startup"),
@@ -23,7 +23,7 @@ def main():
     try:
         folder = Path(args.folder)
         log = SimLog(folder.with_name(folder.name + ".log"))
-        netlist = log.netlist
+        netlist = netlist_sentence(folder, [bench for _, bench, _ in RAMPS])
     except RunError as error:
         print(f"startup_summary: {error}", file=sys.stderr, flush=True)
         return 1
@@ -52,7 +52,7 @@ def main():
         "`signoff/follower.toml` that CI runs, and the 1 us and 1 ms ramps are the benches of "
         "`signoff/extra/ramps.toml`, which run for 250 us after the ramp.",
         "",
-        f"The figures come from {netlist}, at {args.corner}.",
+        f"{netlist[:-1]}, at {args.corner}.",
         "",
         *(["A settle time of 0 means that `out` was inside the band when the ramp ended, because it tracked "
            "the ramp.", ""] if tracked else []),

@@ -24,39 +24,49 @@ The network forms `xp = (inp + cmp)/2` and `xn = (inn + cmp)/2`, and each chain 
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells and hand-written SPICE levels with estimated wire loads), in the follower with the 10 kOhm source and the 20 pF load, from the whole `signoff run signoff/follower.toml` that `make test` runs in CI (verdict SIGNOFF OPEN, because the model and some block budgets are still open). No layout has been drawn yet, so no figure is from an extracted netlist, and the specification asks for several of them on extracted transistors.
+Every row is taken in the follower with the 10 kOhm source and the 20 pF load. The extracted figures come from `signoff sim signoff/follower.toml` on the layout that `make layout` draws (Magic extraction, capacitance only), run at the three corners with a 2 ns step ceiling, and the offset sigma from the first 30 seeds of `make mismatch`, which are the seeds that CI uses. The schematic figures come from `signoff sim` runs of the same benches on the hand-written levels with estimated wire loads, made before C_out was split into four plates of the same total area and before the step ceiling fell from 10 ns to 2 ns.
 
-| row | limit | tt | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| follow error (mV) | at most 20 | 4.03 | 3.55 | 5.74 | met |
-| DC loop gain, two-level (dB) | at least 30 | 39.5 | 39.4 | 38.8 | met, schematic only |
-| GBW (kHz) | at least 20 | 97.0 | 73.5 | 124 | met, schematic only |
-| phase margin (deg) | at least 60 | 77.4 | 77.6 | 78.4 | met, schematic only |
-| phase margin, load disconnected (deg) | at least 60 | 70.7 | 71.7 | 71.2 | met |
-| offset sigma, 30 samples (mV) | at most 4 (stretch 2) | 3.66 | | | met, stretch missed, schematic only |
-| ripple at VDD/2 (mVpp) | at most 3 | 0.35 | 0.32 | 0.05 | met, schematic only |
-| ripple at VDD/2 +- 250 mV (mVpp) | at most 3 | 2.06 | 1.95 | 2.82 | met, schematic only |
-| power (uW) | at most 30 (stretch 10) | 4.82 | | | met |
-| start-up settling (us) | at most 200 | 10.1 | 14.7 | 7.3 | met |
-| THD of the model (%) | at most 1 | | | | model not built |
-| model GBW against transistors (%) | at most 15 | | | | model not built |
+| row | limit | tt extracted | tt schematic | slow_cold extracted | slow_cold schematic | fast_hot extracted | fast_hot schematic | status |
+|---|---|---|---|---|---|---|---|---|
+| follow error (mV) | at most 20 | 5.83 | 5.37 | 5.42 | 4.93 | 7.17 | 6.94 | met |
+| DC loop gain, two-level (dB) | at least 30 | 34.7 | 35.8 | 34.9 | 36.0 | 33.8 | 34.6 | met |
+| GBW (kHz) | at least 20 | 66.5 | 72.6 | 46.5 | 51.5 | 94.1 | 102 | met |
+| phase margin (deg) | at least 60 | 75.6 | 75.2 | 77.4 | 76.8 | 75.6 | 75.3 | met |
+| phase margin, load disconnected (deg) | at least 60 | 66.7 | 66.0 | 69.9 | 69.2 | 65.6 | 65.2 | met |
+| offset sigma, 30 samples (mV) | at most 4 (stretch 2) | 2.60 | 2.52 | | | | | met, stretch missed |
+| ripple at VDD/2 (mVpp) | at most 3 | 0.46 | 0.18 | 0.32 | 0.21 | 0.60 | 0.05 | met |
+| ripple at VDD/2 +- 250 mV (mVpp) | at most 3 | 1.80 | 1.58 | 1.89 | 1.66 | 1.88 | 1.58 | met |
+| power (uW) | at most 30 (stretch 10) | 7.17 | 6.99 | 2.94 | 2.85 | 17.7 | 17.3 | met at tt, stretch met at tt |
+| start-up settling (us) | at most 200 | 13.2 | 12.2 | 19.1 | 17.7 | 9.5 | 8.6 | met |
+| THD of the model (%) | at most 1 | | | | | | | model not built |
+| model GBW against transistors (%) | at most 15 | | | | | | | model not built |
 
-The block benches measure the design point on the same schematic. The figures below are from the same run, except the `node` figures, which no row uses and which come from `signoff sim` runs of that bench at each corner.
+Power is specified at tt only. The other corners are printed by the same bench and judged by no row.
+
+The block benches measure the design point on the hand-written levels with estimated wire loads, because the buffer is drawn as one flat cell. These figures are from the same `signoff sim` run as the extracted rows above.
 
 | figure | tt | slow_cold | fast_hot | budget |
 |---|---|---|---|---|
 | R, one leg (MOhm) | 2.74 | 3.64 | 1.86 | |
-| trip point V_T (V) | 0.574 | 0.498 | 0.662 | |
-| C_in at `xp` (fF) | 120 | 113 | 122 | about 100 |
-| tau_x (us) | 0.277 | 0.356 | 0.190 | 0.15 to 0.3 at typical |
-| t_d for 5 mV (ns) | 200 | 268 | 159 | at most 100, missed |
-| limit-cycle period T (us) | 1.25 | 1.67 | 0.92 | |
-| V_eff (mV) | 60.5 | 54.6 | 58.2 | |
-| Gm (uS) | 34.8 | 27.9 | 42.2 | |
-| dead zone (mV) | 0.19 | 0.41 | -0.29 | at most 0.3 at slow_cold, missed |
-| I_cm (uA) | 1.30 | 0.89 | 1.47 | at least 2.5 x network current |
+| trip point V_T (V) | 0.573 | 0.497 | 0.662 | |
+| C_in at `xp` (fF) | 353 | 324 | 400 | about 100 |
+| tau_x (us) | 0.60 | 0.74 | 0.45 | 0.15 to 0.3 at typical, exceeded |
+| t_d for 5 mV (ns) | 53.8 | 82.5 | 35.1 | at most 100 |
+| limit-cycle period T (us) | 1.03 | 1.40 | 0.72 | |
+| V_eff (mV) | 59.6 | 57.7 | 51.6 | |
+| Gm (uS) | 22.7 | 17.0 | 30.0 | |
+| dead zone (mV) | -0.01 | 0.10 | -0.05 | at most 0.3 at slow_cold |
+| I_cm (uA) | 1.28 | 0.89 | 1.46 | at least 2.5 x network current |
 | I_up at VDD/2 + 250 mV over VDD/2 | 0.75 | 0.77 | 0.74 | at least 0.85, missed |
-| I_dn at VDD/2 - 250 mV over VDD/2 | 0.69 | 0.69 | 0.70 | at least 0.85, missed |
+| I_dn at VDD/2 - 250 mV over VDD/2 | 0.70 | 0.69 | 0.71 | at least 0.85, missed |
+
+The input pair is twice the planned gate area for the offset, so C_in and tau_x are above their first budgets. The phase margin is still 65.6 deg or more with the load disconnected, and the two-level loop gain is 33.8 dB or more. The drive ratios stay open because a driver whose gate is pulled to the rail works in triode over the whole output range (see `doc/design_notes.md`).
+
+## Layout
+
+![gf_buffer layout](doc/layout.png)
+
+`layout/gf_buffer.tcl` draws the whole buffer as one cell of 120.2 um x 183.0 um (21,984 um2) with the PDK's device generators. The kit's KLayout DRC deck finds no error and LVS matches the schematic, both through `signoff run signoff/gf_buffer.toml`. The largest items are C_out (19,200 um2 of MIM in four plates), the summing network (about 6,600 um2, under the MIM), C_cmp (about 1,340 um2) and the tri-state and logic rows (about 2,700 um2 together). The MIM covers the circuit, which is wired on Metal1 to Metal4, and its Metal5 plate is on `vss`. `layout/README.md` describes the floorplan.
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 70 C, bcs). Open items are listed in `signoff/pending`, which CI prints.
 

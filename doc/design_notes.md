@@ -185,3 +185,7 @@ Each remedy below was tried on the offset deck of one extracted netlist over 36 
 | 2 ns step ceiling | 0 of 36 |
 
 The ripple deck, which always ran with a 2 ns step, never stopped. Every follower deck and command bench now runs with a 2 ns step ceiling, which costs about 20 % more CPU time, and the sign-off options stay at `method=gear reltol=1e-4`.
+
+## Loop gain and full-scale ripple at the hot, fast-resistor crossing
+
+`make crossings` on the extracted follower gave 29.8 dB of two-level loop gain and 3.73 mV of full-scale ripple at ss, 1.08 V, 70 C with rhigh and MIM at bcs, against 30 dB and 3 mV. At ss, 1.08 V, 0 C with bcs it gave 31.5 dB and 2.78 mV, and every other crossing met both with margin. This is the corner that the plan named as binding for the loop gain. R falls to about 0.68 of typical there, so A0 (about Gm R) drops, and the network's load current on `out` at full scale, 250 mV / (2R), grows by the same factor and deepens the droop between pulses. It was not mended in this release, and the case stays on the pending list with its figures. A larger R with the margin taken back through C_cmp, or a larger C_out with the drive raised in step, are the two directions to try first.
