@@ -105,17 +105,7 @@ def main():
                   "|---|---|---|"]
         lines += [f"| {row} | {status} | {text.replace('|', '/')} |" for row, status, text in log.rows]
         lines.append("")
-    lines += [
-        "## Run",
-        "",
-        f"The run finished at {log.date}. `make crossings` makes a new run and writes this file again. "
-        "The command was:",
-        "",
-        "```",
-        log.command,
-        "```",
-        "",
-    ]
+    lines += log.run_section("crossings")
     write(args.output, "\n".join(lines))
     if failed:
         print(f"crossings_summary: {failed} of {len(rows) * len(COLUMNS)} figures are missing", file=sys.stderr,

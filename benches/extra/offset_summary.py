@@ -69,17 +69,7 @@ def document(log, corner, records, netlist):
         lines += ["signoff sim judged the offset rows as follows.", "", "| row | status | figure |", "|---|---|---|"]
         lines += [f"| {name} | {status} | {text} |" for name, status, text in log.rows]
         lines.append("")
-    lines += [
-        "## Run",
-        "",
-        f"The run finished at {log.date}. `make mismatch` makes a new run and writes this file again. "
-        "The command was:",
-        "",
-        "```",
-        log.command,
-        "```",
-        "",
-    ]
+    lines += log.run_section("mismatch")
     return "\n".join(lines), mean, sigma, worst
 
 

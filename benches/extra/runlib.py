@@ -87,6 +87,12 @@ class SimLog:
             return "the netlists that the configuration names for the drawn blocks"
         raise RunError(f"{self.path}: cannot tell the netlists from {self.source!r}")
 
+    def run_section(self, target):
+        """The closing section of a run table: when the run finished and the command that made it."""
+        return ["## Run", "",
+                f"The run finished at {self.date}. `make {target}` makes a new run and writes this file again. "
+                "The command was:", "", "```", self.command, "```", ""]
+
     def fault(self, bench, point):
         """The fault that signoff sim printed for a run, or '' where it printed figures."""
         text = self.summaries.get((bench, point))

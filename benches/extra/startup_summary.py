@@ -60,15 +60,7 @@ def main():
         "|---|---|---|---|",
         *table,
         "",
-        "## Run",
-        "",
-        f"The run finished at {log.date}. `make startup-ramps` makes a new run and writes this file again. "
-        "The command was:",
-        "",
-        "```",
-        log.command,
-        "```",
-        "",
+        *log.run_section("startup-ramps"),
     ]
     write(args.output, "\n".join(lines))
     if failed:

@@ -33,7 +33,7 @@ Every row is taken in the follower with the 10 kOhm source and the 20 pF load. T
 | GBW (kHz) | at least 20 | 66.5 | 72.6 | 46.5 | 51.5 | 94.1 | 102 | met |
 | phase margin (deg) | at least 60 | 75.6 | 75.2 | 77.4 | 76.8 | 75.6 | 75.3 | met |
 | phase margin, load disconnected (deg) | at least 60 | 66.7 | 66.0 | 69.9 | 69.2 | 65.6 | 65.2 | met |
-| offset sigma, 30 samples (mV) | at most 4 (stretch 2) | 2.60 | 2.52 | | | | | met, stretch missed |
+| offset sigma, 30 samples (mV) | at most 4 (stretch 2) | 2.60 | 2.52 | | | | | met, stretch missed; 2.52 over 300 extracted samples (`doc/mismatch.md`) |
 | ripple at VDD/2 (mVpp) | at most 3 | 0.46 | 0.18 | 0.32 | 0.21 | 0.60 | 0.05 | met |
 | ripple at VDD/2 +- 250 mV (mVpp) | at most 3 | 1.80 | 1.58 | 1.89 | 1.66 | 1.88 | 1.58 | met |
 | power (uW) | at most 30 (stretch 10) | 7.17 | 6.99 | 2.94 | 2.85 | 17.7 | 17.3 | met at tt, stretch met at tt |
