@@ -10,16 +10,19 @@ PYTHON ?= $(VENV)/bin/python
 
 include mk/cells.mk
 include mk/layout.mk
+include mk/kit_rules.mk
 include mk/runs.mk
+include mk/model.mk
+include mk/plots.mk
 
 .PHONY: all test pytest signoff blocks bench clean
 
 # follow bench at typical
-all: cells layout
+all: cells layout model
 	signoff sim signoff/follower.toml follow --corner tt --out build/signoff/make_follow
 
-# unit tests, then every sign-off configuration whole
-test: pytest signoff
+# unit tests, the kit rules, then every sign-off configuration whole
+test: pytest kit-rules signoff
 
 pytest: $(VENV)/.installed
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
@@ -29,11 +32,11 @@ $(VENV)/.installed: pyproject.toml
 	@echo "installing the Python packages into $(VENV)"
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --quiet --upgrade pip
-	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
+	$(VENV)/bin/python -m pip install --quiet -e '.[test,plots]'
 	@touch $@
 
 # Both configurations read the drawn buffer's GDS and LVS schematic from build/.
-signoff: cells layout
+signoff: cells layout model
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
@@ -41,11 +44,11 @@ signoff: cells layout
 	done
 
 # block design point at one corner
-blocks: cells layout
+blocks: cells layout model
 	signoff sim signoff/follower.toml $(BLOCKS) --corner $(CORNER) --out build/signoff/blocks_$(CORNER)
 
 # one bench at one corner, for example make bench BENCH=loop CORNER=slow_cold
-bench: cells layout
+bench: cells layout model
 	signoff sim signoff/follower.toml $(BENCH) --corner $(CORNER) --out build/signoff/$(BENCH)_$(CORNER)
 
 clean:

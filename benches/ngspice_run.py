@@ -87,42 +87,66 @@ def header():
     return "\n".join(lines)
 
 
-def simulate(name, body, vectors, tstop, tstep, loaded=True, fixture_text=None, max_step=MAX_STEP):
-    """Write NAME.sp in the run folder, run ngspice on one thread and read NAME.txt back.
+def write_spiceinit(osdi=()):
+    """Write the run folder's .spiceinit from the PDK's own, with more OSDI files to load."""
+    # Use the PDK's own spiceinit, because the caller's PDK setting may name another kit
+    source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    lines = [source.read_text()]
+    for path in osdi:
+        if not Path(path).is_file():
+            raise gm.MeasureError(f"{path} is missing, run make model")
+        lines.append(f"osdi '{Path(path).resolve()}'")
+    (run_dir() / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    The deck holds the follower fixture unless fixture_text gives another one.
-    """
+
+def run_ngspice(name, text):
+    """Write NAME.sp in the run folder, run ngspice on one thread and return its log."""
     folder = run_dir()
     deck = folder / f"{name}.sp"
-    data = folder / f"{name}.txt"
     log = folder / f"{name}.log"
-    data.unlink(missing_ok=True)
+    deck.write_text(text)
 
-    # Print the stop time to nine digits, because at six it can fall short of tstop by more than the end check allows
-    deck.write_text("\n".join([
-        f"* {name}", header(), fixture(loaded) if fixture_text is None else fixture_text, body,
-        ".control", "set num_threads=1", "save " + " ".join(vectors),
-        f"tran {tstep:.4g} {tstop:.9g} 0 {min(tstep, max_step):.4g} uic",
-        "set wr_singlescale", "set wr_vecnames",
-        f"wrdata {data.name} " + " ".join(vectors),
-        ".endc", ".end", ""]))
-
-    # Use the PDK's own spiceinit, because the caller's PDK setting may name another kit
-    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     if not (folder / ".spiceinit").exists():
-        (folder / ".spiceinit").write_text(spiceinit.read_text())
-    print(f"{name}: running ngspice to {tstop * 1e6:.1f} us", flush=True)
+        write_spiceinit()
     with open(log, "w") as stream:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=dict(os.environ, PDK="ihp-sg13g2"),
                                 stdout=stream, stderr=subprocess.STDOUT)
 
-    # Fail on an error line, a failure word or a run cut short
+    # Fail on an error line, a failure word or a non-zero exit
     text = log.read_text()
     problems = [line.strip() for line in text.splitlines() if line.strip().lower().startswith("error")]
     problems += [word for word in FAILURES if word in text.lower()]
     if result.returncode != 0 or problems:
         detail = problems[0] if problems else f"exit code {result.returncode}"
         raise gm.MeasureError(f"ngspice failed on {deck} ({detail}), see {log.name}")
+    return text
+
+
+def run_deck(name, body, commands, fixture_text):
+    """Run a deck of the sign-off header, a fixture and a body with the given .control commands; return the log."""
+    print(f"{name}: running ngspice ({'; '.join(commands)})", flush=True)
+    return run_ngspice(name, "\n".join([
+        f"* {name}", header(), fixture_text, body,
+        ".control", "set num_threads=1", *commands, ".endc", ".end", ""]))
+
+
+def simulate(name, body, vectors, tstop, tstep, loaded=True, fixture_text=None, max_step=MAX_STEP):
+    """Run a transient of NAME.sp in the run folder and read NAME.txt back.
+
+    The deck holds the follower fixture unless fixture_text gives another one.
+    """
+    data = run_dir() / f"{name}.txt"
+    data.unlink(missing_ok=True)
+
+    # Print the stop time to nine digits, because at six it can fall short of tstop by more than the end check allows
+    print(f"{name}: running ngspice to {tstop * 1e6:.1f} us", flush=True)
+    run_ngspice(name, "\n".join([
+        f"* {name}", header(), fixture(loaded) if fixture_text is None else fixture_text, body,
+        ".control", "set num_threads=1", "save " + " ".join(vectors),
+        f"tran {tstep:.4g} {tstop:.9g} 0 {min(tstep, max_step):.4g} uic",
+        "set wr_singlescale", "set wr_vecnames",
+        f"wrdata {data.name} " + " ".join(vectors),
+        ".endc", ".end", ""]))
     wave = gm.read_wrdata(data, names=["time", *vectors])
     if wave["time"][-1] < tstop * (1 - 1e-6):
         raise gm.MeasureError(f"{name}: the run stopped at {wave['time'][-1]:.6g} s of {tstop:.6g} s")

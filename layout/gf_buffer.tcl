@@ -383,13 +383,17 @@ proc row_draw {row} {
                     via 2 $cx $ty
                     dict lappend pads $net $cx
                 }
-                # Widen the pad of a contact that only has a via, away from
-                # the gate, to meet the metal1 minimum area.
-                if {$net ni {vss vdd} && $turn} {
+                # Widen the pad of a short contact that only has a via, away
+                # from the gate, to meet the metal1 minimum area. A long pad
+                # stays narrow, because over 0.3 um wide it would need 0.22 um
+                # to the pad across the gate.
+                set pad_area [expr {($cx2 - $cx1 + 0.1) * ($cy2 - $cy1 + 0.1)}]
+                if {$net in {vss vdd} || $pad_area >= 0.09} {
+                } elseif {$turn} {
                     set outward [expr {($type eq "nmos") == ($side eq "left") ? 0.25 : -0.25}]
                     rect metal1 [expr {$cx1 - 0.05}] [expr {min($cy1 - 0.05, $cy1 - 0.05 + $outward)}] \
                         [expr {$cx2 + 0.05}] [expr {max($cy2 + 0.05, $cy2 + 0.05 + $outward)}]
-                } elseif {$net ni {vss vdd}} {
+                } else {
                     set outward [expr {$side eq "left" ? -0.25 : 0.25}]
                     rect metal1 [expr {min($cx1 - 0.05, $cx1 - 0.05 + $outward)}] [expr {$cy1 - 0.05}] \
                         [expr {max($cx2 + 0.05, $cx2 + 0.05 + $outward)}] [expr {$cy2 + 0.05}]
@@ -795,14 +799,17 @@ foreach row $tri_rows {
     row_place $row 0
     set tri_height [expr {$tri_height + [row_height $row]}]
 }
-set y [expr {max(3.0, $y_decoder - 0.2 - $tri_height)}]
+# The tri-state rows stand 0.3 um under the decoder row, because the two 0.6 um
+# vss rails face each other over the whole row and wide Metal1 needs 0.22 um.
+set row_gap 0.3
+set y [expr {max(3.0, $y_decoder - $row_gap - $tri_height)}]
 foreach row $tri_rows {
     row_place $row $y
     set y [expr {$y + [row_height $row]}]
 }
 set y_tri_top $y
-if {$y_tri_top + 0.2 > $y_decoder} {
-    set y_decoder [expr {$y_tri_top + 0.2}]
+if {$y_tri_top + $row_gap > $y_decoder} {
+    set y_decoder [expr {$y_tri_top + $row_gap}]
     set y_logic [expr {$y_decoder + $decoder_height}]
 }
 row_place decoder $y_decoder

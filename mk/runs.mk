@@ -1,5 +1,7 @@
 # Long runs outside CI
 
+comma := ,
+
 JOBS ?= 4
 RUNS_DIR := build/signoff
 
@@ -12,14 +14,14 @@ define run_logged
 	$(1) 2>&1 | tee -a $(2)
 endef
 
-.PHONY: mismatch startup-ramps crossings
+.PHONY: mismatch startup-ramps crossings linearity
 
 # offset under fixed-seed mismatch at tt
 SAMPLES ?= 300
 MISMATCH_RUN = signoff sim signoff/follower.toml offset --corner tt --samples $(SAMPLES) -j $(JOBS) --out $(RUNS_DIR)/mismatch
 MISMATCH_DOC ?= doc/mismatch.md
 
-mismatch: cells layout
+mismatch: cells layout model
 	$(call run_logged,$(MISMATCH_RUN),$(RUNS_DIR)/mismatch.log)
 	python3 benches/extra/offset_summary.py $(RUNS_DIR)/mismatch --samples $(SAMPLES) --output $(MISMATCH_DOC)
 
@@ -27,7 +29,7 @@ mismatch: cells layout
 STARTUP_RUN = signoff sim signoff/extra/ramps.toml startup_1us startup startup_1ms --corner slow_cold -j $(JOBS) --out $(RUNS_DIR)/startup_ramps
 STARTUP_DOC ?= doc/startup.md
 
-startup-ramps: cells layout
+startup-ramps: cells layout model
 	$(call run_logged,$(STARTUP_RUN),$(RUNS_DIR)/startup_ramps.log)
 	python3 benches/extra/startup_summary.py $(RUNS_DIR)/startup_ramps --corner slow_cold --output $(STARTUP_DOC)
 
@@ -38,7 +40,16 @@ CROSSING_BENCHES ?= dc_gain loop ripple $(BLOCKS)
 CROSSINGS_RUN = signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out $(RUNS_DIR)/crossings
 CROSSINGS_DOC ?= doc/crossings.md
 
-crossings: cells layout
+crossings: cells layout model
 	@test -n "$(CROSSINGS)" || { echo "no crossing corner in $(CROSSINGS_CONFIG)" >&2; exit 1; }
 	$(call run_logged,$(CROSSINGS_RUN),$(RUNS_DIR)/crossings.log)
 	python3 benches/extra/crossings_summary.py $(RUNS_DIR)/crossings --config $(CROSSINGS_CONFIG) --output $(CROSSINGS_DOC)
+
+# THD of the averaged model against amplitude and frequency at each corner
+LINEARITY_CORNERS ?= tt,slow_cold,fast_hot
+LINEARITY_RUN = signoff sim signoff/extra/linearity.toml linearity --corner $(LINEARITY_CORNERS) -j $(JOBS) --out $(RUNS_DIR)/linearity
+LINEARITY_DOC ?= doc/linearity.md
+
+linearity: cells layout model
+	$(call run_logged,$(LINEARITY_RUN),$(RUNS_DIR)/linearity.log)
+	python3 benches/extra/linearity_summary.py $(RUNS_DIR)/linearity --corners $(subst $(comma), ,$(LINEARITY_CORNERS)) --output $(LINEARITY_DOC)

@@ -95,3 +95,21 @@ def gain_phase(t, out, vd, freq, t0, t1):
         raise MeasureError(f"out holds no tone at {freq!r} Hz, the phase is undefined")
     ratio = output_tone / input_tone
     return abs(ratio), wrap_phase(math.degrees(math.atan2(ratio.imag, ratio.real)))
+
+
+def thd_percent(t, y, freq, t0, t1, harmonics=range(2, 10)):
+    """Return the total harmonic distortion of y in percent of its fundamental.
+
+    Each harmonic is taken with tone() over the same window, which must hold a
+    whole number of periods of freq. THD is the root sum of squares of the
+    harmonics over the fundamental.
+    """
+    orders = [int(order) for order in harmonics]
+    if not orders or min(orders) < 2:
+        raise MeasureError(f"harmonic orders must be 2 or more, got {orders}")
+    fundamental = abs(tone(t, y, freq, t0, t1))
+    swing = float(np.ptp(np.asarray(y, dtype=float)))
+    if fundamental <= 1e-6 * swing or fundamental == 0.0:
+        raise MeasureError(f"y holds no tone at {freq!r} Hz, the distortion is undefined")
+    power = sum(abs(tone(t, y, order * freq, t0, t1)) ** 2 for order in orders)
+    return 100.0 * math.sqrt(power) / fundamental

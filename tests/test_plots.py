@@ -1,0 +1,364 @@
+"""Datasheet plot tests"""
+
+import importlib.util
+import math
+import struct
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "extra" / "plots.py"
+
+spec = importlib.util.spec_from_file_location("datasheet_plots", SCRIPT)
+plots = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(plots)
+RunError = plots.RunError
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+FUNDAMENTAL = 100.0
+HARMONICS_DB = {2: -50.0, 3: -40.0, 5: -66.0, 9: -80.0}
+WINDOW = (0.02, 0.06)
+UNITY = 60e3
+SETTLE_US = 3.0 * math.log(10.0)
+EXTRACTED = "* The cells of bench x\n* gf_buffer, extracted by Magic\n"
+
+
+def write_wrdata(path, columns):
+    """Write columns {name: array} as ngspice wrdata does with wr_singlescale and wr_vecnames."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    lines = [" " + " ".join(f"{name:<16}" for name in names)]
+    lines += [" " + " ".join(f"{value: .10e}" for value in row) for row in table]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def png_size(path):
+    header = path.read_bytes()[:24]
+    assert header[:8] == b"\x89PNG\r\n\x1a\n"
+    return struct.unpack(">II", header[16:24])
+
+
+# model run with known harmonics
+
+
+def model_run(root, corner="tt", source_peak=0.25, window=WINDOW, lines=None, garble=False):
+    folder = root / "spec" / "model" / corner
+    t = np.linspace(0.0, 0.065, 26001)
+    omega = 2 * np.pi * FUNDAMENTAL
+    peak = 0.249
+    out = 0.6 + peak * np.sin(omega * t - 0.01) + 0.05 * np.exp(-t / 1e-3)
+    for order, level in HARMONICS_DB.items():
+        out += peak * 10 ** (level / 20) * np.sin(order * omega * t + 0.3 * order)
+    write_wrdata(folder / "thd.txt", {"time": t, "v(src)": 0.6 + source_peak * np.sin(omega * t), "v(out)": out})
+    if garble:
+        text = (folder / "thd.txt").read_text().splitlines()
+        text[500] = text[500].rsplit(" ", 1)[0] + " 6.0000000000e-0x"
+        (folder / "thd.txt").write_text("\n".join(text) + "\n")
+    if lines is None:
+        lines = [f"thd_window_start_s = {window[0]}", f"thd_window_stop_s = {window[1]}"]
+    (folder / "command.log").write_text("model: running ngspice\n" + "\n".join(lines) + "\n")
+    (folder / "command.log.cmd").write_text("cd . && python3 benches/model.py\n")
+    return folder
+
+
+def expected_thd():
+    return 100 * math.sqrt(sum(10 ** (level / 10) for level in HARMONICS_DB.values()))
+
+
+def test_harmonic_levels_of_known_signal(tmp_path):
+    model_run(tmp_path)
+    result = plots.read_thd(tmp_path, "tt")
+    for order in range(1, 10):
+        level = result["levels"][order - 1]
+        if order == 1:
+            assert level == 0.0
+        elif order in HARMONICS_DB:
+            assert level == pytest.approx(HARMONICS_DB[order], abs=0.01)
+        else:
+            assert level < -120
+    assert result["thd"] == pytest.approx(expected_thd(), rel=1e-3)
+
+
+def test_thd_agrees_with_the_bench(tmp_path):
+    model_run(tmp_path, lines=["thd_window_start_s = 0.02", "thd_window_stop_s = 0.06",
+                               f"thd_pct = {expected_thd():.4g}"])
+    assert plots.read_thd(tmp_path, "tt")["thd"] == pytest.approx(expected_thd(), rel=1e-3)
+
+
+def test_thd_disagrees_with_the_bench(tmp_path):
+    model_run(tmp_path, lines=["thd_window_start_s = 0.02", "thd_window_stop_s = 0.06",
+                               f"thd_pct = {2 * expected_thd():.4g}"])
+    with pytest.raises(RunError, match=r"command\.log: thd_pct is printed as"):
+        plots.read_thd(tmp_path, "tt")
+
+
+def test_thd_window_of_partial_periods(tmp_path):
+    model_run(tmp_path, window=(0.02, 0.0605))
+    with pytest.raises(RunError, match=r"thd\.txt: .*not a whole number"):
+        plots.read_thd(tmp_path, "tt")
+
+
+def test_thd_window_line_missing(tmp_path):
+    model_run(tmp_path, lines=["thd_window_start_s = 0.02"])
+    with pytest.raises(RunError, match=r"command\.log: no 'thd_window_stop_s = \.\.\.' line"):
+        plots.read_thd(tmp_path, "tt")
+
+
+def test_thd_window_line_garbled(tmp_path):
+    model_run(tmp_path, lines=["thd_window_start_s = 0.02", "thd_window_stop_s = 60 ms"])
+    with pytest.raises(RunError, match=r"command\.log:3: cannot parse"):
+        plots.read_thd(tmp_path, "tt")
+
+
+def test_thd_waveform_missing(tmp_path):
+    folder = model_run(tmp_path)
+    (folder / "thd.txt").unlink()
+    with pytest.raises(RunError, match=r"thd\.txt: waveform file not found"):
+        plots.read_thd(tmp_path, "tt")
+
+
+def test_thd_waveform_garbled(tmp_path):
+    model_run(tmp_path, garble=True)
+    with pytest.raises(RunError, match=r"thd\.txt:501: column 3 is not a number"):
+        plots.read_thd(tmp_path, "tt")
+
+
+def test_thd_source_amplitude_checked(tmp_path):
+    model_run(tmp_path, source_peak=0.2)
+    with pytest.raises(RunError, match=r"v\(src\) holds 200\.0 mV"):
+        plots.read_thd(tmp_path, "tt")
+
+
+def test_thd_corner_missing(tmp_path):
+    model_run(tmp_path, "tt")
+    with pytest.raises(RunError, match=r"model/slow_cold is missing"):
+        plots.read_thd(tmp_path, "slow_cold")
+
+
+# loop run with a known crossing
+
+
+def loop_gain(freq):
+    """A loop gain that falls as 1/f and loses 20 deg a decade, -105 deg at UNITY."""
+    return UNITY / freq, -105.0 - 20.0 * math.log10(freq / UNITY)
+
+
+def loop_run(root, corner="tt", skew=None, drop=None, tone_line=None, figures=True):
+    folder = root / "spec" / "loop" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(EXTRACTED)
+    lines = []
+    for factor in (0.7, 1.0, 1.4):
+        name = f"point_{factor:.1f}"
+        freq = float(f"{UNITY * factor:.6g}")
+        magnitude, phase = loop_gain(freq)
+        vd_peak = 0.015
+        delay = 30e-6
+        (folder / f"{name}.sp").write_text(
+            f"* {name}\nvdc mid 0 pwl(0 0 10u {{vdd/2}})\nvsig src mid sin(0 0.02 {freq:.6g} {delay:.6g})\n.end\n")
+        t = np.linspace(0.0, delay + 4.05 / freq, 2401)
+        omega = 2 * np.pi * freq
+        vd = vd_peak * np.sin(omega * t)
+        out = 0.6 + magnitude * vd_peak * np.sin(omega * t + math.radians(phase))
+        write_wrdata(folder / f"{name}.txt", {"time": t, "v(inp)": out + vd, "v(out)": out})
+        if skew and name in skew:
+            magnitude += skew[name]
+        lines.append(f"{name}: {freq / 1e3:.2f} kHz, source 20.00 mV, |vD| {vd_peak * 1e3:.2f} mV, "
+                     f"|L| {magnitude:.4f}, phase {phase:.2f} deg")
+    if tone_line:
+        lines[1] = tone_line
+    if figures:
+        lines += [f"gbw_khz = {UNITY / 1e3:.4g}", "phase_margin_deg = 75"]
+    (folder / "command.log").write_text("\n".join(lines) + "\n")
+    (folder / "command.log.cmd").write_text("cd . && python3 benches/loop.py\n")
+    if drop:
+        (folder / drop).unlink()
+    return folder
+
+
+def test_loop_points_measured_again(tmp_path):
+    loop_run(tmp_path)
+    result = plots.read_loop(tmp_path, "tt")
+    assert result["gbw"] == pytest.approx(UNITY, rel=1e-5)
+    assert result["margin"] == pytest.approx(75.0, abs=1e-3)
+    for freq, magnitude, phase in zip(result["freqs"], result["magnitudes"], result["phases"]):
+        assert magnitude == pytest.approx(loop_gain(freq)[0], rel=1e-4)
+        assert phase == pytest.approx(loop_gain(freq)[1], abs=0.01)
+
+
+def test_loop_log_disagrees(tmp_path):
+    loop_run(tmp_path, skew={"point_1.0": 0.01})
+    with pytest.raises(RunError, match=r"command\.log: point_1\.0 \|L\| is printed as"):
+        plots.read_loop(tmp_path, "tt")
+
+
+def test_loop_waveform_missing(tmp_path):
+    loop_run(tmp_path, drop="point_1.4.txt")
+    with pytest.raises(RunError, match=r"point_1\.4\.txt is missing"):
+        plots.read_loop(tmp_path, "tt")
+
+
+def test_loop_deck_missing(tmp_path):
+    loop_run(tmp_path, drop="point_0.7.sp")
+    with pytest.raises(RunError, match=r"point_0\.7\.sp is missing"):
+        plots.read_loop(tmp_path, "tt")
+
+
+def test_loop_tone_line_garbled(tmp_path):
+    loop_run(tmp_path, tone_line="point_1.0: 60.00 kHz, source 20.00 mV, |vD| 15.00 mV, |L| one, phase -105 deg")
+    with pytest.raises(RunError, match=r"command\.log:2: cannot parse the tone line"):
+        plots.read_loop(tmp_path, "tt")
+
+
+def test_loop_figures_missing(tmp_path):
+    loop_run(tmp_path, figures=False)
+    with pytest.raises(RunError, match=r"command\.log: no 'gbw_khz = \.\.\.' line"):
+        plots.read_loop(tmp_path, "tt")
+
+
+# start-up run with a known settling time
+
+
+def startup_run(root, corner="tt", settle_us=SETTLE_US, vdd="1.2", second_vdd=None):
+    folder = root / "spec" / "startup" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(EXTRACTED)
+    (folder / "run.sp").write_text("\n".join([
+        f"* run at {corner}, {vdd} V, 27 C", f".param vdd={vdd}", "vdd vdd 0 pwl(0 0 10u {vdd})",
+        "tran 5n 100u 0 2n uic", f".param vdd={second_vdd or vdd}", ".end", ""]))
+    t = np.linspace(0.0, 100e-6, 10001)
+    out = np.where(t < 10e-6, 0.55 * t / 10e-6, 0.6 - 0.05 * np.exp(-(t - 10e-6) / 3e-6))
+    write_wrdata(folder / "startup.txt", {"time": t, "v(out)": out, "v(xdut.xp)": 0.3 + 0.01 * np.sin(2e6 * np.pi * t)})
+    (folder / "post.log").write_text(f"final 0.600000 V over 20 cycles\nsettle_us = {settle_us:.4g}\n")
+    (folder / "post.log.cmd").write_text("cd . && python3 benches/startup.py\n")
+    return folder
+
+
+def test_supply_ramp_read_from_deck(tmp_path):
+    folder = startup_run(tmp_path, "slow_cold", vdd="1.08")
+    conditions, ramp = plots.supply_ramp(folder / "run.sp")
+    assert conditions == "slow_cold, 1.08 V, 27 C"
+    assert ramp == [(0.0, 0.0), (pytest.approx(10e-6), 1.08)]
+
+
+def test_supply_parameters_disagree(tmp_path):
+    folder = startup_run(tmp_path, second_vdd="1.32")
+    with pytest.raises(RunError, match=r"run\.sp: found 2 different \.param vdd values"):
+        plots.supply_ramp(folder / "run.sp")
+
+
+def test_startup_settling_measured_again(tmp_path):
+    startup_run(tmp_path)
+    result = plots.read_startup(tmp_path, "tt")
+    assert result["final"] == pytest.approx(0.6, abs=1e-9)
+    assert result["settle"] * 1e6 == pytest.approx(SETTLE_US, rel=1e-3)
+    assert result["ramp_end"] == pytest.approx(10e-6)
+
+
+def test_startup_log_disagrees(tmp_path):
+    startup_run(tmp_path, settle_us=9.0)
+    with pytest.raises(RunError, match=r"post\.log: settle_us is printed as 9"):
+        plots.read_startup(tmp_path, "tt")
+
+
+def test_startup_waveform_garbled(tmp_path):
+    folder = startup_run(tmp_path)
+    lines = (folder / "startup.txt").read_text().splitlines()
+    lines[10] = lines[10] + " 0.5"
+    (folder / "startup.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(RunError, match=r"startup\.txt:11: 4 columns, header has 3"):
+        plots.read_startup(tmp_path, "tt")
+
+
+# offset samples
+
+
+OFFSETS = [-3.32, 1.25, 0.4, -0.75, 2.1]
+
+
+def mismatch_run(root, offsets=OFFSETS, sigma=None):
+    for index, offset in enumerate(offsets, 1):
+        folder = root / "spec" / "offset" / f"tt_sample_{index}"
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(EXTRACTED)
+        (folder / "run.sp").write_text(f"* run at tt\n.option seed={index} method=gear\n.end\n")
+        (folder / "post.log").write_text(f"averaged over 12 cycles\noffset_mv = {offset:.4g}\n")
+        (folder / "post.log.cmd").write_text("cd . && python3 benches/offset.py\n")
+    value = np.std(offsets, ddof=1) if sigma is None else sigma
+    (root / "spec" / "values.csv").write_text(
+        f"row,where,value,unit,netlist\noffset_sigma,\"tt, sigma of {len(offsets)} samples\",{value},mV,configured\n")
+
+
+def test_offset_samples_read(tmp_path):
+    mismatch_run(tmp_path)
+    result = plots.read_offset(tmp_path, "tt", len(OFFSETS))
+    assert result["mean"] == pytest.approx(np.mean(OFFSETS))
+    assert result["sigma"] == pytest.approx(np.std(OFFSETS, ddof=1))
+
+
+def test_offset_sample_count(tmp_path):
+    mismatch_run(tmp_path)
+    with pytest.raises(RunError, match=r"5 offset samples at tt, 300 expected"):
+        plots.read_offset(tmp_path, "tt", 300)
+
+
+def test_offset_sample_without_figure(tmp_path):
+    mismatch_run(tmp_path)
+    (tmp_path / "spec" / "offset" / "tt_sample_3" / "post.log").write_text("averaged over 12 cycles\n")
+    with pytest.raises(RunError, match=r"tt_sample_3: the post script printed no offset_mv"):
+        plots.read_offset(tmp_path, "tt", len(OFFSETS))
+
+
+def test_offset_sigma_disagrees(tmp_path):
+    mismatch_run(tmp_path, sigma=3.0)
+    with pytest.raises(RunError, match=r"values\.csv: offset_sigma \(mV\) is printed as 3"):
+        plots.read_offset(tmp_path, "tt", len(OFFSETS))
+
+
+# whole script
+
+
+def whole_run(root):
+    run, mismatch = root / "run", root / "mismatch"
+    for corner in CORNERS:
+        loop_run(run, corner)
+        startup_run(run, corner)
+        model_run(run, corner)
+    mismatch_run(mismatch)
+    return run, mismatch
+
+
+def arguments(run, mismatch, output, *names):
+    return ["--run", str(run), "--mismatch", str(mismatch), "--output", str(output),
+            "--samples", str(len(OFFSETS)), *names]
+
+
+def test_every_plot_drawn(tmp_path, capsys):
+    run, mismatch = whole_run(tmp_path)
+    output = tmp_path / "plots"
+    assert plots.main(arguments(run, mismatch, output)) == 0
+    for name in plots.FIGURES:
+        path = output / f"{name}.png"
+        assert png_size(path) == (800, 500)
+        assert path.stat().st_size < 100_000
+    assert not list(output.glob("*.partial.png"))
+    printed = capsys.readouterr().out
+    assert f"wrote {output / 'thd.png'}" in printed
+    assert f"read {run / 'spec' / 'model' / 'fast_hot'}" in printed
+
+
+def test_no_plot_drawn_when_a_run_is_missing(tmp_path, capsys):
+    run, mismatch = whole_run(tmp_path)
+    (run / "spec" / "startup" / "fast_hot" / "startup.txt").unlink()
+    output = tmp_path / "plots"
+    assert plots.main(arguments(run, mismatch, output, "loop", "startup")) == 1
+    assert not output.exists()
+    assert "fast_hot/startup.txt: waveform file not found" in capsys.readouterr().err
+
+
+def test_unknown_figure_refused(tmp_path):
+    with pytest.raises(SystemExit):
+        plots.main(["--output", str(tmp_path), "bode"])
