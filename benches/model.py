@@ -24,6 +24,8 @@ DRIVE_SETTLE = 20e-6
 DRIVE_LEVEL = 2e-6
 DRIVE_WINDOW = (0.6e-6, 1.9e-6)
 DRIVE_SETTLED = 0.005
+TRIP_RAMP = 0.2
+TRIP_RATE = 10e3
 
 # CM-loop staircase in vD, out held at VDD/2
 CM_LEVELS_MV = [0, 2, -2, 5, -5, 10, -10, 20, -20]
@@ -114,6 +116,7 @@ def cmp_capacitance():
 # output stage currents with the state held
 
 def drive_body(vdd):
+    """Out held at each level in state 10, then in 01, then a slow common-mode ramp in 10 for the trip point."""
     points, time = [f"0 {vdd / 2 + DRIVE_LEVELS[0][1]:.6g}"], 2e-6
     schedule = []
     for sign in (1, -1):
@@ -124,26 +127,33 @@ def drive_body(vdd):
             schedule.append((sign, name, level, time))
             time += DRIVE_LEVEL
             points.append(f"{(time - 0.02e-6) * 1e6:.6g}u {level:.6g}")
+    points.append(f"{time * 1e6:.6g}u {vdd / 2:.6g}")
     flip = 2e-6 + DRIVE_SETTLE + len(DRIVE_LEVELS) * DRIVE_LEVEL
+    back = time
+    ramp = (back + DRIVE_SETTLE, back + DRIVE_SETTLE + TRIP_RAMP / TRIP_RATE)
     half = DRIVE_VD / 2
     inputs = []
     for node, sign in (("inp", 1), ("inn", -1)):
-        inputs.append(f"v{node} {node} 0 pwl(0 0 2u {{vdd/2{sign * half:+.6g}}} {flip * 1e6:.6g}u {{vdd/2{sign * half:+.6g}}} "
-                      f"{flip * 1e6 + 0.5:.6g}u {{vdd/2{-sign * half:+.6g}}})")
+        level, other = f"{{vdd/2{sign * half:+.6g}}}", f"{{vdd/2{-sign * half:+.6g}}}"
+        top = f"{{vdd/2{sign * half + TRIP_RAMP:+.6g}}}"
+        inputs.append(f"v{node} {node} 0 pwl(0 0 2u {level} {flip * 1e6:.6g}u {level} {flip * 1e6 + 0.5:.6g}u {other}\n"
+                      f"+ {back * 1e6:.6g}u {other} {back * 1e6 + 0.5:.6g}u {level} {ramp[0] * 1e6:.6g}u {level} "
+                      f"{ramp[1] * 1e6:.6g}u {top})")
     body = "\n".join([
         "vdd vdd 0 pwl(0 0 2u {vdd})",
         "vss vss 0 0",
-        f"* vD of +-{DRIVE_VD * 1e3:.0f} mV holds state 10, then 01, so one driver conducts all the time",
+        f"* vD of +-{DRIVE_VD * 1e3:.0f} mV holds state 10, then 01, so one driver conducts all the time; then both",
+        "* inputs ramp up slowly in state 10 until xn reaches the trip point",
         *inputs,
         "* out held stiff at each level",
         f"vout out 0 pwl({' '.join(points)})",
     ])
-    return body, schedule, time
+    return body, schedule, ramp
 
 
 def drive_currents(vdd):
-    body, schedule, stop = drive_body(vdd)
-    wave = simulate("drive", body, ["v(out)", "i(vout)"], stop, 10e-9, fixture_text=block_fixture())
+    body, schedule, ramp = drive_body(vdd)
+    wave = simulate("drive", body, ["v(out)", "i(vout)", "v(xdut.xn)"], ramp[1], 10e-9, fixture_text=block_fixture())
     t = wave["time"]
     up, down = {}, {}
     for sign, name, level, begin in schedule:
@@ -159,7 +169,15 @@ def drive_currents(vdd):
                                   f"{halves[1] * 1e6:.4f} uA inside its window, one state is not held")
         (up if sign > 0 else down)[name] = current
         print(f"drive {label}: {current * 1e6:.4f} uA", flush=True)
-    return up, down
+
+    # Take the trip point where the pull-up first lets go as xn rises, at 10 mV/us through R/2
+    stops = gm.crossings(t, wave["i(vout)"], up["mid"] / 2, "fall")
+    stops = stops[(stops > ramp[0]) & (stops < ramp[1])]
+    if stops.size == 0:
+        raise gm.MeasureError("drive: the pull-up never lets go on the common-mode ramp, xn never trips")
+    trip = float(np.interp(stops[0], t, wave["v(xdut.xn)"]))
+    print(f"trip point {trip:.5f} V, where xn stands as the pull-up lets go at {stops[0] * 1e6:.3f} us", flush=True)
+    return up, down, trip
 
 
 # CM loop with out held, vD stepped
@@ -226,11 +244,12 @@ def line_fit(x, y):
     return float(slope), float(intercept)
 
 
-def pulse_delays(wave, rows, level, threshold):
+def pulse_delays(wave, rows, level, i_up, i_down):
     """Chain delay from the edges of the drive pulses at vD = +-20 mV.
 
-    A pulse opens when the leading node passes the level and closes when the trailing node does. Rising
-    and falling passes are averaged, so that an error in the level cancels to first order.
+    A pulse opens when the leading node passes the level and closes when the trailing node does, and its
+    edges are taken at half the held drive current. Rising and falling passes are averaged, so that an
+    error in the level cancels to first order.
     """
     t = wave["time"]
     current = wave["i(vout)"]
@@ -240,6 +259,7 @@ def pulse_delays(wave, rows, level, threshold):
         t0, t1 = row["window"]
         sign = 1 if target > 0 else -1
         pulse = sign * current
+        threshold = (i_up if sign > 0 else i_down) / 2
         opens = gm.crossings(t, pulse, threshold, "rise")
         closes = gm.crossings(t, pulse, threshold, "fall")
         # up pulses lead with xp rising and xn falling; down pulses with xn rising and xp falling
@@ -250,9 +270,9 @@ def pulse_delays(wave, rows, level, threshold):
                 passes = gm.crossings(t, wave[f"v(xdut.{node})"], level, edge, CM_HYSTERESIS)
                 passes = passes[(passes >= t0) & (passes < t1 - row["period"] / 2)]
                 for moment in passes:
-                    later = edges[(edges > moment) & (edges < moment + row["period"] / 4)]
+                    later = edges[(edges > moment) & (edges < moment + row["period"] / 3)]
                     if later.size == 0:
-                        raise gm.MeasureError(f"vD {target} mV: no pulse edge within T/4 after {node} passes "
+                        raise gm.MeasureError(f"vD {target} mV: no pulse edge within T/3 after {node} passes "
                                               f"{level:.4f} V ({edge}) at {moment * 1e6:.4f} us")
                     delays[kind].append((edge, float(later[0] - moment)))
     figures = {}
@@ -268,7 +288,7 @@ def pulse_delays(wave, rows, level, threshold):
     return (figures["on"] + figures["off"]) / 2, figures
 
 
-def cm_loop_figures(vdd, i_up_mid, i_dn_mid):
+def cm_loop_figures(vdd, i_up_mid, i_dn_mid, trip):
     vectors = ["v(inp)", "v(inn)", "v(xdut.xp)", "v(xdut.xn)", "v(xdut.cmp)", "i(vout)"]
     stop = CM_START + len(CM_LEVELS_MV) * CM_HOLD
     wave = simulate("cm_loop", cm_loop_body(), vectors, stop, 2e-9, fixture_text=block_fixture())
@@ -298,9 +318,9 @@ def cm_loop_figures(vdd, i_up_mid, i_dn_mid):
         raise gm.MeasureError(f"output current falls as vD rises (branch slopes {slope_up * 1e6:.4g} and "
                               f"{slope_down * 1e6:.4g} uS), the decoder sign is wrong")
     zero_up, zero_down = -intercept_up / slope_up, -intercept_down / slope_down
-    t_d, edges = pulse_delays(wave, rows, v_trip, 0.5 * (i_up_mid + i_dn_mid) / 2)
+    t_d, edges = pulse_delays(wave, rows, trip, i_up_mid, i_dn_mid)
     return {
-        "period": zero["period"], "slope": zero["slope"], "v_trip": v_trip, "gm": transconductance,
+        "period": zero["period"], "slope": zero["slope"], "v_trip": v_trip, "trip": trip, "gm": transconductance,
         "slope_up": slope_up, "slope_down": slope_down, "dead_zone": zero_up - zero_down,
         "offset": (zero_up + zero_down) / 2, "t_d": t_d, "t_on": edges["on"], "t_off": edges["off"],
         "i_offset": zero["current"],
@@ -405,8 +425,8 @@ def block_fit(vdd):
     c_cmp, plates = cmp_capacitance()
     print(f"R {r / 1e6:.4f} MOhm, C at out {c_out * 1e12:.3f} pF, C_cmp {c_cmp * 1e12:.4f} pF from {plates} "
           "MIM device(s)", flush=True)
-    up, down = drive_currents(vdd)
-    cm = cm_loop_figures(vdd, up["mid"], down["mid"])
+    up, down, trip = drive_currents(vdd)
+    cm = cm_loop_figures(vdd, up["mid"], down["mid"], trip)
     return fit(vdd, r, c_out, c_cmp, up, down, cm), cm
 
 
@@ -424,7 +444,8 @@ def report_blocks(p, cm):
     report("v_eff_mv", cm["slope"] * cm["period"] / 2 * 1e3)
     report("v_eff_up_fit_mv", p["v_eff_up"] * 1e3)
     report("v_eff_down_fit_mv", p["v_eff_down"] * 1e3)
-    report("v_trip_v", cm["v_trip"], digits=5)
+    report("v_trip_v", cm["trip"], digits=5)
+    report("cm_level_v", cm["v_trip"], digits=5)
     report("gm_us", cm["gm"] * 1e6)
     report("dead_zone_mv", cm["dead_zone"] * 1e3)
     report("offset_fit_mv", cm["offset"] * 1e3)

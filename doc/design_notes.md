@@ -189,3 +189,25 @@ The ripple deck, which always ran with a 2 ns step, never stopped. Every followe
 ## Loop gain and full-scale ripple at the hot, fast-resistor crossing
 
 `make crossings` on the extracted follower gave 29.8 dB of two-level loop gain and 3.73 mV of full-scale ripple at ss, 1.08 V, 70 C with rhigh and MIM at bcs, against 30 dB and 3 mV. At ss, 1.08 V, 0 C with bcs it gave 31.5 dB and 2.78 mV, and every other crossing met both with margin. This is the corner that the plan named as binding for the loop gain. R falls to about 0.68 of typical there, so A0 (about Gm R) drops, and the network's load current on `out` at full scale, 250 mV / (2R), grows by the same factor and deepens the droop between pulses. It was not mended in this release, and the case stays on the pending list with its figures. A larger R with the margin taken back through C_cmp, or a larger C_out with the drive raised in step, are the two directions to try first.
+
+## Wide Metal1 spacing found by the kit-rule script
+
+The project's own check of the wide-metal rules (`make kit-rules`, `layout/kit_rules.py`) found five Metal1 violations of the 0.22 um space beside a line wider than 0.3 um on the buffer that the kit's DRC deck had passed. Two 0.6 um vss rails, one at the top of the tri-state row and one at the bottom of the decoder row, stood 0.2 um apart over an 81.6 um run. The four decoder pMOS (4 um wide) had their source and drain pads widened by 0.25 um for the metal1 minimum area, which made them 0.53 um wide and left 0.21 um across the 0.13 um gate over a 3.9 um run. The kit's deck checks each line against its own wide part, so two facing wide lines hide each other. The rows now stand 0.3 um apart, and a pad is only widened where its own area is below the minimum. The buffer is clean in both the kit's deck and the project's check after the change, with the same cell outline.
+
+## Averaged model fitted on the drawn buffer
+
+The `model` bench fits the Verilog-A model from runs of the extracted buffer at the corner that it runs at, and nothing is carried between corners. R comes from the DC current through the four legs in series with the supply off, and the capacitance at `out` from an AC run at 1 MHz with the supply off. C_cmp is the MIM device on `cmp` in the netlist, simulated alone. The drive currents come from `out` held at five levels while a vD of 400 mV holds one state, and the trip point from a slow common-mode ramp in that state. The CM-loop run holds `out` at VDD/2 and steps vD through 0, 2, 5, 10 and 20 mV of each sign, and gives T, the slope of `xp`, Gm of each branch, the dead zone and the delay from the node crossing to the drive-current edge. V_eff of each branch is set so that the model's Gm equals the measured branch slope at VDD/2, and the node capacitance follows from the limit-cycle condition atan(w tau_x) + w t_d = 90 deg.
+
+The first run fitted each branch over 2 to 20 mV. The pulses grow a little faster than vD at 20 mV, so the fit tilted and read a dead zone of 0.47 mV at tt and 0.61 mV at slow_cold, against 0.1 mV from the same run fitted over 2 to 10 mV. The branches are now fitted over 2 to 10 mV, as the block bench does, and the 20 mV levels serve the pulse edges alone.
+
+In the first corner runs (before the Metal1 change above, `signoff sim signoff/follower.toml model`), THD was 0.102 %, 0.091 % and 0.141 % and the GBW error 0.28 %, 0.68 % and 1.53 % at tt, slow_cold and fast_hot. The model's phase margin reads 67 deg at tt against 75.6 deg for the transistors, because tau_x from the limit-cycle condition (0.68 us) plus the all-pass (T/4 + t_d, 0.33 us) is more delay than the transistors show. No row judges the model's phase margin.
+
+## Degeneration slip not seen by the model
+
+The planted slip of the plan, both degeneration resistors of gf_tristate drawn ten times too long (85 um), cut the drive current at VDD/2 from 2.62 uA to 1.49 uA at tt. The CM extractor is built from the same unit, so its current fell by the same factor, the limit cycle slowed and flattened with it, and Gm, which is set by the ratio of the two currents, went from 21.6 uS to about 19 uS. THD of the model went from 0.102 % to 0.114 %, far inside the 1 % limit. The fault stays in the configuration as a listed miss.
+
+Two other slips were tried for a fault that the model's rows catch. Every rhigh segment of the network at a tenth of its length (16.916 um) made the layout script reshape the network block, and LVS then found `vdd` shorted to `vss`, so it tests the layout script rather than the circuit and was dropped. The three pull-down nMOS of gf_tristate at 50 um instead of 5 um, in the schematic and the layout, keep LVS clean and cut the pull-down current to 0.28 uA against 2.62 uA for the pull-up. This is the fault `pull_down_length`, which thd must catch.
+
+## Pulse edges of a lopsided limit cycle
+
+Under the pull-down slip the CM loop discharges `cmp` nine times more slowly than it charges it, and the limit cycle period grows to 2.7 us. The model bench first failed in two places. The CM-loop staircase held each level for 13.5 us and asked for five whole cycles, so it found three. The pulse delays were then taken from the passes of `xp` and `xn` through their cycle mean, which is 13 mV above the trip point in so lopsided a cycle, so the drive pulses started before the node passed that level. Each level is now held for 18 us and needs three whole cycles, and the trip point is taken from the slow common-mode ramp with the state held, where the pull-up lets go. At tt on the drawn buffer the ramp gives 0.5748 V against a cycle mean of 0.5750 V.
