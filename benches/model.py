@@ -48,6 +48,8 @@ HARMONICS = range(2, 10)
 
 # Scale the model's source once, so that its |vD| meets the transistors' within this share
 VD_MATCH = 0.02
+VD_ATTEMPTS = 5
+EXTRA_TONES = 4
 
 
 def supply():
@@ -395,27 +397,49 @@ def fit(vdd, r, c_out, c_cmp, up, down, cm):
     }
 
 
+def model_tone(name, freq, amplitude, vd_target, fixture):
+    """One model tone, its source scaled until |vD| is within VD_MATCH of the target; (mag, phase, |vD|)."""
+    step = 1 / (freq * 400)
+    mag, phase, vd = tone_run(name, freq, amplitude, True, fixture_text=fixture, max_step=step)
+
+    # Scale the source again while |vD| misses, because a lopsided drive makes |vD| bend with the amplitude
+    for attempt in range(1, VD_ATTEMPTS + 1):
+        if abs(vd / vd_target - 1) <= VD_MATCH:
+            break
+        amplitude *= vd_target / vd
+        mag, phase, vd = tone_run(f"{name}_scaled_{attempt}", freq, amplitude, True, fixture_text=fixture,
+                                  max_step=step)
+    if abs(vd / vd_target - 1) > VD_MATCH:
+        raise gm.MeasureError(f"model |vD| {vd * 1e3:.3f} mV at {freq / 1e3:.2f} kHz, target {vd_target * 1e3:.3f} mV")
+    return mag, phase, vd
+
+
 def model_loop(vdd, p, points):
-    """The model's crossing from the transistors' tones, each source scaled so that |vD| matches."""
+    """The model's crossing from the transistors' tones, each source scaled so that |vD| matches.
+
+    Where the model's crossing falls outside the transistors' points, more tones follow at 0.7 or 1.4 times
+    the last one, at the |vD| of the nearest transistor point, so that a model far off still gets a figure.
+    """
     fixture = model_fixture(vdd, p)
-    mags, phases, vds = [], [], []
+    tones = {}
     for factor in sorted(points):
         freq, _, _, vd_transistor, amplitude = points[factor]
-        step = 1 / (freq * 400)
-        mag, phase, vd = tone_run(f"model_point_{factor:.1f}", freq, amplitude, True, fixture_text=fixture,
-                                  max_step=step)
-        if abs(vd / vd_transistor - 1) > VD_MATCH:
-            amplitude *= vd_transistor / vd
-            mag, phase, vd = tone_run(f"model_point_{factor:.1f}_scaled", freq, amplitude, True,
-                                      fixture_text=fixture, max_step=step)
-        if abs(vd / vd_transistor - 1) > VD_MATCH:
-            raise gm.MeasureError(f"model |vD| {vd * 1e3:.3f} mV at {freq / 1e3:.2f} kHz, transistors "
-                                  f"{vd_transistor * 1e3:.3f} mV")
-        mags.append(mag)
-        phases.append(phase)
-        vds.append(vd)
-    freqs = [points[k][0] for k in sorted(points)]
-    return gm.unity_crossing(freqs, mags, phases)
+        tones[freq] = (*model_tone(f"model_point_{factor:.1f}", freq, amplitude, vd_transistor, fixture), amplitude)
+
+    # Extend the sweep until |L| passes through 1
+    for extra in range(1, EXTRA_TONES + 1):
+        freqs = sorted(tones)
+        above = [tones[f][0] >= 1 for f in freqs]
+        if any(above) and not all(above):
+            break
+        edge = freqs[0] if not any(above) else freqs[-1]
+        freq = edge * (0.7 if not any(above) else 1.4)
+        _, _, vd_target, amplitude = tones[edge]
+        print(f"model: |L| is {'below' if not any(above) else 'above'} 1 at every tone, adding {freq / 1e3:.2f} kHz",
+              flush=True)
+        tones[freq] = (*model_tone(f"model_extra_{extra}", freq, amplitude, vd_target, fixture), amplitude)
+    freqs = sorted(tones)
+    return gm.unity_crossing(freqs, [tones[f][0] for f in freqs], [tones[f][1] for f in freqs])
 
 
 def block_fit(vdd):

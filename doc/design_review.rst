@@ -29,26 +29,26 @@ Plan findings
      - Gm taken from the peak-to-peak of a triangle at ``xp`` overestimates GBW by 58 %, because the lag-dominated limit cycle gives a rounded wave whose slope at V_T is 1.5 to 1.65 times the triangle's.
      - serious
      - Gm = I_drive / (2 V_eff) with V_eff = s_x T / 2. Gm is measured on the CM-loop block with ``out`` held and DC steps of vD.
-     - ``cm_loop`` bench (``gm_us``, ``v_eff_mv``, ``slope_v_per_us``)
+     - ``cm_loop`` bench (``gm_us``, ``v_eff_mv``, ``slope_v_per_us``), and the ``model`` bench, which takes Gm from the drawn buffer and judges ``model_gbw_agreement`` (1.2 to 1.8 % in CI)
    * - DR4
      - At VDD/2 + 250 mV and 1.08 V the pull-up keeps 0.75 to 0.8 of its mid-scale current, so the follow error at exactly 30 dB is 10.4 to 11 mV.
      - serious
-     - The function rows allow 20 mV. I x Rs is kept under 50 mV. The drive of each unit is measured at five output levels. The long-channel drivers keep only 0.69 to 0.77 of their mid-scale current, so the rows ``pull_up_full_scale`` and ``pull_down_full_scale`` are open, while the follow error is 5.7 mV at worst.
-     - ``follow`` (``error_mv``, ``a0_full_db``), ``drive`` bench (``i_up_ratio_high``, ``i_dn_ratio_low``)
+     - The function rows allow 20 mV. I x Rs is kept under 50 mV. The drive of each unit is measured at five output levels. The long-channel drivers keep only 0.69 to 0.77 of their mid-scale current, so the rows ``pull_up_full_scale`` and ``pull_down_full_scale`` are open, while the follow error is 7.2 mV at worst on the extracted layout.
+     - ``follow`` (``error_mv``, ``a0_full_db``), ``model`` bench on the drawn buffer (``i_up_ratio_high``, ``i_dn_ratio_low``)
    * - DR5
      - Taking ``pb`` one stage before ``p`` shortens one pulse per crossing by a gate delay and opens a dead zone. The two-level method then reads 28.2 dB at slow_cold for a true 31 dB with w = 2 mV.
      - serious
-     - The complement is taken from the stage before, where edges are sharp (a gate delay of tens of ps against a limit cycle of about 1 us). The dead zone is measured and must stay under 0.3 mV at slow_cold. It measures 0.41 mV there, so the row ``dead_zone`` is open, while the two-level loop gain is 39.4 dB.
-     - ``cm_loop`` bench (``dead_zone_mv``), ``dc_gain``
+     - The complement is taken from the stage before, where edges are sharp (a gate delay of tens of ps against a limit cycle of about 1 us). The dead zone is measured and must stay under 0.3 mV at slow_cold. The first cut measured 0.41 mV there. After the chain and decoder were resized it measures 0.10 mV at slow_cold on the drawn buffer.
+     - ``model`` bench on the drawn buffer (``dead_zone_mv``), ``dc_gain``
    * - DR6
      - A fixed source amplitude gives vD of about 5 mV below the crossing, where a dead zone's describing function reads GBW 21 % low and PM 6 deg high.
      - serious
      - Each source amplitude is scaled from a first pass to \|vD\| of about 15 mV, the points are taken at 0.7, 1 and 1.4 times the crossing, and the crossing is repeated at half amplitude. The bench fails when the two GBW values differ by more than 5 %.
-     - ``loop`` (``gbw_amplitude_spread_pct``)
+     - ``loop`` (``gbw_amplitude_spread_pct``), and the ``model`` bench, which drives the model at the transistors' \|vD\|
    * - DR7
      - GBW x t_eff follows I_drive C_cmp / (2 pi C_L I_cm). Drivers of different construction move this ratio when the resistor and MOS corners move apart, and MIM at wcs alone costs 2.7 deg.
      - minor
-     - Both drivers are built from one ``gf_tristate`` unit with one degeneration resistor, and the ratio is set by unit count (six and two).
+     - Both drivers are built from one ``gf_tristate`` unit with one degeneration resistor, and the ratio is set by unit count (two and one).
      - ``phase_margin`` at every corner
    * - DR8
      - A minimum-size second inverter adds 2.3 mV of offset sigma through a first-stage gain of 20.

@@ -211,3 +211,7 @@ Two other slips were tried for a fault that the model's rows catch. Every rhigh 
 ## Pulse edges of a lopsided limit cycle
 
 Under the pull-down slip the CM loop discharges `cmp` nine times more slowly than it charges it, and the limit cycle period grows to 2.7 us. The model bench first failed in two places. The CM-loop staircase held each level for 13.5 us and asked for five whole cycles, so it found three. The pulse delays were then taken from the passes of `xp` and `xn` through their cycle mean, which is 13 mV above the trip point in so lopsided a cycle, so the drive pulses started before the node passed that level. Each level is now held for 18 us and needs three whole cycles, and the trip point is taken from the slow common-mode ramp with the state held, where the pull-up lets go. At tt on the drawn buffer the ramp gives 0.5748 V against a cycle mean of 0.5750 V.
+
+## Model tones under the pull-down fault
+
+The first clean-clone CI run with the model bench (commit 479b504) met every row that is not on the pending list, but the `pull_down_length` fault stopped the model bench at tt and slow_cold before it printed THD. The model's source was scaled once so that its |vD| met the transistors', and under the lopsided drive |vD| bends with the amplitude, so it still missed by 2.5 % and 4.7 %. A bench that stops is no catch, so the fault counted as missed. The source is now scaled up to five times until |vD| is within 2 %. A run of the fault on its own then stopped at slow_cold one step later, because the model's |L| stayed below 1 at all three of the transistors' tones, so no crossing was bracketed. Where that happens the bench now adds tones at 0.7 or 1.4 times the outermost one, at that tone's |vD|, up to four of them, so that a model far from the transistors still gets a GBW and an error figure.
