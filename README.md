@@ -24,7 +24,7 @@ The network forms `xp = (inp + cmp)/2` and `xn = (inn + cmp)/2`, and each chain 
 
 ## Results
 
-Every row is taken in the follower with the 10 kOhm source and the 20 pF load. The extracted figures come from the `signoff run signoff/follower.toml` of `make test` in the clean-clone CI run of commit 479b504, on the layout that `make layout` draws (Magic extraction, capacitance only), at the three corners with a 2 ns step ceiling. The model rows come from the `model` bench of that run, which fits the averaged Verilog-A model from block runs on the same extracted netlist. The schematic figures come from earlier `signoff sim` runs of the same benches on the hand-written levels with estimated wire loads, made before C_out was split into four plates of the same total area and before the step ceiling fell from 10 ns to 2 ns.
+Every row is taken in the follower with the 10 kOhm source and the 20 pF load. The extracted figures come from the `signoff run signoff/follower.toml` of `make test` in the clean-clone CI run of commit f0fa5be, on the layout that `make layout` draws (Magic extraction, capacitance only), at the three corners with a 2 ns step ceiling. The model rows come from the `model` bench of that run, which fits the averaged Verilog-A model from block runs on the same extracted netlist. The schematic figures come from earlier `signoff sim` runs of the same benches on the hand-written levels with estimated wire loads, made before C_out was split into four plates of the same total area and before the step ceiling fell from 10 ns to 2 ns.
 
 | row | limit | tt extracted | tt schematic | slow_cold extracted | slow_cold schematic | fast_hot extracted | fast_hot schematic | status |
 |---|---|---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ Every row is taken in the follower with the 10 kOhm source and the 20 pF load. T
 | I_up at VDD/2 + 250 mV over VDD/2 | at least 0.85 at slow_cold | 0.75 | 0.75 | 0.77 | 0.77 | 0.74 | 0.74 | missed, pending |
 | I_dn at VDD/2 - 250 mV over VDD/2 | at least 0.85 at slow_cold | 0.70 | 0.70 | 0.69 | 0.69 | 0.71 | 0.71 | missed, pending |
 
-Power is specified at tt only, and CI runs it there alone. The dead zone and the drive ratios are judged at slow_cold, and the figures at the other corners are printed by the same `model` bench. The offset sigma of 30 samples moved from 2.60 mV to 1.93 mV when the Metal1 spacing was mended. Magic lists the devices of the extracted netlist in another order after that change, so each fixed seed draws its mismatch onto other devices, and 30 samples of a sigma near 2.5 mV spread by about 13 %. The 300-sample run in `doc/mismatch.md` gives the sigma of the design, and the stretch goal of 2 mV is met by these 30 samples only.
+Power is specified at tt only, and CI runs it there alone. The dead zone and the drive ratios are judged at slow_cold, and the figures at the other corners are printed by the same `model` bench. The offset sigma of 30 samples moved from 2.60 mV to 1.93 mV when the Metal1 spacing was mended. Magic lists the devices of the extracted netlist in another order after that change, so each fixed seed draws its mismatch onto other devices, and 30 samples of a sigma near 2.5 mV spread by about 13 %. The 300-sample run on the same layout (`make mismatch`, `doc/mismatch.md`) gives 2.25 mV with a mean of -0.54 mV, against 2.52 mV over 300 samples of the earlier layout, so the stretch goal of 2 mV is met by these 30 samples only.
 
 The model's parameters at each corner come from the same run:
 

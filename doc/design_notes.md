@@ -204,9 +204,9 @@ In the first corner runs (before the Metal1 change above, `signoff sim signoff/f
 
 ## Degeneration slip not seen by the model
 
-The planted slip of the plan, both degeneration resistors of gf_tristate drawn ten times too long (85 um), cut the drive current at VDD/2 from 2.62 uA to 1.49 uA at tt. The CM extractor is built from the same unit, so its current fell by the same factor, the limit cycle slowed and flattened with it, and Gm, which is set by the ratio of the two currents, went from 21.6 uS to about 19 uS. THD of the model went from 0.102 % to 0.114 %, far inside the 1 % limit. The fault stays in the configuration as a listed miss.
+The planted slip of the plan, both degeneration resistors of gf_tristate drawn ten times too long (85 um), cut the drive current at VDD/2 from 2.62 uA to 1.49 uA at tt. The CM extractor is built from the same unit, so its current fell by the same factor, the limit cycle slowed and flattened with it, and Gm, which is set by the ratio of the two currents, went from 21.6 uS to about 19 uS. THD of the model went from 0.102 % to 0.114 % in that first run. In the CI run of commit f0fa5be it reads 0.129 %, 0.122 % and 0.173 % at tt, slow_cold and fast_hot under the slip, against 0.128 %, 0.121 % and 0.181 % without it, far inside the 1 % limit. The fault stays in the configuration as a listed miss.
 
-Two other slips were tried for a fault that the model's rows catch. Every rhigh segment of the network at a tenth of its length (16.916 um) made the layout script reshape the network block, and LVS then found `vdd` shorted to `vss`, so it tests the layout script rather than the circuit and was dropped. The three pull-down nMOS of gf_tristate at 50 um instead of 5 um, in the schematic and the layout, keep LVS clean and cut the pull-down current to 0.28 uA against 2.62 uA for the pull-up. This is the fault `pull_down_length`, which thd must catch.
+Two other slips were tried for a fault that the model's rows catch. Every rhigh segment of the network at a tenth of its length (16.916 um) made the layout script reshape the network block, and LVS then found `vdd` shorted to `vss`, so it tests the layout script rather than the circuit and was dropped. The three pull-down nMOS of gf_tristate at 50 um instead of 5 um, in the schematic and the layout, keep LVS clean and cut the pull-down current to 0.28 uA against 2.62 uA for the pull-up. This is the fault `pull_down_length`, which thd must catch. In the CI run of commit f0fa5be it gives 4.36 %, 3.11 % and 8.98 % at tt, slow_cold and fast_hot, and the model's GBW error under it is 7.8 %, 12.4 % and 6.5 %.
 
 ## Pulse edges of a lopsided limit cycle
 
