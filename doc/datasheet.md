@@ -42,10 +42,9 @@ The figures come from the runs below. The layout is the one that `make layout` d
 
 | run | command | contents |
 |---|---|---|
-| CI | `make test` in a clean clone of commit f0fa5be with an empty HOME, through `.ci/run`; its `signoff run signoff/follower.toml` | every row at its corners, on the extracted layout; the model rows from the `model` bench, which fits the model from block runs on the same extracted netlist |
+| CI | `make test` in a clean clone of commit f0fa5be with an empty HOME, through `.ci/run`; its `signoff run signoff/follower.toml` | every row at its corners, on the extracted layout; the model rows from the `model` bench, which fits the model from block runs on the same extracted netlist; `chain_delay` from the `delay` block bench on the hand-written levels with estimated wire loads |
 | mismatch | `make mismatch` (`signoff sim signoff/follower.toml offset --corner tt --samples 300`) | 300 fixed-seed mismatch samples of the `offset` bench at tt, on the extracted layout |
 | linearity | `make linearity` | the model's THD against the peak and the frequency at each corner, in `doc/linearity.md` |
-| schematic | earlier `signoff sim` runs of the block benches | the `chain_delay` row, on the hand-written levels with estimated wire loads |
 
 | row | figure | limit | tt | slow_cold | fast_hot | source | run | status |
 |---|---|---|---|---|---|---|---|---|
@@ -63,7 +62,7 @@ The figures come from the runs below. The layout is the one that `make layout` d
 | `startup` | settling into 5 mV after a 10 us supply ramp (us) | at most 200 | 13.1 | 14.9 | 9.06 | extracted layout | CI | met |
 | `thd` | THD for a 250 mV peak, 100 Hz input (%) | at most 1, worst corner | 0.128 | 0.121 | 0.181 | model | CI | met |
 | `model_gbw_agreement` | model GBW against the extracted transistors (%) | at most 15 | 1.84 | 1.82 | 1.20 | model | CI | met |
-| `chain_delay` | chain delay for 5 mV of overdrive (ns) | at most 100 | 53.8 | 82.5 | 35.1 | schematic | schematic | met |
+| `chain_delay` | chain delay for 5 mV of overdrive (ns) | at most 100 | 53.8 | 82.5 | 35.1 | schematic | CI | met |
 | `dead_zone` | dead zone in vD with out held (mV) | at most 0.3, slow_cold | 0.074 | 0.098 | -0.18 | extracted layout | CI | met |
 | `pull_up_full_scale` | pull-up current at VDD/2 + 250 mV over VDD/2 | at least 0.85, slow_cold | 0.752 | 0.774 | 0.744 | extracted layout | CI | missed, open |
 | `pull_down_full_scale` | pull-down current at VDD/2 - 250 mV over VDD/2 | at least 0.85, slow_cold | 0.697 | 0.694 | 0.705 | extracted layout | CI | missed, open |
