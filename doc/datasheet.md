@@ -106,7 +106,7 @@ The degeneration slip stays in as a listed miss. The output stage and the CM ext
 
 ### Outside the locked corners
 
-`make crossings` runs the loop, DC gain and ripple benches on the extracted layout at the corners that cross the specification's ranges in the other directions (Block and loop figures at the crossings). At ss, 1.08 V, 70 C with rhigh and MIM at bcs, the two-level loop gain is 29.8 dB against 30 dB and the full-scale ripple 3.73 mV against 3 mV, because R falls to about 0.68 of typical there. This case is not mended in this release. Every other crossing meets both rows.
+`make crossings` runs the loop, DC gain and ripple benches on the extracted layout at the corners that cross the specification's ranges in the other directions (Block and loop figures at the crossings). At ss, 1.08 V, 70 C with rhigh and MIM at bcs, the two-level loop gain is 29.8 dB against 30 dB and the full-scale ripple 3.73 mV against 3 mV, because R falls to about 0.68 of typical there. Every other crossing meets both rows. This case is not mended in this release. Of three attempts recorded in the design notes, the third (three output units, two CM units, C_cmp 3 pF and C_out 38.4 pF, 28,800 um2) meets both rows at every crossing on its own extracted layout, and it waits for a full run before it replaces the drawn buffer.
 
 ## Curves
 

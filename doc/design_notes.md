@@ -215,3 +215,15 @@ Under the pull-down slip the CM loop discharges `cmp` nine times more slowly tha
 ## Model tones under the pull-down fault
 
 The first clean-clone CI run with the model bench (commit 479b504) met every row that is not on the pending list, but the `pull_down_length` fault stopped the model bench at tt and slow_cold before it printed THD. The model's source was scaled once so that its |vD| met the transistors', and under the lopsided drive |vD| bends with the amplitude, so it still missed by 2.5 % and 4.7 %. A bench that stops is no catch, so the fault counted as missed. The source is now scaled up to five times until |vD| is within 2 %. A run of the fault on its own then stopped at slow_cold one step later, because the model's |L| stayed below 1 at all three of the transistors' tones, so no crossing was bracketed. Where that happens the bench now adds tones at 0.7 or 1.4 times the outermost one, at that tone's |vD|, up to four of them, so that a model far from the transistors still gets a GBW and an error figure.
+
+## Attempts at the hot, fast-resistor crossing
+
+Three attempts at the crossing ss, 1.08 V, 70 C with rhigh and MIM at bcs were run in a separate tree, each first on the hand-written levels and then on its own drawn and extracted layout. The figures below are the crossing's two-level loop gain and full-scale ripple on the extracted layout, against 29.8 dB and 3.73 mV for the buffer on main.
+
+| attempt | change | loop gain (dB) | full-scale ripple (mV) |
+|---|---|---|---|
+| 1 | two CM units and C_cmp 5 pF, so that the limit cycle keeps an even split at full swing against the network's current into `cmp`; C_out 36 pF in five plates | 29.85 | 2.43 |
+| 2 | attempt 1 with each rhigh segment 203 um instead of 169.16 um, R up by 20 % | 30.42 | 2.29 |
+| 3 | three output units, two CM units, C_cmp 3 pF and C_out 38.4 pF in five plates, R unchanged | 30.68 | 2.20 |
+
+The first attempt shows that the full-scale ripple at this corner came from the CM loop losing its even split, not from the droop alone. Attempt 3 meets both rows at all seven crossings on its extracted layout, with the lowest loop gain 30.68 dB and the lowest phase margin 68.7 deg (ff, 1.32 V, 0 C, wcs), and at tt, slow_cold and fast_hot it gives 35.6 to 36.1 dB, 43.5 to 89.6 kHz, at least 76.7 deg loaded and 69.5 deg unloaded. Its cell is 157.4 um x 183.0 um (28,800 um2), inside the 0.03 mm2 budget. It was not taken into the buffer in this release, because it changes the drawn buffer and with it every figure, the model's fit and the datasheet, and that needs its own full run. The crossing stays on the pending list with these figures.
