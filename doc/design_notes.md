@@ -226,4 +226,4 @@ Three attempts at the crossing ss, 1.08 V, 70 C with rhigh and MIM at bcs were r
 | 2 | attempt 1 with each rhigh segment 203 um instead of 169.16 um, R up by 20 % | 30.42 | 2.29 |
 | 3 | three output units, two CM units, C_cmp 3 pF and C_out 38.4 pF in five plates, R unchanged | 30.68 | 2.20 |
 
-The first attempt shows that the full-scale ripple at this corner came from the CM loop losing its even split, not from the droop alone. Attempt 3 meets both rows at all seven crossings on its extracted layout, with the lowest loop gain 30.68 dB and the lowest phase margin 68.7 deg (ff, 1.32 V, 0 C, wcs), and at tt, slow_cold and fast_hot it gives 35.6 to 36.1 dB, 43.5 to 89.6 kHz, at least 76.7 deg loaded and 69.5 deg unloaded. Its cell is 157.4 um x 183.0 um (28,800 um2), inside the 0.03 mm2 budget. It was not taken into the buffer in this release, because it changes the drawn buffer and with it every figure, the model's fit and the datasheet, and that needs its own full run. The crossing stays on the pending list with these figures.
+The first attempt shows that the full-scale ripple at this corner came from the CM loop losing its even split, not from the droop alone. Attempt 3 meets both rows at all seven crossings on its extracted layout, with the lowest loop gain 30.68 dB and the lowest phase margin 68.7 deg (ff, 1.32 V, 0 C, wcs), and at tt, slow_cold and fast_hot it gives 35.6 to 36.1 dB, 43.5 to 89.6 kHz, at least 76.7 deg loaded and 69.5 deg unloaded. Its cell is 157.4 um x 183.0 um (28,800 um2), inside the 0.03 mm2 budget. On its extracted layout the offset sigma over 30 samples is 2.50 mV and the `swapped_decoder` fault is still caught (550 mV). Attempt 2 raised R above the 2 to 3 MOhm budget and lengthened the limit cycle so far that the `cm_loop` block bench found only four whole cycles at slow_cold, so it was not carried further. The margins of attempt 3 (69.5 deg unloaded at fast_hot) leave room for C_cmp near 3.5 pF, which should add about 1.6 dB at the crossing, but that was not run. It was not taken into the buffer in this release, because it changes the drawn buffer and with it every figure, the model's fit and the datasheet, and that needs its own full run. The crossing stays on the pending list with these figures.
