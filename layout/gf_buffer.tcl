@@ -388,15 +388,16 @@ proc row_draw {row} {
                 # stays narrow, because over 0.3 um wide it would need 0.22 um
                 # to the pad across the gate.
                 set pad_area [expr {($cx2 - $cx1 + 0.1) * ($cy2 - $cy1 + 0.1)}]
-                if {$net in {vss vdd} || $pad_area >= 0.09} {
-                } elseif {$turn} {
-                    set outward [expr {($type eq "nmos") == ($side eq "left") ? 0.25 : -0.25}]
-                    rect metal1 [expr {$cx1 - 0.05}] [expr {min($cy1 - 0.05, $cy1 - 0.05 + $outward)}] \
-                        [expr {$cx2 + 0.05}] [expr {max($cy2 + 0.05, $cy2 + 0.05 + $outward)}]
-                } else {
-                    set outward [expr {$side eq "left" ? -0.25 : 0.25}]
-                    rect metal1 [expr {min($cx1 - 0.05, $cx1 - 0.05 + $outward)}] [expr {$cy1 - 0.05}] \
-                        [expr {max($cx2 + 0.05, $cx2 + 0.05 + $outward)}] [expr {$cy2 + 0.05}]
+                if {$net ni {vss vdd} && $pad_area < 0.09} {
+                    if {$turn} {
+                        set outward [expr {($type eq "nmos") == ($side eq "left") ? 0.25 : -0.25}]
+                        rect metal1 [expr {$cx1 - 0.05}] [expr {min($cy1 - 0.05, $cy1 - 0.05 + $outward)}] \
+                            [expr {$cx2 + 0.05}] [expr {max($cy2 + 0.05, $cy2 + 0.05 + $outward)}]
+                    } else {
+                        set outward [expr {$side eq "left" ? -0.25 : 0.25}]
+                        rect metal1 [expr {min($cx1 - 0.05, $cx1 - 0.05 + $outward)}] [expr {$cy1 - 0.05}] \
+                            [expr {max($cx2 + 0.05, $cx2 + 0.05 + $outward)}] [expr {$cy2 + 0.05}]
+                    }
                 }
             }
         }
