@@ -2,10 +2,10 @@
 
 # set device sizes and unit counts
 # Input pair: width and length of one finger, fingers per device
-set in_n_w 0.5
-set in_n_l 10
-set in_p_w 1.25
-set in_p_l 4
+set in_n_w 0.42
+set in_n_l 8.4
+set in_p_w 1.05
+set in_p_l 3.35
 set in_fingers 2
 set inv2_n {0.3 0.6}
 set inv2_p {0.3 0.6}
@@ -16,16 +16,16 @@ set nor_p {4 0.13}
 set tri_pu {0.15 3.75}
 set tri_pd {0.15 5}
 set tri_res_l 8.5
-set n_out 2
-set n_cm 1
+set n_out 3
+set n_cm 2
 set res_w 0.5
 set res_l 169.16
 set res_order ADBCDCABDCABCBABDACD
-set c_out_w 69.28
-set c_out_l 69.28
-set c_out_n 4
-set c_cmp_w 36.6
-set c_cmp_l 36.6
+set c_out_w 71.55
+set c_out_l 71.55
+set c_out_n 5
+set c_cmp_w 50.0
+set c_cmp_l 50.0
 
 # set drawing rules
 set mim_max_area 5625.0
@@ -386,8 +386,14 @@ proc row_draw {row} {
                 # Widen the pad of a short contact that only has a via, away
                 # from the gate, to meet the metal1 minimum area. A long pad
                 # stays narrow, because over 0.3 um wide it would need 0.22 um
-                # to the pad across the gate.
-                set pad_area [expr {($cx2 - $cx1 + 0.1) * ($cy2 - $cy1 + 0.1)}]
+                # to the pad across the gate. The contact of a turned device
+                # is probed at its pad's full width, with 0.07 um of metal1
+                # beyond the cut along the gate.
+                if {$turn} {
+                    set pad_area [expr {($cx2 - $cx1) * ($cy2 - $cy1 + 0.14)}]
+                } else {
+                    set pad_area [expr {($cx2 - $cx1 + 0.1) * ($cy2 - $cy1 + 0.1)}]
+                }
                 if {$net ni {vss vdd} && $pad_area < 0.09} {
                     if {$turn} {
                         set outward [expr {($type eq "nmos") == ($side eq "left") ? 0.25 : -0.25}]

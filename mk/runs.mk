@@ -36,7 +36,7 @@ startup-ramps: cells layout model
 # loop and block benches at the crossings of the ranges
 CROSSINGS_CONFIG := signoff/extra/crossings.toml
 CROSSINGS = $(shell python3 benches/extra/crossings_summary.py --list-corners $(CROSSINGS_CONFIG))
-CROSSING_BENCHES ?= dc_gain loop ripple $(BLOCKS)
+CROSSING_BENCHES ?= dc_gain loop loop_unloaded ripple $(BLOCKS)
 CROSSINGS_RUN = signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out $(RUNS_DIR)/crossings
 CROSSINGS_DOC ?= doc/crossings.md
 

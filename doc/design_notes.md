@@ -227,3 +227,20 @@ Three attempts at the crossing ss, 1.08 V, 70 C with rhigh and MIM at bcs were r
 | 3 | three output units, two CM units, C_cmp 3 pF and C_out 38.4 pF in five plates, R unchanged | 30.68 | 2.20 |
 
 The first attempt shows that the full-scale ripple at this corner came from the CM loop losing its even split, not from the droop alone. Attempt 3 meets both rows at all seven crossings on its extracted layout, with the lowest loop gain 30.68 dB and the lowest phase margin 68.7 deg (ff, 1.32 V, 0 C, wcs), and at tt, slow_cold and fast_hot it gives 35.6 to 36.1 dB, 43.5 to 89.6 kHz, at least 76.7 deg loaded and 69.5 deg unloaded. Its cell is 157.4 um x 183.0 um (28,800 um2), inside the 0.03 mm2 budget. On its extracted layout the offset sigma over 30 samples is 2.50 mV and the `swapped_decoder` fault is still caught (550 mV). Attempt 2 raised R above the 2 to 3 MOhm budget and lengthened the limit cycle so far that the `cm_loop` block bench found only four whole cycles at slow_cold, so it was not carried further. The margins of attempt 3 (69.5 deg unloaded at fast_hot) leave room for C_cmp near 3.5 pF, which should add about 1.6 dB at the crossing, but that was not run. It was not taken into the buffer in this release, because it changes the drawn buffer and with it every figure, the model's fit and the datasheet, and that needs its own full run. The crossing stays on the pending list with these figures.
+
+## Design point for the crossings
+
+The buffer of the previous release missed two rows at ss, 1.08 V, 70 C with rhigh and MIM at bcs (29.8 dB of two-level loop gain and 3.73 mV of full-scale ripple), and the margin with the load disconnected read 58.7 deg at ff, 1.32 V, 0 C with rhigh and MIM at wcs. The two crossings pull against each other. R is lowest at the first, so A0 (about Gm R) is lowest there, and R and with it tau_x are highest at the second, where Gm is also highest. C_cmp moves both together, because Gm grows with C_cmp through the slope of `xp`. The input pair's gate area moves only the second, because it sets C_in and so tau_x, while Gm depends mainly on C_cmp, the unit ratio and the chain delay.
+
+Each candidate was drawn and extracted in a separate tree and run with `dc_gain` and `ripple` at the first crossing and `loop_unloaded` at the second. All of them have three output units, two CM units and C_out of 38.4 pF in five plates. Attempt 3 of the previous release is candidate A.
+
+| candidate | C_cmp (pF) | input pair gate area | loop gain (dB) | full-scale ripple (mV) | PM unloaded (deg) | area (um2) |
+|---|---|---|---|---|---|---|
+| A | 3.0 | 10 um2 a device type | 30.68 | 2.19 | 61.2 | 28,800 |
+| B | 3.5 | 10 um2 | 31.47 | 2.27 | 59.7 | 29,141 |
+| C | 3.5 | 7 um2 | 31.62 | 1.98 | 65.6 | 29,141 |
+| D | 4.0 | 7 um2 | 32.36 | 2.05 | 63.9 | 29,482 |
+| E | 4.0 | 6 um2 | 32.46 | 1.94 | 66.0 | 29,482 |
+| F | 3.75 | 7 um2 | 32.00 | 2.02 | 64.7 | 29,312 |
+
+Candidate F is taken. Its input fingers are nMOS 2 x 0.42/8.4 and pMOS 2 x 1.05/3.35, which keeps the W/L and so the trip point and the crowbar current of the 10 um2 pair, and the offset sigma should grow by the square root of the area ratio, from 2.25 mV to about 2.7 mV over 300 samples. Candidate D, with the same pair, gave 3.02 mV over CI's 30 seeds at tt. The narrower nMOS fingers left their drain pads at 0.084 um2, under the Metal1 minimum area, because the layout script estimated the pad of a turned device from the contact as probed, which already spans the pad's width. The estimate for a turned device now adds the metal only along the gate, and the pads are widened.
