@@ -15,7 +15,7 @@ include mk/runs.mk
 include mk/model.mk
 include mk/plots.mk
 
-.PHONY: all test pytest signoff blocks bench clean
+.PHONY: all test pytest signoff blocks bench run-times clean
 
 # follow bench at typical
 all: cells layout model
@@ -40,7 +40,11 @@ signoff: cells layout model
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
+		start=$$(date +%s); \
 		signoff run $$config || exit 1; \
+		echo "signoff run $$config took $$(( $$(date +%s) - start )) s of wall time"; \
+		echo "CPU time of this shell and of its children so far (user, system):"; \
+		times; \
 	done
 
 # block design point at one corner
@@ -50,6 +54,11 @@ blocks: cells layout model
 # one bench at one corner, for example make bench BENCH=loop CORNER=slow_cold
 bench: cells layout model
 	signoff sim signoff/follower.toml $(BENCH) --corner $(CORNER) --out build/signoff/$(BENCH)_$(CORNER)
+
+# time of each bench run of a sign-off run, for example make run-times RUN=build/signoff/follower
+RUN ?= build/signoff/follower
+run-times:
+	python3 benches/extra/run_times.py $(RUN)
 
 clean:
 	rm -rf build
