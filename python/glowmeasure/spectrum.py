@@ -109,7 +109,7 @@ def thd_percent(t, y, freq, t0, t1, harmonics=range(2, 10)):
         raise MeasureError(f"harmonic orders must be 2 or more, got {orders}")
     fundamental = abs(tone(t, y, freq, t0, t1))
     swing = float(np.ptp(np.asarray(y, dtype=float)))
-    if fundamental <= 1e-6 * swing or fundamental == 0.0:
+    if fundamental <= 1e-6 * swing:
         raise MeasureError(f"y holds no tone at {freq!r} Hz, the distortion is undefined")
     power = sum(abs(tone(t, y, order * freq, t0, t1)) ** 2 for order in orders)
     return 100.0 * math.sqrt(power) / fundamental
