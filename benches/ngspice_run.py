@@ -122,12 +122,17 @@ def run_ngspice(name, text):
     return text
 
 
+def deck_text(name, fixture_text, body, commands):
+    """A deck of the sign-off header, a fixture and a body, with the given .control commands."""
+    return "\n".join([
+        f"* {name}", header(), fixture_text, body,
+        ".control", "set num_threads=1", *commands, ".endc", ".end", ""])
+
+
 def run_deck(name, body, commands, fixture_text):
     """Run a deck of the sign-off header, a fixture and a body with the given .control commands; return the log."""
     print(f"{name}: running ngspice ({'; '.join(commands)})", flush=True)
-    return run_ngspice(name, "\n".join([
-        f"* {name}", header(), fixture_text, body,
-        ".control", "set num_threads=1", *commands, ".endc", ".end", ""]))
+    return run_ngspice(name, deck_text(name, fixture_text, body, commands))
 
 
 def simulate(name, body, vectors, tstop, tstep, loaded=True, fixture_text=None, max_step=MAX_STEP):
@@ -140,13 +145,11 @@ def simulate(name, body, vectors, tstop, tstep, loaded=True, fixture_text=None, 
 
     # Print the stop time to nine digits, because at six it can fall short of tstop by more than the end check allows
     print(f"{name}: running ngspice to {tstop * 1e6:.1f} us", flush=True)
-    run_ngspice(name, "\n".join([
-        f"* {name}", header(), fixture(loaded) if fixture_text is None else fixture_text, body,
-        ".control", "set num_threads=1", "save " + " ".join(vectors),
+    run_ngspice(name, deck_text(name, fixture(loaded) if fixture_text is None else fixture_text, body, [
+        "save " + " ".join(vectors),
         f"tran {tstep:.4g} {tstop:.9g} 0 {min(tstep, max_step):.4g} uic",
         "set wr_singlescale", "set wr_vecnames",
-        f"wrdata {data.name} " + " ".join(vectors),
-        ".endc", ".end", ""]))
+        f"wrdata {data.name} " + " ".join(vectors)]))
     wave = gm.read_wrdata(data, names=["time", *vectors])
     if wave["time"][-1] < tstop * (1 - 1e-6):
         raise gm.MeasureError(f"{name}: the run stopped at {wave['time'][-1]:.6g} s of {tstop:.6g} s")
