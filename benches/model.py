@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from blocks.blocklib import crossing_slope, line_fit, staircase, supply
 from loop import crossing_points, tone_run
 from ngspice_run import ROOT, include_fixture, run_deck, simulate, write_spiceinit
 from postlib import gm, report, run_dir
@@ -50,17 +51,6 @@ HARMONICS = range(2, 10)
 VD_MATCH = 0.02
 VD_ATTEMPTS = 5
 EXTRA_TONES = 4
-
-
-def supply():
-    value = os.environ.get("SIGNOFF_VDD")
-    try:
-        vdd = float(value)
-    except (TypeError, ValueError):
-        raise gm.MeasureError(f"SIGNOFF_VDD is not a number: {value!r}") from None
-    if not 0.5 < vdd < 2.0:
-        raise gm.MeasureError(f"SIGNOFF_VDD of {vdd} V is outside the kit's low-voltage range")
-    return vdd
 
 
 def block_fixture():
@@ -184,24 +174,12 @@ def drive_currents(vdd):
 
 # CM loop with out held, vD stepped
 
-def staircase(sign):
-    def value(level):
-        return f"{{vdd/2{sign * level / 2:+.6g}m}}" if level else "{vdd/2}"
-
-    points = ["0 0 2u {vdd/2}"]
-    for index in range(1, len(CM_LEVELS_MV)):
-        begin = CM_START + index * CM_HOLD
-        points.append(f"{begin * 1e6:.6g}u {value(CM_LEVELS_MV[index - 1])} "
-                      f"{(begin + CM_EDGE) * 1e6:.6g}u {value(CM_LEVELS_MV[index])}")
-    return "pwl(" + "\n+ ".join(points) + ")"
-
-
 def cm_loop_body():
     return "\n".join([
         "vdd vdd 0 pwl(0 0 2u {vdd})",
         "vss vss 0 0",
-        f"vinp inp 0 {staircase(1)}",
-        f"vinn inn 0 {staircase(-1)}",
+        f"vinp inp 0 {staircase(1, CM_LEVELS_MV, CM_START, CM_HOLD, CM_EDGE)}",
+        f"vinn inn 0 {staircase(-1, CM_LEVELS_MV, CM_START, CM_HOLD, CM_EDGE)}",
         "* out held stiff at VDD/2, so that the drive pulses show at full height",
         "vout out 0 pwl(0 0 2u {vdd/2})",
     ])
@@ -219,18 +197,13 @@ def cm_levels(wave, level):
         start, stop = level_window(index)
         t0, t1, count = gm.whole_cycles(t, xp, level, start, stop, min_cycles=CM_MIN_CYCLES, hysteresis=CM_HYSTERESIS)
         period = (t1 - t0) / count
-
-        # Take the slope of xp at the level from a short central difference at every crossing
-        passes = gm.crossings(t, xp, level, "both", CM_HYSTERESIS)
-        passes = passes[(passes >= t0) & (passes < t1)]
-        step = period / 200
-        slopes = np.abs(np.interp(passes + step, t, xp) - np.interp(passes - step, t, xp)) / (2 * step)
         row = {
             "vd": gm.cycle_average(t, wave["v(inp)"] - wave["v(inn)"], t0, t1),
             "current": gm.cycle_average(t, wave["i(vout)"], t0, t1),
             "common": gm.cycle_average(t, (xp + wave["v(xdut.xn)"]) / 2, t0, t1),
             "cmp": gm.cycle_average(t, wave["v(xdut.cmp)"], t0, t1),
-            "period": period, "slope": float(slopes.mean()), "cycles": count, "window": (t0, t1),
+            "period": period, "slope": crossing_slope(t, xp, level, t0, t1, period, CM_HYSTERESIS),
+            "cycles": count, "window": (t0, t1),
         }
         if abs(row["vd"] * 1e3 - target) > 0.02 + 0.01 * abs(target):
             raise gm.MeasureError(f"level {index}: vD is {row['vd'] * 1e3:.4f} mV at the pins, {target} mV expected")
@@ -239,11 +212,6 @@ def cm_levels(wave, level):
               f"slope {row['slope'] / 1e6:.5f} V/us", flush=True)
         rows.append(row)
     return rows
-
-
-def line_fit(x, y):
-    slope, intercept = np.polyfit(np.asarray(x, dtype=float), np.asarray(y, dtype=float), 1)
-    return float(slope), float(intercept)
 
 
 def pulse_delays(wave, rows, level, i_up, i_down):

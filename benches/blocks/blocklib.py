@@ -19,7 +19,7 @@ FINE_SPAN = 4e-3
 FINE_RAMP = 10e-6
 
 __all__ = ["gm", "report", "run_dir", "supply", "simulate", "edge_times", "trip_point",
-           "step_time_constant", "line_fit"]
+           "step_time_constant", "line_fit", "staircase", "crossing_slope"]
 
 
 def supply():
@@ -121,3 +121,27 @@ def line_fit(x, y):
         raise gm.MeasureError("a line fit needs two distinct x values")
     slope, intercept = np.polyfit(x, y, 1)
     return float(slope), float(intercept)
+
+
+def staircase(sign, levels_mv, start, hold, edge):
+    """PWL source of one input, VDD/2 plus sign x vD/2, stepping through levels_mv every hold from start."""
+    def value(level):
+        return f"{{vdd/2{sign * level / 2:+.6g}m}}" if level else "{vdd/2}"
+
+    points = ["0 0 2u {vdd/2}"]
+    for index in range(1, len(levels_mv)):
+        begin = start + index * hold
+        points.append(f"{begin * 1e6:.6g}u {value(levels_mv[index - 1])} "
+                      f"{(begin + edge) * 1e6:.6g}u {value(levels_mv[index])}")
+    return "pwl(" + "\n+ ".join(points) + ")"
+
+
+def crossing_slope(t, x, level, t0, t1, period, hysteresis):
+    """Mean |dx/dt| where x passes level in [t0, t1), from a central difference of period / 200 each side."""
+    passes = gm.crossings(t, x, level, "both", hysteresis)
+    passes = passes[(passes >= t0) & (passes < t1)]
+    if passes.size == 0:
+        raise gm.MeasureError(f"no crossing of {level:.6g} V in [{t0 * 1e6:.3f}, {t1 * 1e6:.3f}] us")
+    step = period / 200
+    slopes = np.abs(np.interp(passes + step, t, x) - np.interp(passes - step, t, x)) / (2 * step)
+    return float(slopes.mean())

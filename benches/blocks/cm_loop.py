@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from blocklib import gm, line_fit, report, simulate, supply, trip_point
+from blocklib import crossing_slope, gm, line_fit, report, simulate, staircase, supply, trip_point
 
 # differential staircase, 0.5 us edges
 LEVELS_MV = [0, 2, -2, 5, -5, 10, -10]
@@ -23,26 +23,13 @@ DISCHARGE = (10e-6, 14e-6)
 DRIVE_STOP = 16e-6
 
 
-def staircase(sign):
-    # Build the source of one input, VDD/2 plus sign x vD/2
-    def value(level):
-        return f"{{vdd/2{sign * level / 2:+.6g}m}}" if level else "{vdd/2}"
-
-    points = ["0 0 2u {vdd/2}"]
-    for index in range(1, len(LEVELS_MV)):
-        begin = START + index * HOLD
-        points.append(f"{begin * 1e6:.6g}u {value(LEVELS_MV[index - 1])} "
-                      f"{(begin + EDGE) * 1e6:.6g}u {value(LEVELS_MV[index])}")
-    return "pwl(" + "\n+ ".join(points) + ")"
-
-
 def loop_body():
     return "\n".join([
         "vdd vdd 0 pwl(0 0 2u {vdd})",
         "vss vss 0 0",
         "* inputs at VDD/2 +- vD/2",
-        f"vinp srcp 0 {staircase(1)}",
-        f"vinn srcn 0 {staircase(-1)}",
+        f"vinp srcp 0 {staircase(1, LEVELS_MV, START, HOLD, EDGE)}",
+        f"vinn srcn 0 {staircase(-1, LEVELS_MV, START, HOLD, EDGE)}",
         "rinp srcp inp 10k",
         "rinn srcn inn 10k",
         "",
@@ -95,19 +82,13 @@ def level_figures(t, wave, index, trip):
     t0, t1, count = gm.whole_cycles(t, xp, trip, start, stop, min_cycles=MIN_CYCLES, hysteresis=HYSTERESIS)
     period = (t1 - t0) / count
 
-    # Take the slope of xp at the trip point from a short central difference at every crossing
-    passes = gm.crossings(t, xp, trip, "both", HYSTERESIS)
-    passes = passes[(passes >= t0) & (passes < t1)]
-    step = period / 200
-    slopes = np.abs(np.interp(passes + step, t, xp) - np.interp(passes - step, t, xp)) / (2 * step)
-
     return {
         "vd": gm.cycle_average(t, wave["v(inp)"] - wave["v(inn)"], t0, t1),
         "current": gm.cycle_average(t, wave["i(vout)"], t0, t1),
         "cmp": gm.cycle_average(t, wave["v(cmp)"], t0, t1),
         "xp": gm.cycle_average(t, xp, t0, t1),
         "period": period,
-        "slope": float(slopes.mean()),
+        "slope": crossing_slope(t, xp, trip, t0, t1, period, HYSTERESIS),
         "cycles": count,
     }
 
