@@ -458,7 +458,7 @@ def main():
     print(f"thd_window_stop_s = {stop:.9g}", flush=True)
 
     # Run the transistors' crossing, then the model's at the same |vD|
-    _, points = crossing_points(True, prefix="transistor_")
+    _, points, _ = crossing_points(True, prefix="transistor_")
     freqs = [points[k][0] for k in sorted(points)]
     gbw_transistor, phase_transistor = gm.unity_crossing(freqs, [points[k][1] for k in sorted(points)],
                                                          [points[k][2] for k in sorted(points)])

@@ -3,6 +3,7 @@
 import importlib.util
 import math
 import struct
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,9 @@ spec = importlib.util.spec_from_file_location("datasheet_plots", SCRIPT)
 plots = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(plots)
 RunError = plots.RunError
+
+sys.path.insert(0, str(ROOT / "benches"))
+import loop  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 FUNDAMENTAL = 100.0
@@ -150,24 +154,34 @@ def loop_run(root, corner="tt", skew=None, drop=None, tone_line=None, figures=Tr
     folder = root / "spec" / "loop" / corner
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(EXTRACTED)
-    lines = []
-    for factor in (0.7, 1.0, 1.4):
-        name = f"point_{factor:.1f}"
-        freq = float(f"{UNITY * factor:.6g}")
+
+    # Write the sequence deck as the bench does, with the half tone last
+    tones = [(f"point_{factor:.1f}", UNITY * factor, 0.02) for factor in (0.7, 1.0, 1.4)]
+    tones.append(("half", UNITY, 0.01))
+    schedule = loop.tone_schedule(tones, plots.PERIODS_SETTLE, plots.PERIODS_MEASURE)
+    (folder / "points.sp").write_text(f"* points\nvdc mid 0 pwl(0 0 10u {{vdd/2}})\n{loop.tone_source(schedule)}\n.end\n")
+
+    # Play each tone over its own span with the known loop gain
+    vd_peak = 0.015
+    times, inputs, outputs, lines = [np.linspace(0.0, loop.SETTLE, 201)], [], [], []
+    inputs.append(0.6 + 0 * times[0])
+    outputs.append(0.6 + 0 * times[0])
+    for name, freq, _, begin, _, stop in schedule:
         magnitude, phase = loop_gain(freq)
-        vd_peak = 0.015
-        delay = 30e-6
-        (folder / f"{name}.sp").write_text(
-            f"* {name}\nvdc mid 0 pwl(0 0 10u {{vdd/2}})\nvsig src mid sin(0 0.02 {freq:.6g} {delay:.6g})\n.end\n")
-        t = np.linspace(0.0, delay + 4.05 / freq, 2401)
+        # Keep the end of each tone, so that the sample after it belongs to the next one
+        t = np.linspace(begin, stop, 2401)[1:]
         omega = 2 * np.pi * freq
-        vd = vd_peak * np.sin(omega * t)
-        out = 0.6 + magnitude * vd_peak * np.sin(omega * t + math.radians(phase))
-        write_wrdata(folder / f"{name}.txt", {"time": t, "v(inp)": out + vd, "v(out)": out})
+        vd = vd_peak * np.sin(omega * (t - begin))
+        out = 0.6 + magnitude * vd_peak * np.sin(omega * (t - begin) + math.radians(phase))
+        times.append(t)
+        inputs.append(out + vd)
+        outputs.append(out)
         if skew and name in skew:
             magnitude += skew[name]
         lines.append(f"{name}: {freq / 1e3:.2f} kHz, source 20.00 mV, |vD| {vd_peak * 1e3:.2f} mV, "
                      f"|L| {magnitude:.4f}, phase {phase:.2f} deg")
+    write_wrdata(folder / "points.txt", {"time": np.concatenate(times), "v(inp)": np.concatenate(inputs),
+                                         "v(out)": np.concatenate(outputs)})
     if tone_line:
         lines[1] = tone_line
     if figures:
@@ -196,14 +210,32 @@ def test_loop_log_disagrees(tmp_path):
 
 
 def test_loop_waveform_missing(tmp_path):
-    loop_run(tmp_path, drop="point_1.4.txt")
-    with pytest.raises(RunError, match=r"point_1\.4\.txt is missing"):
+    loop_run(tmp_path, drop="points.txt")
+    with pytest.raises(RunError, match=r"points\.txt is missing"):
         plots.read_loop(tmp_path, "tt")
 
 
 def test_loop_deck_missing(tmp_path):
-    loop_run(tmp_path, drop="point_0.7.sp")
-    with pytest.raises(RunError, match=r"point_0\.7\.sp is missing"):
+    loop_run(tmp_path, drop="points.sp")
+    with pytest.raises(RunError, match=r"points\.sp is missing"):
+        plots.read_loop(tmp_path, "tt")
+
+
+def test_loop_tone_missing_from_deck(tmp_path):
+    folder = loop_run(tmp_path)
+    deck = folder / "points.sp"
+    deck.write_text("\n".join(line for line in deck.read_text().splitlines() if "tone point_1.4 " not in line))
+    with pytest.raises(RunError, match=r"points\.sp: no tone point_1\.4, command\.log prints it"):
+        plots.read_loop(tmp_path, "tt")
+
+
+def test_loop_tone_garbled_in_deck(tmp_path):
+    folder = loop_run(tmp_path)
+    deck = folder / "points.sp"
+    text = deck.read_text().splitlines()
+    text = [line.replace("sin(0 ", "sin(") if "tone point_1.0 " in line else line for line in text]
+    deck.write_text("\n".join(text))
+    with pytest.raises(RunError, match=r"tone point_1\.0 has 3 values"):
         plots.read_loop(tmp_path, "tt")
 
 

@@ -24,9 +24,10 @@ WIDTH, HEIGHT, DPI = 800, 500, 100
 SIZE_LIMIT = 100_000
 PALETTE = 64
 
-# tone window of tone_run in benches/loop.py
+# tone window and sequence run of benches/loop.py
 PERIODS_SETTLE = 1
 PERIODS_MEASURE = 3
+POINTS_RUN = "points"
 
 # final value and band of benches/startup.py
 FINAL_WINDOW = (80e-6, 100e-6)
@@ -46,7 +47,7 @@ THD_FLOOR_DB = -160.0
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", re.IGNORECASE)
-SINE = re.compile(r"^vsig\s+src\s+mid\s+sin\(([^)]*)\)\s*$", re.IGNORECASE | re.MULTILINE)
+TONE_SOURCE = re.compile(r"^\*\s+tone\s+(\S+)\s+sin\(([^)]*)\)\s*$", re.IGNORECASE | re.MULTILINE)
 TONE = re.compile(r"^([\w.]+): (\S+) kHz, source (\S+) mV, \|vD\| (\S+) mV, \|L\| (\S+), phase (\S+) deg$")
 SUPPLY = re.compile(r"^vdd\s+vdd\s+0\s+pwl\(([^)]*)\)\s*$", re.IGNORECASE | re.MULTILINE)
 VDD_PARAM = re.compile(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
@@ -122,26 +123,28 @@ def tone_lines(log):
     return found
 
 
-def sine_source(deck):
-    """(amplitude, frequency, delay) of the vsig sine in a loop deck."""
-    matches = SINE.findall(text_of(deck))
-    if len(matches) != 1:
-        raise RunError(f"{deck}: found {len(matches)} vsig sine sources, expected one")
-    words = matches[0].split()
-    if len(words) != 4:
-        raise RunError(f"{deck}: the vsig sine has {len(words)} values, expected offset, amplitude, frequency, delay")
-    _, amplitude, freq, delay = (spice_number(word, deck) for word in words)
-    if freq <= 0:
-        raise RunError(f"{deck}: the vsig frequency {freq!r} is not positive")
-    return amplitude, freq, delay
+def tone_sources(deck):
+    """{tone name: (amplitude, frequency, start)} of the tones that a loop deck plays back to back."""
+    tones = {}
+    for name, values in TONE_SOURCE.findall(text_of(deck)):
+        words = values.split()
+        if len(words) != 4:
+            raise RunError(f"{deck}: tone {name} has {len(words)} values, expected offset, amplitude, frequency, start")
+        _, amplitude, freq, start = (spice_number(word, deck) for word in words)
+        if freq <= 0:
+            raise RunError(f"{deck}: the frequency {freq!r} of tone {name} is not positive")
+        if name in tones:
+            raise RunError(f"{deck}: tone {name} is given twice")
+        tones[name] = (amplitude, freq, start)
+    if not tones:
+        raise RunError(f"{deck}: no '* tone NAME sin(...)' lines")
+    return tones
 
 
-def loop_point(folder, name):
-    """(frequency, |L|, phase deg, |vD|) of one loop run, measured again from its waveform."""
-    deck, data = folder / f"{name}.sp", folder / f"{name}.txt"
-    _, freq, delay = sine_source(deck)
-    wave = waveform(data, ["time", "v(inp)", "v(out)"])
-    start = delay + PERIODS_SETTLE / freq
+def loop_point(wave, data, source):
+    """(frequency, |L|, phase deg, |vD|) of one tone of a loop run, measured again from its waveform."""
+    _, freq, begin = source
+    start = begin + PERIODS_SETTLE / freq
     stop = start + PERIODS_MEASURE / freq
     vd = wave["v(inp)"] - wave["v(out)"]
     try:
@@ -157,22 +160,27 @@ def read_loop(run, corner):
     log = folder / "command.log"
     lines = tone_lines(log)
 
-    # Pair every point waveform with its command.log line
-    names = sorted(path.stem for path in folder.glob("point_*.txt"))
+    # Pair every point tone of the sequence run with its command.log line
+    deck, data = folder / f"{POINTS_RUN}.sp", folder / f"{POINTS_RUN}.txt"
+    sources = tone_sources(deck)
+    names = sorted(name for name in sources if name.startswith("point_"))
     logged = sorted(name for name in lines if name.startswith("point_"))
     for name in logged:
         if name not in names:
-            raise RunError(f"{folder / (name + '.txt')} is missing, command.log prints {name}")
+            raise RunError(f"{deck}: no tone {name}, command.log prints it")
     for name in names:
         if name not in logged:
             raise RunError(f"{log}: no tone line for {name}")
     if len(names) < 2:
-        raise RunError(f"{folder}: {len(names)} point_*.txt waveforms, at least two needed")
+        raise RunError(f"{deck}: {len(names)} point tones, at least two needed")
+    if not data.is_file():
+        raise RunError(f"{data} is missing")
+    wave = waveform(data, ["time", "v(inp)", "v(out)"])
 
     # Measure each point again and compare with the printed line
     points = []
     for name in names:
-        freq, magnitude, phase, vd_amplitude = loop_point(folder, name)
+        freq, magnitude, phase, vd_amplitude = loop_point(wave, data, sources[name])
         freq_khz, _, vd_mv, shown_magnitude, shown_phase = lines[name]
         check_agrees(log, f"{name} frequency (kHz)", freq / 1e3, freq_khz, 0.01)
         check_agrees(log, f"{name} |vD| (mV)", vd_amplitude * 1e3, vd_mv, 0.01)
