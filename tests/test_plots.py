@@ -159,7 +159,8 @@ def loop_run(root, corner="tt", skew=None, drop=None, tone_line=None, figures=Tr
     tones = [(f"point_{factor:.1f}", UNITY * factor, 0.02) for factor in (0.7, 1.0, 1.4)]
     tones.append(("half", UNITY, 0.01))
     schedule = loop.tone_schedule(tones, plots.PERIODS_SETTLE, plots.PERIODS_MEASURE)
-    (folder / "points.sp").write_text(f"* points\nvdc mid 0 pwl(0 0 10u {{vdd/2}})\n{loop.tone_source(schedule)}\n.end\n")
+    deck = ["* points", "vdc mid 0 pwl(0 0 10u {vdd/2})", loop.tone_source(schedule), ".end", ""]
+    (folder / "points.sp").write_text("\n".join(deck))
 
     # Play each tone over its own span with the known loop gain
     vd_peak = 0.015
