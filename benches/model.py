@@ -21,7 +21,10 @@ DRIVE_LEVELS = [("m300", -0.3), ("m150", -0.15), ("mid", 0.0), ("p150", 0.15), (
                 ("low", -0.25), ("high", 0.25)]
 MODEL_LEVELS = 5
 DRIVE_VD = 0.4
-DRIVE_SETTLE = 20e-6
+# The held current settles within 1 us of the supply ramp and of each state flip at tt. Before the trip ramp
+# xn still creeps after 20 us, and it sets the slope of xn at the trip, so that wait stays as it was.
+DRIVE_SETTLE = 6e-6
+TRIP_SETTLE = 20e-6
 DRIVE_LEVEL = 2e-6
 DRIVE_WINDOW = (0.6e-6, 1.9e-6)
 DRIVE_SETTLED = 0.005
@@ -122,7 +125,7 @@ def drive_body(vdd):
     points.append(f"{time * 1e6:.6g}u {vdd / 2:.6g}")
     flip = 2e-6 + DRIVE_SETTLE + len(DRIVE_LEVELS) * DRIVE_LEVEL
     back = time
-    ramp = (back + DRIVE_SETTLE, back + DRIVE_SETTLE + TRIP_RAMP / TRIP_RATE)
+    ramp = (back + TRIP_SETTLE, back + TRIP_SETTLE + TRIP_RAMP / TRIP_RATE)
     half = DRIVE_VD / 2
     inputs = []
     for node, sign in (("inp", 1), ("inn", -1)):
