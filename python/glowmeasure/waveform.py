@@ -100,6 +100,40 @@ def whole_cycles(t, x, level, start, stop, min_cycles=3, hysteresis=0.0):
     return float(rises[0]), float(rises[-1]), int(cycles)
 
 
+def _first_edge(time, values, name, level, edge, begin, stop):
+    passes = crossings(time, values, level, edge)
+    passes = passes[(passes >= begin) & (passes <= stop)]
+    if passes.size == 0:
+        raise MeasureError(f"{name} has no {edge} crossing of {level!r} in [{begin!r}, {stop!r}]")
+
+    # Require the far side of level at stop, so a glitch the wrong way is no edge
+    end = float(np.interp(stop, time, values))
+    if (end - level) * (1.0 if edge == "rise" else -1.0) <= 0.0:
+        raise MeasureError(f"{name} ends at {end!r} after its {edge} crossing of {level!r}, on the near side")
+    return float(passes[0])
+
+
+def step_delay(t, cause, effect, levels, edges, start, stop):
+    """Return the time from the first crossing of cause in [start, stop] to the next crossing of effect.
+
+    levels and edges are (cause, effect) pairs; each edge is "rise" or "fall".
+    Both nodes must end the window beyond their levels.
+    """
+    time, cause_values = _checks.waveform(t, cause, "cause")
+    _, effect_values = _checks.waveform(time, effect, "effect")
+    start, stop = _checks.window(time, start, stop)
+    if len(levels) != 2 or len(edges) != 2:
+        raise MeasureError(f"levels and edges must be pairs, got {levels!r} and {edges!r}")
+    cause_level, effect_level = (_checks.finite_number(level, "level") for level in levels)
+    for edge in edges:
+        if edge not in ("rise", "fall"):
+            raise MeasureError(f"edge must be rise or fall, got {edge!r}")
+
+    begin = _first_edge(time, cause_values, "cause", cause_level, edges[0], start, stop)
+    end = _first_edge(time, effect_values, "effect", effect_level, edges[1], begin, stop)
+    return end - begin
+
+
 def cycle_average(t, y, t0, t1):
     """Return the time average of y over [t0, t1] by the trapezoidal rule."""
     time, values = _checks.waveform(t, y)
