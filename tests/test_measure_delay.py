@@ -1,9 +1,16 @@
-"""Step delay tests"""
+"""Step delay and trip point tests"""
+
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from glowmeasure import MeasureError, step_delay
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from delay import ramp_trip  # noqa: E402
 
 STEP_AT = 1e-6
 LAG = 40e-9
@@ -71,3 +78,37 @@ def test_garbled_input_fails():
         step_delay(t, cause, effect, (0.6,), ("rise", "fall"), 0.5e-6, 2e-6)
     with pytest.raises(MeasureError, match="outside the record"):
         step_delay(t, cause, effect, (0.6, 0.6), ("rise", "fall"), 0.5e-6, 3e-6)
+
+
+def ramp_record(trip, lag):
+    # Triangle from 0.5 V to 0.7 V and back; the chain output switches lag after the node passes trip
+    t = np.linspace(0.0, 20e-6, 20001)
+    node = 0.5 + 0.2 * (1.0 - np.abs(t - 10e-6) / 10e-6)
+    rate = 0.2 / 10e-6
+    up = 10e-6 * (trip - 0.5) / 0.2 + lag
+    down = 20e-6 - 10e-6 * (trip - 0.5) / 0.2 + lag
+    out = np.where((t > up) & (t < down), 1.2, 0.0)
+    return t, out, node, rate
+
+
+def test_trip_known_answer():
+    t, out, node, rate = ramp_record(0.6123, 50e-9)
+    print("trip point of a ramp with a 50 ns chain lag")
+    trip, (rising, falling) = ramp_trip(t, out, node, 0.6, (0.0, 10e-6), (10e-6, 20e-6))
+    assert trip == pytest.approx(0.6123, abs=2 * rate * 1e-9)
+    assert rising == pytest.approx(0.6123 + rate * 50e-9, abs=2 * rate * 1e-9)
+    assert falling == pytest.approx(0.6123 - rate * 50e-9, abs=2 * rate * 1e-9)
+
+
+def test_trip_swapped_windows_fail():
+    t, out, node, _ = ramp_record(0.6123, 50e-9)
+    print("trip point with the rising and falling windows swapped")
+    with pytest.raises(MeasureError, match="0 rise crossings"):
+        ramp_trip(t, out, node, 0.6, (10e-6, 20e-6), (0.0, 10e-6))
+
+
+def test_trip_stuck_chain_fails():
+    t, _, node, _ = ramp_record(0.6123, 50e-9)
+    print("trip point of a chain that never switches")
+    with pytest.raises(MeasureError, match="exactly one expected"):
+        ramp_trip(t, np.zeros_like(t), node, 0.6, (0.0, 10e-6), (10e-6, 20e-6))
