@@ -62,14 +62,14 @@ The model's parameters at each corner come from the same run:
 | tau_x from the limit-cycle condition (us) | 0.69 | 0.86 | 0.45 |
 | transistor GBW, model GBW (kHz) | 66.6, 65.3 | 46.5, 45.7 | 94.0, 92.9 |
 
-The block benches measure the design point on the hand-written levels with estimated wire loads, because the buffer is drawn as one flat cell. `make blocks` runs them; CI runs only `delay`, whose figure the `chain_delay` row judges. These figures are from the earlier `signoff sim` run of the schematic rows above.
+The block benches `node`, `cm_loop` and `drive` measure the design point on the hand-written levels with estimated wire loads, because the buffer is drawn as one flat cell. The `delay` bench runs the extracted buffer instead, with `cmp` held at its own trip point, and times the labelled pull-up gate of the first output unit. `make blocks` runs all four, and CI runs only `delay`, whose figure the `chain_delay` row judges. The t_d figures are from `signoff sim` runs of `delay` on the extracted buffer, and the others from the earlier run of the schematic rows above.
 
 | figure | tt | slow_cold | fast_hot | budget |
 |---|---|---|---|---|
 | trip point V_T (V) | 0.573 | 0.497 | 0.662 | |
 | C_in at `xp` (fF) | 353 | 324 | 400 | about 100 |
 | tau_x (us) | 0.60 | 0.74 | 0.45 | 0.15 to 0.3 at typical, exceeded |
-| t_d for 5 mV (ns) | 53.8 | 82.5 | 35.1 | at most 100 |
+| t_d for 5 mV, extracted (ns) | 76.1 | 121.8 | 45.6 | at most 100 |
 | limit-cycle period T (us) | 1.03 | 1.40 | 0.72 | |
 | V_eff (mV) | 59.6 | 57.7 | 51.6 | |
 | Gm (uS) | 22.7 | 17.0 | 30.0 | |

@@ -42,8 +42,9 @@ The figures come from the runs below. The layout is the one that `make layout` d
 
 | run | command | contents |
 |---|---|---|
-| CI | `make test` in a clean clone of commit f0fa5be with an empty HOME, through `.ci/run`; its `signoff run signoff/follower.toml` | every row at its corners, on the extracted layout; the model rows from the `model` bench, which fits the model from block runs on the same extracted netlist; `chain_delay` from the `delay` block bench on the hand-written levels with estimated wire loads |
+| CI | `make test` in a clean clone of commit f0fa5be with an empty HOME, through `.ci/run`; its `signoff run signoff/follower.toml` | every row at its corners, on the extracted layout; the model rows from the `model` bench, which fits the model from block runs on the same extracted netlist |
 | mismatch | `make mismatch` (`signoff sim signoff/follower.toml offset --corner tt --samples 300`) | 300 fixed-seed mismatch samples of the `offset` bench at tt, on the extracted layout |
+| delay | `signoff sim signoff/follower.toml delay --corner C` at each corner | `chain_delay` on the extracted layout, from `xp` crossing its trip point to the pull-up gate of the first output unit, with `cmp` held |
 | linearity | `make linearity` | the model's THD against the peak and the frequency at each corner, in `doc/linearity.md` |
 
 | row | figure | limit | tt | slow_cold | fast_hot | source | run | status |
@@ -62,7 +63,7 @@ The figures come from the runs below. The layout is the one that `make layout` d
 | `startup` | settling into 5 mV after a 10 us supply ramp (us) | at most 200 | 13.1 | 14.9 | 9.06 | extracted layout | CI | met |
 | `thd` | THD for a 250 mV peak, 100 Hz input (%) | at most 1, worst corner | 0.128 | 0.121 | 0.181 | model | CI | met |
 | `model_gbw_agreement` | model GBW against the extracted transistors (%) | at most 15 | 1.84 | 1.82 | 1.20 | model | CI | met |
-| `chain_delay` | chain delay for 5 mV of overdrive (ns) | at most 100 | 53.8 | 82.5 | 35.1 | schematic | CI | met |
+| `chain_delay` | chain delay for 5 mV of overdrive (ns) | at most 100 | 76.1 | 121.8 | 45.6 | extracted layout | delay | missed at slow_cold, open |
 | `dead_zone` | dead zone in vD with out held (mV) | at most 0.3, slow_cold | 0.074 | 0.098 | -0.18 | extracted layout | CI | met |
 | `pull_up_full_scale` | pull-up current at VDD/2 + 250 mV over VDD/2 | at least 0.85, slow_cold | 0.752 | 0.774 | 0.744 | extracted layout | CI | missed, open |
 | `pull_down_full_scale` | pull-down current at VDD/2 - 250 mV over VDD/2 | at least 0.85, slow_cold | 0.697 | 0.694 | 0.705 | extracted layout | CI | missed, open |
@@ -70,6 +71,8 @@ The figures come from the runs below. The layout is the one that `make layout` d
 The `follow_typical` row judges the tt figure of `follow_corners` alone. Power is specified at tt only, and the offset at tt with 30 fixed seeds. The dead zone and the drive ratios are judged at slow_cold, and the figures at tt and fast_hot are printed by the same `model` bench. Over the 300 samples of the mismatch run the offset has a mean of -0.54 mV and a sigma of 2.25 mV, so the stretch goal of 2 mV holds for CI's 30 samples and not for the design.
 
 The two drive ratios are open items. A driver whose gate is pulled to the rail works in triode over the whole output range, and three attempts to raise the ratios are recorded in the design notes (Full-scale drive ratios below 0.85). The follow error, the loop gain and the THD rows are met with the present ratios.
+
+The chain delay is also open. On the extracted layout it reads 121.8 ns at slow_cold against 100 ns, where the hand-written levels with estimated wire loads gave 82.5 ns. The drawn wiring on the first inverter's output `s1` (7.6 fF against 2 fF estimated) and on `s2` accounts for most of it: the same schematic bench with only those two loads raised gives 116.2 ns.
 
 The sign-off command is `signoff`. CI runs `signoff run` on each configuration in `signoff/`, and only a last line of SIGNOFF PASS is signed off. For `signoff/follower.toml` the last line of the CI run is SIGNOFF OPEN, because the two drive ratios and the listed fault below are open, and `signoff/gf_buffer.toml` ends in SIGNOFF PASS.
 

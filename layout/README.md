@@ -44,7 +44,7 @@ signoff extract signoff/gf_buffer.toml gf_buffer
 
 Device sizes, unit counts and capacitor sizes are variables at the top of `gf_buffer.tcl`. The input pair is given per finger (`in_n_w`, `in_p_w`) with `in_fingers` fingers per device. The rows, tracks and MIM columns follow from these values, so a resize needs only the new numbers. Each NOR2 of the decoder row is one line that names its two inputs and its output.
 
-The script labels the ports `inp`, `inn`, `out`, `vdd` and `vss`, and also the inner nets `xp`, `xn` and `cmp`, so that benches can probe them.
+The script labels the ports `inp`, `inn`, `out`, `vdd` and `vss`, and also the inner nets `xp`, `xn`, `cmp` and `xout_xu1_upb`, so that benches can probe them. The last one is the pull-up gate of the first output unit on Metal3. LVS cannot tell the two output units apart, so without the label neither gate net would keep a schematic name in the extracted netlist.
 
 ## Area and extraction
 
