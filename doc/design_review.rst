@@ -128,3 +128,51 @@ The first cut was read and run as a new user would: netlists, cells, benches, po
      - minor
      - C_out is 28.8 pF in four units of 4,800 um2 (under the 5,625 um2 limit of one plate), drawn over the circuit with its Metal5 plate on ``vss``. The whole block is about 22,000 um2.
      - ``ripple_full_scale`` and ``phase_margin_unloaded`` at every corner, LVS of ``gf_buffer``
+
+Review of the release candidate
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RC1
+     - At ss, 1.08 V, 70 C with rhigh and MIM at bcs the extracted follower gave 29.83 dB of two-level loop gain and 3.715 mV of full-scale ripple, because R falls to about 0.68 of typical.
+     - serious
+     - Three output units, two CM units, C_cmp 3.75 pF, C_out 38.4 pF in five plates and an input pair of 7 um2 a device type (design notes, Design point for the crossings). ``make crossings`` gives 31.98 dB and 2.02 mV there.
+     - ``dc_loop_gain``, ``ripple`` and ``ripple_full_scale`` at ``ss_hot_res_bcs`` in ``signoff/crossings_ci.toml``, ``make crossings``
+   * - RC2
+     - The binding crossings ran only outside CI, so a change that lost them would land unseen.
+     - serious
+     - ``signoff/crossings_ci.toml`` runs ``dc_gain``, ``ripple`` and ``loop_unloaded`` on the extracted buffer at the two crossings that bind, with the specification's limits.
+     - ``signoff run signoff/crossings_ci.toml`` in ``make test``
+   * - RC3
+     - ``loop_unloaded`` at ff, 1.32 V, 0 C with rhigh and MIM at wcs gave 58.69 deg against 60, a crossing that the table left out. The converter disconnects its load at every conversion.
+     - serious
+     - The smaller input pair cuts C_in and so tau_x where R is highest, and the larger C_out lowers the unloaded crossing. ``make crossings`` gives 64.59 deg there.
+     - ``phase_margin_unloaded`` at ``ff_cold_res_wcs`` in ``signoff/crossings_ci.toml``, ``loop_unloaded`` in ``make crossings``
+   * - RC4
+     - A clean-clone ``.ci/run`` took 1,097 s in its spec phase and 1,144 s in its faults phase, about 156 CPU-minutes, over 25 minutes of wall time and over 90 CPU-minutes.
+     - serious
+     - The tones after the first pass of each loop measurement play back to back in one transient, and the model bench's drive run waits 6 us instead of 20 us. The model bench cannot be split, because the locked rows ``thd`` and ``model_gbw_agreement`` both name the ``model`` bench.
+     - wall and CPU time printed by ``make test``, ``make run-times``
+   * - RC5
+     - Five duplications found at the last reading (``supply`` and ``line_fit`` in the model bench, the CM-loop staircase and crossing slope, the deck assembly of the runner, an empty branch in the layout script, a redundant test in ``thd_percent``) were never applied.
+     - minor
+     - Applied. The layout script's GDS is unchanged in a layer-by-layer XOR, the generated staircase and runner decks are unchanged as text.
+     - ``make pytest``, ``make kit-rules``
+   * - RC6
+     - The drive-ratio rows had three recorded attempts each and still read as plain misses.
+     - minor
+     - Each row holds its three attempts in ``out_of_reach`` and stays on the pending list.
+     - ``pull_up_full_scale``, ``pull_down_full_scale``
+   * - RC7
+     - ``chain_delay`` ran on the hand-written levels only, with estimated wire loads.
+     - serious
+     - The ``delay`` bench runs the extracted buffer with ``cmp`` held by a source at the drawn chain's own trip point, up to the labelled pull-up gate. It reads 115.1 ns at slow_cold against 100 ns, because the drawn wiring on ``s1`` and ``s2`` is about four times the estimate. The row stays pending.
+     - ``chain_delay`` at every corner

@@ -963,8 +963,8 @@ pin xp metal2 [dict get $bus_x xp] [expr {[track_y logic xp] + 3.0}]
 pin xn metal2 [dict get $bus_x xn] [expr {[track_y logic xn] + 3.0}]
 
 # label the pull-up gate of the first output unit
-# The two output units are alike, so LVS cannot carry the schematic's name
-# over to either gate. The label names the first one as the schematic would.
+# The output units are alike, so LVS cannot carry the schematic's name
+# over to any of their gates. The label names the first one as the schematic would.
 set unit [expr {$n_cm + 1}]
 set unit_row tri[expr {($unit - 1) / $per_row}]
 lassign [dict get $rows $unit_row spans upb$unit] gate_a gate_b

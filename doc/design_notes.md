@@ -40,6 +40,8 @@ With C_out at 38 pF, start-up at slow_cold settles near 30 us, and the ripple be
 
 With C_out the crossing falls to 70 to 125 kHz, so each of the five transients of the loop bench runs for 60 to 90 us. The sine now runs for one settling period and three measured periods, and the bench still took 3 min 47 s at tt on one core. In the whole CI run on 8 cores the loop benches took 3.3 to 4.1 min each, over the 3 min aimed at for one bench. The other benches took at most 3 min (ripple at fast_hot), and the offset bench at most 42 s a sample.
 
+The loop bench now runs two transients instead of five (see Loop tone runs below).
+
 ## Offset sigma close to the 4 mV row
 
 The first cut gave 3.66 mV over the 30 fixed-seed samples. To find its sources, the `offset` bench was run at tt with the kit's mismatch switched off (`mm_ok=0`) on every device outside one group. The rhigh network kept its mismatch in each run, and by hand it adds about 0.03 mV.
@@ -244,3 +246,13 @@ Each candidate was drawn and extracted in a separate tree and run with `dc_gain`
 | F | 3.75 | 7 um2 | 32.00 | 2.02 | 64.7 | 29,312 |
 
 Candidate F is taken. Its input fingers are nMOS 2 x 0.42/8.4 and pMOS 2 x 1.05/3.35, which keeps the W/L and so the trip point and the crowbar current of the 10 um2 pair, and the offset sigma should grow by the square root of the area ratio, from 2.25 mV to about 2.7 mV over 300 samples. Candidate D, with the same pair, gave 3.02 mV over CI's 30 seeds at tt. The narrower nMOS fingers left their drain pads at 0.084 um2, under the Metal1 minimum area, because the layout script estimated the pad of a turned device from the contact as probed, which already spans the pad's width. The estimate for a turned device now adds the metal only along the gate, and the pads are widened.
+
+## Loop tone runs
+
+CI spent most of its CPU time in the transient tones of the `loop`, `loop_unloaded` and `model` benches, because each tone was its own ngspice run that repeated the 10 us supply ramp and the 30 us settle at the 2 ns step ceiling. After the first pass, the three tones about the crossing and the half-amplitude tone now play back to back in one transient, switched at a rising zero crossing of the sine, each with its own settle period and three measured periods. The model bench's drive run also waits 6 us instead of 20 us before its held levels, because the held current settles within 0.4 us of the ramp, while the 20 us before the trip ramp stays because `xn` is still creeping there. On the buffer of the previous release, GBW moved by at most 0.1 % and the phase margin by at most 0.15 deg at tt and slow_cold, and five runs of `loop`, `loop_unloaded` and `model` took 1,537 s of CPU against 1,769 s, 13 % less. The saving is smaller than the 21 % cut in simulated time, because the first pass is unchanged. The 30 us settle and the 18 us hold of each CM-loop level were kept, because the start-up at slow_cold takes about 25 us from time zero and a 15 us hold moves the dead zone by 3 %.
+
+## Chain delay on the drawn buffer
+
+The `delay` bench now runs the extracted buffer. A stiff source holds `cmp` at the drawn chain's own trip point, which the bench measures first with a coarse and a fine ramp of `xp`, while `xn` is held 20 mV below it. `inp` then steps `xp` by 5 mV either side of the trip point through R/2, and the delay is timed to the pull-up gate `xout_xu1_upb` of the first output unit, which the layout script labels. The first version ramped `xp` and `xn` together, as the block bench had, and chain n then toggled with a period of about 12 ns near its trip point at slow_cold and fast_hot, a coupling that the layout adds, so the ramp now moves `xp` alone.
+
+On the buffer of the previous release (10 um2 pair) it read 76.1, 121.8 and 45.6 ns at tt, slow_cold and fast_hot, against 53.8, 82.5 and 35.1 ns on the hand-written levels, so it misses the 100 ns budget at slow_cold. With the extracted net loads put into the schematic bench, the schematic gave 75.0 ns at tt and 118.7 ns at slow_cold, and raising only `s1` and `s2` to their extracted 7.6 fF and 3.8 fF (2 fF estimated) already gave 116.2 ns, while `xp` and `xn` at their extracted values gave 83.2 ns. Almost all of the delay lies before `p`. On the buffer with the 7 um2 pair, `make bench BENCH=delay` gave 70.8 ns at tt and 115.1 ns at slow_cold. No sizing change has been tried for it yet. The levers are a shorter `s1` route across the ABBA pair and more current in the first stage, which costs power and moves the trip point. The row stays on the pending list with its figures.

@@ -7,21 +7,21 @@ The figures come from the extracted layout.
 | figure | value |
 |---|---|
 | samples | 300 |
-| mean (mV) | -0.541 |
-| sigma (mV) | 2.246 |
-| worst sample (mV) | +8.600 (sample 134, seed 134) |
-| least, greatest (mV) | -7.222, +8.600 |
+| mean (mV) | -0.440 |
+| sigma (mV) | 2.856 |
+| worst sample (mV) | +8.481 (sample 67, seed 67) |
+| least, greatest (mV) | -7.425, +8.481 |
 
 signoff sim judged the offset rows as follows.
 
 | row | status | figure |
 |---|---|---|
-| offset_sigma | met | 2.246006 mV (at most 4) at tt, sigma of 300 samples |
-| offset_sigma_stretch | missed | 2.246006 mV (at most 2) at tt, sigma of 300 samples |
+| offset_sigma | met | 2.856061 mV (at most 4) at tt, sigma of 300 samples |
+| offset_sigma_stretch | missed | 2.856061 mV (at most 2) at tt, sigma of 300 samples |
 
 ## Run
 
-The run finished at 2026-12-24 07:08 UTC. `make mismatch` makes a new run and writes this file again. The command was:
+The run finished at 2026-12-24 12:54 UTC. `make mismatch` makes a new run and writes this file again. The command was:
 
 ```
 signoff sim signoff/follower.toml offset --corner tt --samples 300 -j 3 --out build/signoff/mismatch
