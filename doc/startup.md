@@ -8,14 +8,14 @@ A settle time of 0 means that `out` was inside the band when the ramp ended, bec
 
 | ramp | bench | settle time after the ramp (us) | row |
 |---|---|---|---|
-| 1 us | `startup_1us` | 21.09 | met |
-| 10 us | `startup` | 19.05 | met |
+| 1 us | `startup_1us` | 14.64 | met |
+| 10 us | `startup` | 13.74 | met |
 | 1 ms | `startup_1ms` | 0 | met |
 
 ## Run
 
-The run finished at 2026-12-24 03:38 UTC. `make startup-ramps` makes a new run and writes this file again. The command was:
+The run finished at 2026-12-24 14:20 UTC. `make startup-ramps` makes a new run and writes this file again. The command was:
 
 ```
-signoff sim signoff/extra/ramps.toml startup_1us startup startup_1ms --corner slow_cold -j 2 --out build/signoff/startup_ramps
+signoff sim signoff/extra/ramps.toml startup_1us startup startup_1ms --corner slow_cold -j 3 --out build/signoff/startup_ramps
 ```
