@@ -1,5 +1,7 @@
 # glow-follower datasheet
 
+The figures and curves below are those of the previous design point (two output units, one CM unit, C_out 28.8 pF, C_cmp 2 pF and a 10 um2 input pair), from the CI run of commit f0fa5be. The README's Results give the figures of the present design point from the CI run of commit ab35e4f.
+
 glow-follower is a biasless unity-gain buffer on IHP SG13G2 for the 10-bit converter of an ECG and respiration patch. It is a digital-based OTA. A summing network in rhigh feeds two matched inverter chains, and their outputs switch a NOR-driven tri-state output stage and a common-mode extractor that charges a cap_cmim capacitor. The buffer needs no reference, bias current or start-up circuit, and it comes up from the supply ramp on its own. You connect `inn` to `out` to make the follower, drive `inp` from the signal source and load `out` with the converter's sampling capacitor.
 
 This release contains no logic and has no control pins. The pulse-width offset calibration comes in a later release, and every offset figure below is untrimmed.
