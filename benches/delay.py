@@ -6,9 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
+from blocks.blocklib import supply
 from ngspice_run import ROOT, include_fixture, netlist_cells, simulate
 from postlib import gm, report
-from model import supply
 
 FIXTURE = ROOT / "benches" / "model_block.inc"
 GATE = "xout_xu1_upb"
