@@ -35,17 +35,12 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/python -m pip install --quiet -e '.[test,plots]'
 	@touch $@
 
-# Both configurations read the drawn buffer's GDS and LVS schematic from build/.
+# Every configuration reads the drawn buffer's GDS and LVS schematic from build/.
+# The runs go side by side, so that the cores left idle by the short ones and
+# by the faults phase are used.
 signoff: cells layout model
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		start=$$(date +%s); \
-		signoff run $$config || exit 1; \
-		echo "signoff run $$config took $$(( $$(date +%s) - start )) s of wall time"; \
-		echo "CPU time of this shell and of its children so far (user, system):"; \
-		times; \
-	done
+	mk/signoff_all.sh $(CONFIGS)
 
 # block design point at one corner
 blocks: cells layout model

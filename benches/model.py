@@ -460,6 +460,12 @@ def main():
     print(f"thd_window_start_s = {start:.9g}", flush=True)
     print(f"thd_window_stop_s = {stop:.9g}", flush=True)
 
+    # Stop after the fit and the THD when the loop tones are not asked for
+    if "--fit-only" in sys.argv[1:]:
+        report_blocks(p, cm)
+        report("thd_pct", thd)
+        return 0
+
     # Run the transistors' crossing, then the model's at the same |vD|
     _, points, _ = crossing_points(True, prefix="transistor_")
     freqs = [points[k][0] for k in sorted(points)]

@@ -48,6 +48,18 @@ def test_corners_and_phases_stay_apart(tmp_path):
     assert totals[("faults/pull_down_length", "model", "tt")][1] == pytest.approx(900.0)
 
 
+def test_faults_are_timed_fault_by_fault(tmp_path):
+    print("checking that each fault's build and runs are timed under its own name")
+    make_run(tmp_path / "faults" / "degeneration_10x", 0.0, 40.0, "command.log.cmd")
+    make_run(tmp_path / "faults" / "degeneration_10x" / "run" / "spec" / "model" / "tt", 40.0, 540.0,
+             "command.log.cmd")
+    make_run(tmp_path / "faults" / "swapped_decoder" / "run" / "spec" / "follow" / "tt", 0.0, 90.0)
+    totals = run_times.table(tmp_path)
+    assert totals[("faults/degeneration_10x", "build", "-")][1] == pytest.approx(40.0)
+    assert totals[("faults/degeneration_10x", "model", "tt")][1] == pytest.approx(500.0)
+    assert totals[("faults/swapped_decoder", "follow", "tt")][1] == pytest.approx(90.0)
+
+
 def test_missing_folder_fails(tmp_path):
     print("checking that a missing folder fails")
     with pytest.raises(RunError):

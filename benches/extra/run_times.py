@@ -30,10 +30,18 @@ def run_seconds(folder):
 
 
 def group(root, folder):
-    """(phase, bench, corner) of a run folder, with mismatch samples counted under their corner."""
+    """(phase, bench, corner) of a run folder, with mismatch samples counted under their corner.
+
+    A fault's own folder holds its build, timed as bench "build"; its bench runs lie further down
+    (faults/FAULT/.../BENCH/CORNER) and count under the phase faults/FAULT.
+    """
     parts = Path(folder).relative_to(root).parts
+    if len(parts) == 2 and parts[0] == "faults":
+        return f"faults/{parts[1]}", "build", "-"
     if len(parts) < 3:
         raise RunError(f"{folder} is not PHASE/BENCH/CORNER under {root}")
+    if parts[0] == "faults":
+        return f"faults/{parts[1]}", parts[-2], parts[-1].split("_sample_")[0]
     phase, bench, corner = "/".join(parts[:-2]), parts[-2], parts[-1]
     return phase, bench, corner.split("_sample_")[0]
 
@@ -68,6 +76,9 @@ def main():
         phases[phase] = phases.get(phase, 0.0) + seconds
     for phase, seconds in sorted(phases.items()):
         lines.append(f"| {phase} | all | all | | {seconds:.0f} |")
+    faults = [seconds for phase, seconds in phases.items() if phase.startswith("faults/")]
+    if faults:
+        lines.append(f"| faults | all | all | | {sum(faults):.0f} |")
     text = "\n".join(lines) + "\n"
     print(text, end="", flush=True)
     if args.output:

@@ -256,3 +256,9 @@ CI spent most of its CPU time in the transient tones of the `loop`, `loop_unload
 The `delay` bench now runs the extracted buffer. A stiff source holds `cmp` at the drawn chain's own trip point, which the bench measures first with a coarse and a fine ramp of `xp`, while `xn` is held 20 mV below it. `inp` then steps `xp` by 5 mV either side of the trip point through R/2, and the delay is timed to the pull-up gate `xout_xu1_upb` of the first output unit, which the layout script labels. The first version ramped `xp` and `xn` together, as the block bench had, and chain n then toggled with a period of about 12 ns near its trip point at slow_cold and fast_hot, a coupling that the layout adds, so the ramp now moves `xp` alone.
 
 On the buffer of the previous release (10 um2 pair) it read 76.1, 121.8 and 45.6 ns at tt, slow_cold and fast_hot, against 53.8, 82.5 and 35.1 ns on the hand-written levels, so it misses the 100 ns budget at slow_cold. With the extracted net loads put into the schematic bench, the schematic gave 75.0 ns at tt and 118.7 ns at slow_cold, and raising only `s1` and `s2` to their extracted 7.6 fF and 3.8 fF (2 fF estimated) already gave 116.2 ns, while `xp` and `xn` at their extracted values gave 83.2 ns. Almost all of the delay lies before `p`. On the buffer with the 7 um2 pair, `make bench BENCH=delay` gave 70.8 ns at tt and 115.1 ns at slow_cold. No sizing change has been tried for it yet. The levers are a shorter `s1` route across the ABBA pair and more current in the first stage, which costs power and moves the trip point. The row stays on the pending list with its figures.
+
+## Faults phase held up by the model tones
+
+The faults `pull_down_length` and `degeneration_10x` were judged on `thd`, which holds at every corner, so each reran the whole `model` bench three times. Under the pull-down slip the loop crosses near 24 kHz and the transistor tones run about three times longer, and in the review's CI run of 1862681 its fast_hot run alone took 22 minutes while every other fault had finished. THD of the model needs only the block fit. The `model_fit` bench runs `benches/model.py --fit-only`, which stops after the fit and the model's THD, and the row `thd_typical` judges its `thd_pct` at tt against the same 1 % limit. Both faults now fail on that row. `thd` and `model_gbw_agreement` still hold the full bench at every corner.
+
+With the pull-down slip planted in a copy, `signoff sim signoff/follower.toml model_fit --corner tt` on its extracted buffer gave 3.257 % in 2.5 minutes, against 0.102 % without the slip (`model` bench at tt, 7.3 minutes, of which the fit took 3.5).
