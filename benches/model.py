@@ -10,7 +10,7 @@ import numpy as np
 from blocks.blocklib import crossing_slope, line_fit, staircase, supply
 from loop import crossing_points, tone_run
 from ngspice_run import ROOT, include_fixture, run_deck, simulate, write_spiceinit
-from postlib import gm, report, run_dir
+from postlib import gm, report
 
 BLOCK_FIXTURE = ROOT / "benches" / "model_block.inc"
 OSDI_MODULE = "gf_buffer_avg"

@@ -80,7 +80,7 @@ The sign-off command is `signoff`. CI runs `signoff run` on each configuration i
 
 ## Model
 
-`model/gf_buffer.va` is the averaged model of the buffer, compiled by OpenVAF (module `gf_buffer_avg`, ports `inp inn out vdd vss`). It has no events. The summing network is four resistors R with a node capacitance at `xp` and `xn`, and the CM loop is an integrator on C_cmp whose current follows the common mode of `xp` and `xn` against the trip point. The output current is I_up(out) d_up - I_dn(out) d_dn, where each duty is (xp - xn) / V_eff less half the dead zone, clipped smoothly to 0 and 1 after a first-order all-pass of T/4 + t_d. The `model` bench fits it at each corner from runs of the extracted buffer: R and the capacitance at `out` with the supply off, I_up and I_dn with `out` held at five levels, the trip point from a slow common-mode ramp, and T, Gm, the dead zone and t_d from the CM loop with `out` held while vD steps through 0 to 20 mV. It then measures the THD and the GBW of the model in the follower, and the GBW of the transistors at the same |vD| of about 15 mV.
+`model/gf_buffer.va` is the averaged model of the buffer, compiled by OpenVAF (module `gf_buffer_avg`, ports `inp inn out vdd vss`). It has no events. The summing network is four resistors R with a node capacitance at `xp` and `xn`, and the CM loop is an integrator on C_cmp whose current follows the common mode of `xp` and `xn` against the trip point. The output current is I_up(out) d_up - I_dn(out) d_dn, where each duty is (xp - xn) / V_eff less half the dead zone, clipped smoothly to 0 and 1 after a first-order all-pass of T/4 + t_d. The `model` bench fits it at each corner from runs of the extracted buffer: R and the capacitance at `out` with the supply off, I_up and I_dn with `out` held at seven levels (the model's five and the two full-scale ends), the trip point from a slow common-mode ramp, and T, Gm, the dead zone and t_d from the CM loop with `out` held while vD steps through 0 to 20 mV. It then measures the THD and the GBW of the model in the follower, and the GBW of the transistors at the same |vD| of about 15 mV.
 
 | parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|

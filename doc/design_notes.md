@@ -198,7 +198,7 @@ The project's own check of the wide-metal rules (`make kit-rules`, `layout/kit_r
 
 ## Averaged model fitted on the drawn buffer
 
-The `model` bench fits the Verilog-A model from runs of the extracted buffer at the corner that it runs at, and nothing is carried between corners. R comes from the DC current through the four legs in series with the supply off, and the capacitance at `out` from an AC run at 1 MHz with the supply off. C_cmp is the MIM device on `cmp` in the netlist, simulated alone. The drive currents come from `out` held at five levels while a vD of 400 mV holds one state, and the trip point from a slow common-mode ramp in that state. The CM-loop run holds `out` at VDD/2 and steps vD through 0, 2, 5, 10 and 20 mV of each sign, and gives T, the slope of `xp`, Gm of each branch, the dead zone and the delay from the node crossing to the drive-current edge. V_eff of each branch is set so that the model's Gm equals the measured branch slope at VDD/2, and the node capacitance follows from the limit-cycle condition atan(w tau_x) + w t_d = 90 deg.
+The `model` bench fits the Verilog-A model from runs of the extracted buffer at the corner that it runs at, and nothing is carried between corners. R comes from the DC current through the four legs in series with the supply off, and the capacitance at `out` from an AC run at 1 MHz with the supply off. C_cmp is the MIM device on `cmp` in the netlist, simulated alone. The drive currents come from `out` held at seven levels (the model's five and the two full-scale ends) while a vD of 400 mV holds one state, and the trip point from a slow common-mode ramp in that state. The CM-loop run holds `out` at VDD/2 and steps vD through 0, 2, 5, 10 and 20 mV of each sign, and gives T, the slope of `xp`, Gm of each branch, the dead zone and the delay from the node crossing to the drive-current edge. V_eff of each branch is set so that the model's Gm equals the measured branch slope at VDD/2, and the node capacitance follows from the limit-cycle condition atan(w tau_x) + w t_d = 90 deg.
 
 The first run fitted each branch over 2 to 20 mV. The pulses grow a little faster than vD at 20 mV, so the fit tilted and read a dead zone of 0.47 mV at tt and 0.61 mV at slow_cold, against 0.1 mV from the same run fitted over 2 to 10 mV. The branches are now fitted over 2 to 10 mV, as the block bench does, and the 20 mV levels serve the pulse edges alone.
 
