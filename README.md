@@ -100,8 +100,8 @@ The project needs these tools on the machine:
 | command | what it does |
 |---|---|
 | `make` | netlists the cells, draws the layout and runs the follow bench at typical on the extracted netlist |
-| `make test` | builds its venv with the test packages when it is missing, runs the measurement tests and the kit-rule check, then `signoff run` whole on each configuration in `signoff/` (the follower at tt, slow_cold and fast_hot, the binding crossings in `crossings_ci.toml`, and the drawn buffer), printing the wall and CPU time of each |
-| `make run-times RUN=build/signoff/follower` | prints the time of each bench run of a sign-off run, from the files of its run folders |
+| `make test` | builds its venv with the test packages when it is missing, runs the measurement tests and the kit-rule check, then `signoff run` whole on each configuration in `signoff/` side by side (the follower at tt, slow_cold and fast_hot, the binding crossings in `crossings_ci.toml`, and the drawn buffer), each with its log in `build/signoff/logs/`, and prints the logs, the exit status of each run and the wall and CPU time of them all; it fails if any run fails |
+| `make run-times RUN=build/signoff/follower` | prints the time of each bench run of a sign-off run, from the files of its run folders, with the faults phase fault by fault |
 | `make layout` | builds `build/layout/gf_buffer.gds` and the LVS schematic `build/lvs/gf_buffer.spice` |
 | `make layout-plot` | redraws `doc/layout.png` from the GDS |
 | `make bench BENCH=loop CORNER=slow_cold` | runs one bench at one corner |
