@@ -63,7 +63,7 @@ The model's parameters at each corner come from the same run:
 | tau_x from the limit-cycle condition (us) | 0.65 | 0.78 | 0.44 |
 | model GBW (kHz) | 70.0 | 49.4 | 100.1 |
 
-`make blocks` runs the block benches `node`, `cm_loop` and `drive` on the hand-written levels with estimated wire loads, and `delay` on the extracted buffer. `doc/datasheet.md` gathers the results of the previous design point with their curves, and `doc/linearity.md` gives the model's THD against the peak and the frequency for that design point.
+`make blocks` runs the block benches `node`, `cm_loop` and `drive` on the hand-written levels with estimated wire loads, and `delay` on the extracted buffer. `doc/datasheet.md` gathers the results with their curves, and `doc/linearity.md` gives the model's THD against the peak and the frequency.
 
 ## Model
 

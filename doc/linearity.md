@@ -8,31 +8,31 @@ The figures come from the extracted layout for the block runs, and the THD comes
 
 | peak (mV), 100 Hz | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| 50 | 0.021 | 0.018 | 0.065 |
-| 100 | 0.025 | 0.013 | 0.089 |
-| 150 | 0.048 | 0.031 | 0.110 |
-| 200 | 0.081 | 0.066 | 0.140 |
-| 250 | 0.128 | 0.121 | 0.181 |
-| 300 | 0.183 | 0.193 | 0.229 |
+| 50 | 0.010 | 0.003 | 0.046 |
+| 100 | 0.018 | 0.011 | 0.082 |
+| 150 | 0.037 | 0.027 | 0.103 |
+| 200 | 0.064 | 0.055 | 0.127 |
+| 250 | 0.102 | 0.098 | 0.160 |
+| 300 | 0.146 | 0.155 | 0.198 |
 
 ## THD against the frequency (%)
 
 | frequency (Hz), 250 mV peak | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| 0.5 | 0.127 | 0.120 | 0.180 |
-| 1 | 0.127 | 0.120 | 0.180 |
-| 2 | 0.127 | 0.120 | 0.180 |
-| 5 | 0.127 | 0.120 | 0.180 |
-| 10 | 0.127 | 0.120 | 0.180 |
-| 20 | 0.127 | 0.120 | 0.180 |
-| 50 | 0.128 | 0.120 | 0.180 |
-| 100 | 0.128 | 0.121 | 0.181 |
-| 250 | 0.131 | 0.127 | 0.182 |
+| 0.5 | 0.101 | 0.097 | 0.160 |
+| 1 | 0.101 | 0.097 | 0.160 |
+| 2 | 0.101 | 0.097 | 0.160 |
+| 5 | 0.101 | 0.097 | 0.160 |
+| 10 | 0.101 | 0.097 | 0.160 |
+| 20 | 0.101 | 0.097 | 0.160 |
+| 50 | 0.102 | 0.097 | 0.160 |
+| 100 | 0.102 | 0.098 | 0.160 |
+| 250 | 0.106 | 0.105 | 0.161 |
 
 ## Run
 
-The run finished at 2026-12-24 05:16 UTC. `make linearity` makes a new run and writes this file again. The command was:
+The run finished at 2026-12-24 19:00 UTC. `make linearity` makes a new run and writes this file again. The command was:
 
 ```
-signoff sim signoff/extra/linearity.toml linearity --corner tt,slow_cold,fast_hot -j 3 --out build/signoff/linearity
+signoff sim signoff/extra/linearity.toml linearity --corner tt,slow_cold,fast_hot -j 1 --out build/signoff/linearity
 ```
