@@ -779,18 +779,26 @@ set units {}
 for {set i 0} {$i < $n_cm} {incr i} { lappend units {cm_up cm_dn cmp} }
 for {set i 0} {$i < $n_out} {incr i} { lappend units {up dn out} }
 set tri_rows {}
-set per_row 3
-for {set i 0} {$i < [llength $units]} {incr i $per_row} {
-    set row tri[llength $tri_rows]
-    lappend tri_rows $row
-    set cursor $x_rows
-    set nets {}
-    foreach unit [lrange $units $i [expr {$i + $per_row - 1}]] {
-        tristate $row {*}$unit
-        lappend nets {*}$unit
+proc fill_tri_rows {per_row} {
+    global units tri_rows tri_count resistors rows cursor x_rows bus_x
+    foreach row $tri_rows { dict unset rows $row }
+    set tri_rows {}
+    set tri_count 0
+    set resistors {}
+    for {set i 0} {$i < [llength $units]} {incr i $per_row} {
+        set row tri[llength $tri_rows]
+        lappend tri_rows $row
+        set cursor $x_rows
+        set nets {}
+        foreach unit [lrange $units $i [expr {$i + $per_row - 1}]] {
+            tristate $row {*}$unit
+            lappend nets {*}$unit
+        }
+        foreach net [lsort -unique $nets] { row_exit $row $net [dict get $bus_x $net] }
     }
-    foreach net [lsort -unique $nets] { row_exit $row $net [dict get $bus_x $net] }
 }
+set per_row 3
+fill_tri_rows $per_row
 
 # stack the rows
 # The logic row sits under the network's top ends, the decoder row under it,
@@ -801,24 +809,34 @@ set y_logic [expr {$top_track - 3.0 - [row_get logic vdd_y]}]
 row_place decoder 0
 set decoder_height [expr {[row_get decoder vdd_y] + 2.2}]
 set y_decoder [expr {$y_logic - $decoder_height}]
-set tri_height 0
-foreach row $tri_rows {
-    row_place $row 0
-    set tri_height [expr {$tri_height + [row_height $row]}]
-}
+
 # The tri-state rows stand 0.3 um under the decoder row, because the two 0.6 um
 # vss rails face each other over the whole row and wide Metal1 needs 0.22 um.
 set row_gap 0.3
-set y [expr {max(3.0, $y_decoder - $row_gap - $tri_height)}]
+
+# Long degeneration resistors make the rows taller. Put more units in each row
+# until the stack fits under the decoder row, because a decoder row pushed up
+# would carry the vdd and vss straps across the network's xp and xn exits.
+set y_floor 3.0
+while {1} {
+    set tri_height 0
+    foreach row $tri_rows {
+        row_place $row 0
+        set tri_height [expr {$tri_height + [row_height $row]}]
+    }
+    if {$y_decoder - $row_gap - $tri_height >= $y_floor} { break }
+    if {$per_row >= [llength $units]} {
+        error [format "the tri-state row of %d units with %.2f um degeneration resistors (tri_res_l) is %.2f um tall, but only %.2f um lie under the decoder row" \
+            [llength $units] $tri_res_l $tri_height [expr {$y_decoder - $row_gap - $y_floor}]]
+    }
+    fill_tri_rows [incr per_row]
+}
+set y [expr {$y_decoder - $row_gap - $tri_height}]
 foreach row $tri_rows {
     row_place $row $y
     set y [expr {$y + [row_height $row]}]
 }
 set y_tri_top $y
-if {$y_tri_top + $row_gap > $y_decoder} {
-    set y_decoder [expr {$y_tri_top + $row_gap}]
-    set y_logic [expr {$y_decoder + $decoder_height}]
-}
 row_place decoder $y_decoder
 row_place logic $y_logic
 set x_right $logic_end
