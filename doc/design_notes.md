@@ -256,3 +256,29 @@ CI spent most of its CPU time in the transient tones of the `loop`, `loop_unload
 The `delay` bench now runs the extracted buffer. A stiff source holds `cmp` at the drawn chain's own trip point, which the bench measures first with a coarse and a fine ramp of `xp`, while `xn` is held 20 mV below it. `inp` then steps `xp` by 5 mV either side of the trip point through R/2, and the delay is timed to the pull-up gate `xout_xu1_upb` of the first output unit, which the layout script labels. The first version ramped `xp` and `xn` together, as the block bench had, and chain n then toggled with a period of about 12 ns near its trip point at slow_cold and fast_hot, a coupling that the layout adds, so the ramp now moves `xp` alone.
 
 On the buffer of the previous release (10 um2 pair) it read 76.1, 121.8 and 45.6 ns at tt, slow_cold and fast_hot, against 53.8, 82.5 and 35.1 ns on the hand-written levels, so it misses the 100 ns budget at slow_cold. With the extracted net loads put into the schematic bench, the schematic gave 75.0 ns at tt and 118.7 ns at slow_cold, and raising only `s1` and `s2` to their extracted 7.6 fF and 3.8 fF (2 fF estimated) already gave 116.2 ns, while `xp` and `xn` at their extracted values gave 83.2 ns. Almost all of the delay lies before `p`. On the buffer with the 7 um2 pair, `make bench BENCH=delay` gave 70.8 ns at tt and 115.1 ns at slow_cold. No sizing change has been tried for it yet. The levers are a shorter `s1` route across the ABBA pair and more current in the first stage, which costs power and moves the trip point. The row stays on the pending list with its figures.
+
+## Long degeneration resistors in the layout script
+
+The two degeneration resistors of every gf_tristate unit (`tri_res_l`, rhigh 0.5 um wide) stand above the vdd rail of their row, so a tri-state row is about 15.8 um taller than its resistors are long. The tri-state rows are stacked under the decoder row, above y = 3 um, which leaves 131.95 um for them. With 8.5 um resistors the five units fill two rows of three and two units.
+
+Under the planted fault `degeneration_10x` the resistors are 85 um long, and the two rows needed 201.6 um. The script then pushed the decoder and logic rows up past the top ends of the summing network. The metal2 vdd and vss straps run up to the logic row's vdd rail, so they crossed the metal2 exits of `xp` and `xn` at the network's top, and LVS found `vdd` shorted to `vss`.
+
+The script now fills the tri-state rows with three units each, as before, and when their stack does not fit under the decoder row it refills them with one more unit per row until it does. At 85 um all five units stand in one row, and the cell grows from 160.20 um x 182.97 um to 167.05 um x 182.97 um (30,565 um2 against 29,312 um2). The decoder and logic rows never move for the tri-state rows. If one row of all units does not fit either, which happens above 116 um, the script stops with an error that gives the row's height and the space under the decoder row, for example at 200 um:
+
+    error: the tri-state row of 5 units with 200.00 um degeneration resistors (tri_res_l) is 215.79 um tall, but only 131.95 um lie under the decoder row
+
+A KLayout XOR of the written GDS of the unfaulted buffer before and after the change finds no difference on any of its 28 layers and no moved label. With the fault applied on top of the change, the buffer passes DRC and LVS, and the `model` bench was run on its extracted layout at tt and slow_cold, next to the same runs without the fault.
+
+| figure (model bench, extracted) | tt | tt, fault | slow_cold | slow_cold, fault |
+|---|---|---|---|---|
+| thd (%) | 0.102 | 0.1008 | 0.09833 | 0.1026 |
+| model GBW agreement (%) | 2.747 | 2.948 | 2.331 | 2.356 |
+| pull-up current at VDD/2 (uA) | 3.932 | 2.232 | 2.665 | 1.433 |
+| pull-down current at VDD/2 (uA) | 3.831 | 2.292 | 2.854 | 1.591 |
+| Gm (uS) | 26.84 | 23.73 | 20.02 | 18.16 |
+| limit cycle period (us) | 1.023 | 1.124 | 1.405 | 1.557 |
+| dead zone (mV) | 0.066 | 0.289 | 0.059 | 0.271 |
+| pull-up full-scale ratio | 0.7524 | 0.7337 | 0.7738 | 0.7513 |
+| pull-down full-scale ratio | 0.6966 | 0.6853 | 0.6936 | 0.6763 |
+
+The drive currents fall by about 43 %, but Gm only by 12 %, because the CM extractor is built from the same unit and its current falls with them. THD stays far inside the 1 % limit, so the fault remains a listed miss. Note that the dead zone grows fourfold under the fault and reaches 0.271 mV at slow_cold, close to its 0.3 mV limit but inside it. The fault was not run at fast_hot.
