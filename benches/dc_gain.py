@@ -3,9 +3,9 @@ from postlib import gm, load, report, settled
 
 wave = load("dc_gain.txt", ["time", "v(inp)", "v(out)", "v(xdut.xp)"])
 
-# average both levels over whole limit cycles
+# average the last 10 us of both levels over whole limit cycles
 levels = {}
-for name, (start, stop) in {"low": (45e-6, 70e-6), "high": (105e-6, 130e-6)}.items():
+for name, (start, stop) in {"low": (50e-6, 60e-6), "high": (86e-6, 96e-6)}.items():
     out, cycles = settled(wave, "v(out)", start, stop)
     pin, _ = settled(wave, "v(inp)", start, stop)
     levels[name] = (out, pin - out)

@@ -1,13 +1,15 @@
 * dc_gain: two-level loop gain
 .include benches/follower.inc
 
-* VDD/2 - 100 mV, then VDD/2 + 100 mV, 60 us each
-vsrc src 0 pwl(0 0 10u {vdd/2-0.1} 70u {vdd/2-0.1} 71u {vdd/2+0.1} 130u {vdd/2+0.1})
+* VDD/2 - 100 mV until 60 us, then VDD/2 + 100 mV for 35 us. At slow_cold vD at the
+* low level still creeps by about 30 uV until 55 us after start-up, which moves the gain
+* by 0.1 dB, so the low level keeps its length.
+vsrc src 0 pwl(0 0 10u {vdd/2-0.1} 60u {vdd/2-0.1} 61u {vdd/2+0.1} 96u {vdd/2+0.1})
 
 .control
 set num_threads=1
 save v(inp) v(out) v(xdut.xp)
-tran 5n 130u 0 2n uic
+tran 5n 96u 0 2n uic
 set wr_singlescale
 set wr_vecnames
 wrdata dc_gain.txt v(inp) v(out) v(xdut.xp)

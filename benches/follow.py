@@ -3,8 +3,8 @@ from postlib import gm, load, report, settled
 
 wave = load("follow.txt", ["time", "v(src)", "v(inp)", "v(out)", "v(xdut.xp)"])
 
-# settle windows, last 25 us of each level
-levels = {"mid": (45e-6, 70e-6), "high": (105e-6, 130e-6), "low": (165e-6, 190e-6)}
+# settle windows, last 10 us of each level
+levels = {"mid": (40e-6, 50e-6), "high": (76e-6, 86e-6), "low": (117e-6, 127e-6)}
 errors, outs, diffs = {}, {}, {}
 for name, (start, stop) in levels.items():
     out, cycles = settled(wave, "v(out)", start, stop)

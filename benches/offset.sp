@@ -6,7 +6,7 @@ vsrc src 0 pwl(0 0 10u {vdd/2})
 .control
 set num_threads=1
 save v(src) v(out) v(xdut.xp)
-tran 5n 60u 0 2n uic
+tran 5n 50u 0 2n uic
 set wr_singlescale
 set wr_vecnames
 wrdata offset.txt v(src) v(out) v(xdut.xp)

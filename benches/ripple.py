@@ -4,9 +4,9 @@ from postlib import gm, limit_cycles, load, report
 wave = load("ripple.txt", ["time", "v(out)", "v(xdut.xp)"])
 t = wave["time"]
 
-# peak-to-peak over whole cycles, last 15 us of each level
+# peak-to-peak over whole cycles, last 10 us of each level
 ripple = {}
-for name, (start, stop) in {"mid": (45e-6, 60e-6), "high": (90e-6, 105e-6), "low": (135e-6, 150e-6)}.items():
+for name, (start, stop) in {"mid": (42e-6, 52e-6), "high": (78e-6, 88e-6), "low": (121e-6, 131e-6)}.items():
     t0, t1, count = limit_cycles(wave, start, stop)
     ripple[name] = gm.ripple_pp(t, wave["v(out)"], t0, t1) * 1e3
     print(f"level {name}: {count} cycles, ripple {ripple[name]:.3f} mVpp", flush=True)

@@ -261,8 +261,8 @@ def startup_run(root, corner="tt", settle_us=SETTLE_US, vdd="1.2", second_vdd=No
     (folder / "cells.spice").write_text(EXTRACTED)
     (folder / "run.sp").write_text("\n".join([
         f"* run at {corner}, {vdd} V, 27 C", f".param vdd={vdd}", "vdd vdd 0 pwl(0 0 10u {vdd})",
-        "tran 5n 100u 0 2n uic", f".param vdd={second_vdd or vdd}", ".end", ""]))
-    t = np.linspace(0.0, 100e-6, 10001)
+        "tran 5n 60u 0 2n uic", f".param vdd={second_vdd or vdd}", ".end", ""]))
+    t = np.linspace(0.0, 60e-6, 6001)
     out = np.where(t < 10e-6, 0.55 * t / 10e-6, 0.6 - 0.05 * np.exp(-(t - 10e-6) / 3e-6))
     write_wrdata(folder / "startup.txt", {"time": t, "v(out)": out, "v(xdut.xp)": 0.3 + 0.01 * np.sin(2e6 * np.pi * t)})
     (folder / "post.log").write_text(f"final 0.600000 V over 20 cycles\nsettle_us = {settle_us:.4g}\n")
@@ -286,7 +286,8 @@ def test_supply_parameters_disagree(tmp_path):
 def test_startup_settling_measured_again(tmp_path):
     startup_run(tmp_path)
     result = plots.read_startup(tmp_path, "tt")
-    assert result["final"] == pytest.approx(0.6, abs=1e-9)
+    # The made-up 3 us tail is still 80 nV below 0.6 V when the 50 to 60 us window opens
+    assert result["final"] == pytest.approx(0.6, abs=1e-7)
     assert result["settle"] * 1e6 == pytest.approx(SETTLE_US, rel=1e-3)
     assert result["ramp_end"] == pytest.approx(10e-6)
 

@@ -30,7 +30,7 @@ PERIODS_MEASURE = 3
 POINTS_RUN = "points"
 
 # final value and band of benches/startup.py
-FINAL_WINDOW = (80e-6, 100e-6)
+FINAL_WINDOW = (50e-6, 60e-6)
 BAND = 5e-3
 
 OFFSET_CORNER = "tt"

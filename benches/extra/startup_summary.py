@@ -48,9 +48,10 @@ def main():
         "The follower has no start-up circuit, so it must come up from any supply ramp on its own. "
         "Each bench ramps the supply from 0 V to VDD, with the input following VDD/2, and measures the time from "
         "the end of the ramp until `out` stays within 5 mV of its final value. The final value is the average of "
-        "`out` over whole limit cycles in the last 20 us of the run. The 10 us ramp is the `startup` bench of "
-        "`signoff/follower.toml` that CI runs, and the 1 us and 1 ms ramps are the benches of "
-        "`signoff/extra/ramps.toml`, which run for 250 us after the ramp.",
+        "`out` over whole limit cycles at the end of the run. The 10 us ramp is the `startup` bench of "
+        "`signoff/follower.toml` that CI runs, which stops at 60 us and takes its final value from the last 10 us. "
+        "The 1 us and 1 ms ramps are the benches of `signoff/extra/ramps.toml`, which run for 250 us after the ramp "
+        "and take the last 20 us.",
         "",
         f"{netlist[:-1]}, at {args.corner}.",
         "",
