@@ -2,8 +2,8 @@
 .include benches/follower.inc
 
 * VDD/2 - 100 mV until 60 us, then VDD/2 + 100 mV for 35 us. At slow_cold vD at the
-* low level still creeps by about 30 uV until 55 us after start-up, which moves the gain
-* by 0.1 dB, so the low level keeps its length.
+* low level creeps by tens of uV for about 40 us after start-up, enough to move the gain
+* by 0.1 dB, so the low level runs longer than the high one.
 vsrc src 0 pwl(0 0 10u {vdd/2-0.1} 60u {vdd/2-0.1} 61u {vdd/2+0.1} 96u {vdd/2+0.1})
 
 .control

@@ -256,3 +256,57 @@ CI spent most of its CPU time in the transient tones of the `loop`, `loop_unload
 The `delay` bench now runs the extracted buffer. A stiff source holds `cmp` at the drawn chain's own trip point, which the bench measures first with a coarse and a fine ramp of `xp`, while `xn` is held 20 mV below it. `inp` then steps `xp` by 5 mV either side of the trip point through R/2, and the delay is timed to the pull-up gate `xout_xu1_upb` of the first output unit, which the layout script labels. The first version ramped `xp` and `xn` together, as the block bench had, and chain n then toggled with a period of about 12 ns near its trip point at slow_cold and fast_hot, a coupling that the layout adds, so the ramp now moves `xp` alone.
 
 On the buffer of the previous release (10 um2 pair) it read 76.1, 121.8 and 45.6 ns at tt, slow_cold and fast_hot, against 53.8, 82.5 and 35.1 ns on the hand-written levels, so it misses the 100 ns budget at slow_cold. With the extracted net loads put into the schematic bench, the schematic gave 75.0 ns at tt and 118.7 ns at slow_cold, and raising only `s1` and `s2` to their extracted 7.6 fF and 3.8 fF (2 fF estimated) already gave 116.2 ns, while `xp` and `xn` at their extracted values gave 83.2 ns. Almost all of the delay lies before `p`. On the buffer with the 7 um2 pair, `make bench BENCH=delay` gave 70.8 ns at tt and 115.1 ns at slow_cold. No sizing change has been tried for it yet. The levers are a shorter `s1` route across the ABBA pair and more current in the first stage, which costs power and moves the trip point. The row stays on the pending list with its figures.
+
+## Bench windows after the start-up figures
+
+The transients of `offset`, `startup`, `follow`, `dc_gain` and `ripple` were set before the start-up was known, and most of each level was spent on a settled output. On the extracted buffer, `out` settles 6.6 us (fast_hot) to 13.7 us (slow_cold) after the 10 us supply ramp, and the limit cycle at VDD/2 runs with a period near 1.1 us at tt and 1.6 us at slow_cold. Each level is now measured over its last 10 us, which holds 6 to 10 whole limit cycles, and each level is shorter.
+
+The level lengths come from the waveforms of the runs before the cut. A 10 us window was slid along each level, and the earliest window end was found after which every figure of that level stays within 2 % of its old value (0.1 dB for the loop gain) at tt and slow_cold. slow_cold binds everywhere. Every level ends at least 5 us after that point, as shown below (times after the end of the supply ramp for the first level and after the end of the 1 us edge for the others).
+
+| bench | level | earliest end at slow_cold (us) | end taken (us) | margin (us) |
+|---|---|---|---|---|
+| offset | VDD/2 | 34.5 (worst of 3 seeds) | 40 | 5.5 |
+| follow | mid | 32.5 | 40 | 7.5 |
+| follow | high | 22.5 | 35 | 12.5 |
+| follow | low | 28.0 | 40 | 12 |
+| dc_gain | low | 38.5 | 50 | 11.5 |
+| dc_gain | high | 23.5 | 35 | 11.5 |
+| ripple | mid | 36.5 | 42 | 5.5 |
+| ripple | high | 27.0 | 35 | 8 |
+| ripple | low | 35.5 | 42 | 6.5 |
+
+Note that the low level of `dc_gain` cannot be cut as far as the others. At slow_cold, vD there still creeps by about 30 uV between 45 us and 70 us, and that alone moves the two-level gain by 0.1 dB.
+
+The `startup` bench now stops at 60 us and takes its final value from 50 to 60 us. It fails unless the average of `out` over 40 to 50 us agrees with the final value within 0.5 mV (a tenth of the band) and the settling ends at least 10 us before that earlier window, which is 30 us after the ramp. At slow_cold the two windows agree within 1 uV and the settling ends 16 us before that limit. A start-up with a slow tail, roughly an exponential time constant above 8 us, makes the bench fail, and you then lengthen the run rather than read the figure. As before, the bench also fails when `out` ends outside the band.
+
+### Figures before and after
+
+Each figure below was run with `signoff sim` on the extracted buffer, in the run folders `build/signoff/BENCH_CORNER_before` (main at 1862681) and `build/signoff/BENCH_CORNER_after` (the cut decks). `offset` ran with `--samples 3`, which gives the same three seeds both times. The CPU seconds are user time of ngspice alone on the deck of each run, with the decks before and after run side by side on the shared machine, so that both see the same load. `offset` gives the seconds of one sample.
+
+| bench | stop (us) | figure | tt | slow_cold | CPU s at tt | CPU s at slow_cold |
+|---|---|---|---|---|---|---|
+| offset | 60 / 50 | offset_mv, seeds 1, 2, 3 | 4.991, 1.194, 1.864 / 4.991, 1.194, 1.864 | 4.040, 0.5441, 0.7488 / 4.041, 0.5441, 0.7492 | 47.5 / 37.8 | 41.5 / 33.7 |
+| startup | 100 / 60 | settle_us | 10.35 / 10.35 | 13.74 / 13.74 | 77.3 / 46.0 | 71.6 / 44.3 |
+| follow | 190 / 127 | error_mv | 4.844 / 4.845 | 4.412 / 4.417 | 189.1 / 115.6 | 128.5 / 86.9 |
+| follow | | error_mid_mv | -0.4664 / -0.4664 | -0.6949 / -0.6943 | | |
+| follow | | error_high_mv | -4.743 / -4.743 | -4.291 / -4.289 | | |
+| follow | | a0_full_db | 35.943 / 35.943 | 36.474 / 36.471 | | |
+| dc_gain | 130 / 96 | loop_gain_db | 36.810 / 36.809 | 37.086 / 37.090 | 113.0 / 91.2 | 114.8 / 97.5 |
+| ripple | 150 / 131 | ripple_mvpp | 0.6048 / 0.6046 | 0.4358 / 0.4356 | 142.8 / 123.0 | 119.9 / 97.6 |
+| ripple | | ripple_high_mvpp | 1.291 / 1.291 | 1.293 / 1.293 | | |
+| ripple | | ripple_low_mvpp | 1.310 / 1.310 | 1.110 / 1.100 | | |
+| ripple | | ripple_full_scale_mvpp | 1.310 / 1.310 | 1.293 / 1.293 | | |
+
+The largest move is the low-level ripple at slow_cold, 0.9 % lower, because the 10 us window sees less of the slow creep that follows the 500 mV step. The startup run at fast_hot after the cut (`build/signoff/startup_fast_hot_after`) gives 6.558 us. The seconds in the run folders' file times are less useful here, because the load from other runs on the machine moved them by up to 40 %.
+
+`dc_gain` and `ripple` also run in the crossings configuration at ss_hot_res_bcs. Before and after the cut (`build/signoff/dc_gain_ss_hot_res_bcs_before`, `_after`, and the same for `ripple`) they give:
+
+| figure | before | after |
+|---|---|---|
+| loop_gain_db | 31.980 | 31.981 |
+| ripple_mvpp | 0.3025 | 0.3025 |
+| ripple_high_mvpp | 2.023 | 2.022 |
+| ripple_low_mvpp | 1.528 | 1.515 |
+| ripple_full_scale_mvpp | 2.023 | 2.022 |
+
+fast_hot was not run before and after for `offset`, `follow`, `dc_gain` and `ripple`, and the whole CI was not run. Scaled by the CPU ratios above, the CI figures for one run of each bench (offset at 30 samples at tt) drop by about 12 CPU minutes, which is an estimate and not a measurement.
