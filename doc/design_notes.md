@@ -288,3 +288,57 @@ A KLayout XOR of the written GDS of the unfaulted buffer before and after the ch
 | pull-down full-scale ratio | 0.6966 | 0.6853 | 0.6936 | 0.6763 |
 
 The drive currents fall by about 43 %, but Gm only by 12 %, because the CM extractor is built from the same unit and its current falls with them. THD stays far inside the 1 % limit, so the fault remains a listed miss. Note that the dead zone grows fourfold under the fault and reaches 0.271 mV at slow_cold, close to its 0.3 mV limit but inside it. The fault was not run at fast_hot.
+
+## Bench windows after the start-up figures
+
+The transients of `offset`, `startup`, `follow`, `dc_gain` and `ripple` were set before the start-up was known, and most of each level was spent on a settled output. On the extracted buffer, `out` settles 6.6 us (fast_hot) to 13.7 us (slow_cold) after the 10 us supply ramp, and the limit cycle at VDD/2 runs with a period near 1.1 us at tt and 1.6 us at slow_cold. Each level is now measured over its last 10 us, which holds 6 to 10 whole limit cycles, and each level is shorter.
+
+The level lengths come from the waveforms of the runs before the cut. A 10 us window was slid along each level, and the earliest window end was found after which every figure of that level stays within 2 % of its old value (0.1 dB for the loop gain) at tt and slow_cold. slow_cold binds everywhere. Every level ends at least 5 us after that point, as shown below (times after the end of the supply ramp for the first level and after the end of the 1 us edge for the others).
+
+| bench | level | earliest end at slow_cold (us) | end taken (us) | margin (us) |
+|---|---|---|---|---|
+| offset | VDD/2 | 34.5 (worst of 3 seeds) | 40 | 5.5 |
+| follow | mid | 32.5 | 40 | 7.5 |
+| follow | high | 22.5 | 35 | 12.5 |
+| follow | low | 28.0 | 40 | 12 |
+| dc_gain | low | 38.5 | 50 | 11.5 |
+| dc_gain | high | 23.5 | 35 | 11.5 |
+| ripple | mid | 36.5 | 42 | 5.5 |
+| ripple | high | 27.0 | 35 | 8 |
+| ripple | low | 35.5 | 42 | 6.5 |
+
+Note that the low level of `dc_gain` cannot be cut as far as the others. At slow_cold, vD there still creeps by about 30 uV between 45 us and 70 us, and that alone moves the two-level gain by 0.1 dB.
+
+The `startup` bench now stops at 60 us and takes its final value from 50 to 60 us. It fails unless the average of `out` over 40 to 50 us agrees with the final value within 0.5 mV (a tenth of the band) and the settling ends at least 10 us before that earlier window, which is 30 us after the ramp. At slow_cold the two windows agree within 1 uV and the settling ends 16 us before that limit. A start-up with a slow tail, roughly an exponential time constant above 8 us, makes the bench fail, and you then lengthen the run rather than read the figure. As before, the bench also fails when `out` ends outside the band.
+
+### Figures before and after
+
+Each figure below was run with `signoff sim` on the extracted buffer, in the run folders `build/signoff/BENCH_CORNER_before` (main at 1862681) and `build/signoff/BENCH_CORNER_after` (the cut decks). `offset` ran with `--samples 3`, which gives the same three seeds both times. The CPU seconds are user time of ngspice alone on the deck of each run, with the decks before and after run side by side on the shared machine, so that both see the same load. `offset` gives the seconds of one sample.
+
+| bench | stop (us) | figure | tt | slow_cold | CPU s at tt | CPU s at slow_cold |
+|---|---|---|---|---|---|---|
+| offset | 60 / 50 | offset_mv, seeds 1, 2, 3 | 4.991, 1.194, 1.864 / 4.991, 1.194, 1.864 | 4.040, 0.5441, 0.7488 / 4.041, 0.5441, 0.7492 | 47.5 / 37.8 | 41.5 / 33.7 |
+| startup | 100 / 60 | settle_us | 10.35 / 10.35 | 13.74 / 13.74 | 77.3 / 46.0 | 71.6 / 44.3 |
+| follow | 190 / 127 | error_mv | 4.844 / 4.845 | 4.412 / 4.417 | 189.1 / 115.6 | 128.5 / 86.9 |
+| follow | | error_mid_mv | -0.4664 / -0.4664 | -0.6949 / -0.6943 | | |
+| follow | | error_high_mv | -4.743 / -4.743 | -4.291 / -4.289 | | |
+| follow | | a0_full_db | 35.943 / 35.943 | 36.474 / 36.471 | | |
+| dc_gain | 130 / 96 | loop_gain_db | 36.810 / 36.809 | 37.086 / 37.090 | 113.0 / 91.2 | 114.8 / 97.5 |
+| ripple | 150 / 131 | ripple_mvpp | 0.6048 / 0.6046 | 0.4358 / 0.4356 | 142.8 / 123.0 | 119.9 / 97.6 |
+| ripple | | ripple_high_mvpp | 1.291 / 1.291 | 1.293 / 1.293 | | |
+| ripple | | ripple_low_mvpp | 1.310 / 1.310 | 1.110 / 1.100 | | |
+| ripple | | ripple_full_scale_mvpp | 1.310 / 1.310 | 1.293 / 1.293 | | |
+
+The largest move is the low-level ripple at slow_cold, 0.9 % lower, because the 10 us window sees less of the slow creep that follows the 500 mV step. The startup run at fast_hot after the cut (`build/signoff/startup_fast_hot_after`) gives 6.558 us. The seconds in the run folders' file times are less useful here, because the load from other runs on the machine moved them by up to 40 %.
+
+`dc_gain` and `ripple` also run in the crossings configuration at ss_hot_res_bcs. Before and after the cut (`build/signoff/dc_gain_ss_hot_res_bcs_before`, `_after`, and the same for `ripple`) they give:
+
+| figure | before | after |
+|---|---|---|
+| loop_gain_db | 31.980 | 31.981 |
+| ripple_mvpp | 0.3025 | 0.3025 |
+| ripple_high_mvpp | 2.023 | 2.022 |
+| ripple_low_mvpp | 1.528 | 1.515 |
+| ripple_full_scale_mvpp | 2.023 | 2.022 |
+
+fast_hot was not run before and after for `offset`, `follow`, `dc_gain` and `ripple`, and the whole CI was not run. Scaled by the CPU ratios above, the CI figures for one run of each bench (offset at 30 samples at tt) drop by about 12 CPU minutes, which is an estimate and not a measurement.
