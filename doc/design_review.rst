@@ -176,3 +176,41 @@ Review of the release candidate
      - serious
      - The ``delay`` bench runs the extracted buffer with ``cmp`` held by a source at the drawn chain's own trip point, up to the labelled pull-up gate. It reads 115.1 ns at slow_cold against 100 ns, because the drawn wiring on ``s1`` and ``s2`` is about four times the estimate. The row stays pending.
      - ``chain_delay`` at every corner
+
+Review of the release candidate's second reading
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RR1
+     - The CI log printed both drive-ratio rows as errors, because ``out_of_reach`` listed sentences where ``signoff`` reads the paths of attempt records.
+     - serious
+     - Each attempt is a record in ``doc/attempts/`` (what changed, the run and corner, the figure, why it falls short), and the rows list the three paths.
+     - ``pull_up_full_scale``, ``pull_down_full_scale`` in ``signoff run signoff/follower.toml``
+   * - RR2
+     - The faults phase took 1,315 s of a 2,714 s CI run, because ``pull_down_length`` reran the whole ``model`` bench with its transistor tones at three corners, 22 minutes at fast_hot alone.
+     - serious
+     - The ``model_fit`` bench stops after the fit and the model's THD, and the row ``thd_typical`` judges it at tt. Both model faults fail on that row. The pull-down slip reads 3.257 % there in 2.5 minutes (design notes, Faults phase held up by the model tones).
+     - ``thd_typical`` and the faults ``pull_down_length`` and ``degeneration_10x``
+   * - RR3
+     - With the degeneration resistors at 85 um the layout script pushed the decoder and logic rows into the network's exits and shorted ``vdd`` to ``vss``, so the fault tested the script.
+     - serious
+     - The script refills the tri-state rows with more units per row until they fit under the decoder row, and stops with an error that names the heights when one row cannot fit. The unfaulted GDS is unchanged in a layer-by-layer XOR, and the faulted buffer passes DRC and LVS.
+     - the fault ``degeneration_10x`` (a listed miss, thd 0.1008 % at tt), ``make kit-rules``
+   * - RR4
+     - ``make run-times`` stopped on the faults phase, where most of the wall time went.
+     - minor
+     - The faults phase is timed fault by fault, with each fault's build as its own line.
+     - ``tests/test_run_times.py``
+   * - RR5
+     - ``.ci/run`` took 45 minutes and 152 CPU-minutes against 30 minutes and 120 CPU-minutes.
+     - serious
+     - The three ``signoff run`` calls go side by side with a log each, and the windows of ``offset``, ``startup``, ``follow``, ``dc_gain`` and ``ripple`` are cut to what start-up and settling need, each moving its figure by at most 0.9 % (design notes, Bench windows after the start-up figures).
+     - wall and CPU time printed by ``make test``, ``make run-times``
