@@ -745,11 +745,12 @@ set logic_end $cursor
 
 # xp and xn run between vss shields, so no switching track runs next to them.
 # Their tracks are stretched to one span, because the A fingers of ABBA lie
-# further out than the B fingers. The logic row spreads its tracks to cut
-# the coupling on the slow chain nodes.
+# further out than the B fingers. The logic row keeps the common 0.8 um
+# track pitch, because the height of the track gap sets the length of every
+# drop from a drain to s1 or s2, and that wire load adds to the chain delay.
 dict set rows logic fixed {xp 3 xn 1}
 dict set rows logic shields {0 2 4}
-dict set rows logic pitch 1.1
+dict set rows logic pitch 0.8
 foreach net {xp xn} {
     row_exit logic $net [dict get $bus_x $net] 2
     row_exit logic $net [dict get $bus_x xn] 0
