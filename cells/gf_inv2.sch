@@ -23,7 +23,7 @@ C {devices/ipin.sym} 0 0 0 0 {name=p1 lab=a}
 C {devices/opin.sym} 240 0 0 0 {name=p2 lab=y}
 C {devices/iopin.sym} 120 -120 3 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} 120 120 1 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -60 0 0 {name=M2 w=0.3u l=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=M1 w=0.3u l=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -60 0 0 {name=M2 w=0.15u l=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=M1 w=0.15u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 160 -60 2 0 {name=p5 lab=vdd}
 C {devices/lab_pin.sym} 160 60 2 0 {name=p6 lab=vss}

@@ -7,8 +7,8 @@ set in_n_l 8.4
 set in_p_w 1.05
 set in_p_l 3.35
 set in_fingers 2
-set inv2_n {0.3 0.6}
-set inv2_p {0.3 0.6}
+set inv2_n {0.15 0.3}
+set inv2_p {0.15 0.3}
 set inv_n {0.3 0.13}
 set inv_p {0.6 0.13}
 set nor_n {0.3 0.13}
