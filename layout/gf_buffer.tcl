@@ -147,8 +147,10 @@ proc mos_params {type w l gate_side vias} {
     dict set p viasrc [expr {[lindex $vias 1] ? 100 : 0}]
     dict set p doports 0
     # The kit's 0.22 um leaves the gate contact's metal1 0.15 um from the
-    # diffusion contact's corner on short devices (M1.b).
-    dict set p gate_to_polycont 0.3
+    # diffusion contact's corner on short devices (M1.b). A narrow short
+    # device has its contact pads widened for area, and their corners need
+    # 0.05 um more.
+    dict set p gate_to_polycont [expr {$w < 0.3 && $l < 1.0 ? 0.35 : 0.3}]
     return $p
 }
 
