@@ -255,4 +255,55 @@ CI spent most of its CPU time in the transient tones of the `loop`, `loop_unload
 
 The `delay` bench now runs the extracted buffer. A stiff source holds `cmp` at the drawn chain's own trip point, which the bench measures first with a coarse and a fine ramp of `xp`, while `xn` is held 20 mV below it. `inp` then steps `xp` by 5 mV either side of the trip point through R/2, and the delay is timed to the pull-up gate `xout_xu1_upb` of the first output unit, which the layout script labels. The first version ramped `xp` and `xn` together, as the block bench had, and chain n then toggled with a period of about 12 ns near its trip point at slow_cold and fast_hot, a coupling that the layout adds, so the ramp now moves `xp` alone.
 
-On the buffer of the previous release (10 um2 pair) it read 76.1, 121.8 and 45.6 ns at tt, slow_cold and fast_hot, against 53.8, 82.5 and 35.1 ns on the hand-written levels, so it misses the 100 ns budget at slow_cold. With the extracted net loads put into the schematic bench, the schematic gave 75.0 ns at tt and 118.7 ns at slow_cold, and raising only `s1` and `s2` to their extracted 7.6 fF and 3.8 fF (2 fF estimated) already gave 116.2 ns, while `xp` and `xn` at their extracted values gave 83.2 ns. Almost all of the delay lies before `p`. On the buffer with the 7 um2 pair, `make bench BENCH=delay` gave 70.8 ns at tt and 115.1 ns at slow_cold. No sizing change has been tried for it yet. The levers are a shorter `s1` route across the ABBA pair and more current in the first stage, which costs power and moves the trip point. The row stays on the pending list with its figures.
+On the buffer of the previous release (10 um2 pair) it read 76.1, 121.8 and 45.6 ns at tt, slow_cold and fast_hot, against 53.8, 82.5 and 35.1 ns on the hand-written levels, so it misses the 100 ns budget at slow_cold. With the extracted net loads put into the schematic bench, the schematic gave 75.0 ns at tt and 118.7 ns at slow_cold, and raising only `s1` and `s2` to their extracted 7.6 fF and 3.8 fF (2 fF estimated) already gave 116.2 ns, while `xp` and `xn` at their extracted values gave 83.2 ns. Almost all of the delay lies before `p`. On the buffer with the 7 um2 pair, `make bench BENCH=delay` gave 70.8 ns at tt and 115.1 ns at slow_cold. The entry below describes how it was met.
+
+## Chain delay attempts
+
+Almost all of the chain delay lies before `p`, in the slew of `s1` while the overdrive at the first inverter grows. The load on `s1` is the drawn wire, the drains of the input pair and the gate of gf_inv2 with its Miller capacitance. Every finger column of the pair and the gf_inv2 column join an nMOS and a pMOS across the logic row's track gap, so the gap height sets most of the wire on `s1` and `s2`. The attempts below were taken in the order of least harm to the rest of the design. Each figure is from `signoff sim signoff/follower.toml delay` on the extracted buffer, and the records are in `doc/attempts`.
+
+| attempt | change | s1 / s2 wire (fF) | tt (ns) | slow_cold (ns) | fast_hot (ns) | result |
+|---|---|---|---|---|---|---|
+| main | logic row at 1.1 um track pitch, gf_inv2 0.3/0.6 | 7.52 / 3.77 | 70.8 | 115.1 | 41.3 | missed |
+| 1 (e666e41) | logic row at the common 0.8 um pitch, gap 8.6 um instead of 11.3 um | 6.89 / 3.26 | 66.7 | 108.2 | 37.3 | missed |
+| 2 (0bebcb7) | attempt 1 and gf_inv2 at 0.15/0.3 for both devices | 6.72 / 3.28 | 54.95 | 93.35 | 28.33 | met, kept |
+
+The closer tracks of attempt 1 raise the coupling between `s1p` and `s1n` from 0.80 fF to 0.94 fF, which takes part of the gain of the shorter drops. Attempt 2 keeps the W/L of gf_inv2 at 0.5, so its drive into `s2`, its crowbar current and its trip point stay as before, and cuts its gate area to a quarter. gf_inv2 stays below the plan's 0.5 um2 rule. Its threshold mismatch grows to about 18 mV for the nMOS and 10 mV for the pMOS, which is about 0.2 mV at `xp` behind the first-stage gain of about 90, small beside the pair's 2.86 mV over 300 samples. The narrow, short devices widen their contact pads for the Metal1 area, and the layout script keeps their gate contact 0.35 um from the diffusion instead of 0.3 um, because the widened pads otherwise came 0.17 um from the gate contact's Metal1 (M1.b). The third attempt, more current in gf_inv_in, was not needed and was not made. The input pair is unchanged, so the offset row keeps its figures.
+
+Attempt 2 was checked on its extracted buffer at commit 0bebcb7:
+
+| check | run | tt | slow_cold | limit |
+|---|---|---|---|---|
+| follow error (mV) | `follow` | 4.57 | 4.28 | at most 20 |
+| two-level loop gain (dB) | `dc_gain` | 37.49 | 37.26 | at least 30 |
+| GBW (kHz) | `loop` | 76.37 | 53.26 | at least 20 |
+| phase margin (deg) | `loop` | 77.02 | 78.6 | at least 60 |
+| GBW, load disconnected (kHz) | `loop_unloaded` | 113.5 | 77.4 | at least 20 |
+| phase margin, load disconnected (deg) | `loop_unloaded` | 70.66 | 73.27 | at least 60 |
+| ripple at VDD/2 (mVpp) | `ripple` | 0.305 | 0.255 | at most 3 |
+| full-scale ripple (mVpp) | `ripple` | 1.257 | 1.263 | at most 3 |
+
+At the crossings, `signoff sim signoff/crossings_ci.toml` gives 32.43 dB of two-level loop gain, 0.230 mV of ripple and 1.955 mV of full-scale ripple at ss_hot_res_bcs (31.98 dB and 2.024 mV in the crossing table of the previous design point), and 63.9 deg of phase margin with the load disconnected at ff_cold_res_wcs, with a GBW of 117.1 kHz (64.59 deg before). The shorter t_d speeds up the limit cycle and raises Gm a little, so the GBW at tt grows from 72.0 kHz to 76.4 kHz against the README's CI figures and the margins fall by about 1 deg.
+
+`signoff run signoff/gf_buffer.toml` passes DRC, LVS and its fault, with 8.19 uW of power at tt (8.04 uW in the README's CI figures), and `make kit-rules` passes. The `model` bench on the extracted buffer was run on attempt 2 and, for comparison, on main (commit 1862681) at tt and fast_hot:
+
+| figure | tt, main | tt | slow_cold | fast_hot, main | fast_hot | limit |
+|---|---|---|---|---|---|---|
+| dead zone (mV) | 0.066 | -0.108 | 0.088 | -0.342 | -0.783 | at most 0.3, slow_cold |
+| THD of the model (%) | 0.102 | 0.109 | 0.092 | 0.160 | 0.185 | at most 1 |
+| model GBW error (%) | 2.75 | 4.09 | 2.96 | 2.02 | 3.62 | at most 15 |
+| pull-up ratio | 0.752 | 0.752 | 0.774 | 0.744 | 0.744 | out of reach |
+| pull-down ratio | 0.697 | 0.697 | 0.694 | 0.705 | 0.705 | out of reach |
+
+The dead zone is judged at slow_cold alone, where it stays at 0.088 mV (0.059 mV in the README's CI figures). At tt and fast_hot it moves by -0.17 mV and -0.44 mV towards overlapping pulses. The rise and fall delays of the chain now differ by 5.3 ns at tt (49.7 and 55.0 ns, against 67.9 and 70.8 ns on main), which may be the cause, but this was not run down. The offset, start-up and the benches at fast_hot other than `delay` and `model` were not run on attempt 2.
+
+### Share of the budget for the trim delay
+
+The trim delay of the offset calibration stands between each chain and the output decoder, so its code-0 delay adds to t_d directly. With attempt 2 the chain up to the pull-up gate takes 54.95, 93.35 and 28.33 ns at tt, slow_cold and fast_hot, of which under 1 ns lies after `p` at each corner. The code-0 delay may therefore take at most the slack at each corner:
+
+| corner | t_d (ns) | slack for the code-0 delay (ns) |
+|---|---|---|
+| tt | 54.95 | 45.0 |
+| slow_cold | 93.35 | 6.6 |
+| fast_hot | 28.33 | 71.7 |
+
+slow_cold binds, at 6.6 % of the budget. The code-0 delay d = C V_trip / I_unit is also longest there, because the unit current is lowest. The `model` bench on attempt 2 gives 3.93, 2.67 and 4.94 uA of pull-up current for the three output units at tt, slow_cold and fast_hot, and the `delay` bench puts the chain's trip point at 0.576, 0.500 and 0.664 V. If the code-0 delay scales as V_trip / I_unit, it is 1.28 times its tt value at slow_cold and 0.92 times at fast_hot, so it must stay under about 5.2 ns at tt. One unit carries about 0.89 uA at slow_cold, which charges at most about 12 fF to the trip point in 6.6 ns, with the sensing gate's input and the wiring counted and the gate's own delay not. The edges delayed beyond code 0 are not in this budget. With s_x of 0.076 mV/ns at slow_cold (the architecture's figure for the previous design point), the end of a 12 mV range delays one edge by d/2 of about 79 ns, so the chain delay row can only be met at code 0.
