@@ -7,8 +7,8 @@ set in_n_l 8.4
 set in_p_w 1.05
 set in_p_l 3.35
 set in_fingers 2
-set inv2_n {0.3 0.6}
-set inv2_p {0.3 0.6}
+set inv2_n {0.15 0.3}
+set inv2_p {0.15 0.3}
 set inv_n {0.3 0.13}
 set inv_p {0.6 0.13}
 set nor_n {0.3 0.13}
@@ -147,8 +147,10 @@ proc mos_params {type w l gate_side vias} {
     dict set p viasrc [expr {[lindex $vias 1] ? 100 : 0}]
     dict set p doports 0
     # The kit's 0.22 um leaves the gate contact's metal1 0.15 um from the
-    # diffusion contact's corner on short devices (M1.b).
-    dict set p gate_to_polycont 0.3
+    # diffusion contact's corner on short devices (M1.b). A narrow short
+    # device has its contact pads widened for area, and their corners need
+    # 0.05 um more.
+    dict set p gate_to_polycont [expr {$w < 0.3 && $l < 1.0 ? 0.35 : 0.3}]
     return $p
 }
 
@@ -745,11 +747,12 @@ set logic_end $cursor
 
 # xp and xn run between vss shields, so no switching track runs next to them.
 # Their tracks are stretched to one span, because the A fingers of ABBA lie
-# further out than the B fingers. The logic row spreads its tracks to cut
-# the coupling on the slow chain nodes.
+# further out than the B fingers. The logic row keeps the common 0.8 um
+# track pitch, because the height of the track gap sets the length of every
+# drop from a drain to s1 or s2, and that wire load adds to the chain delay.
 dict set rows logic fixed {xp 3 xn 1}
 dict set rows logic shields {0 2 4}
-dict set rows logic pitch 1.1
+dict set rows logic pitch 0.8
 foreach net {xp xn} {
     row_exit logic $net [dict get $bus_x $net] 2
     row_exit logic $net [dict get $bus_x xn] 0
