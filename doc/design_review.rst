@@ -214,3 +214,8 @@ Review of the release candidate's second reading
      - serious
      - The three ``signoff run`` calls go side by side with a log each, and the windows of ``offset``, ``startup``, ``follow``, ``dc_gain`` and ``ripple`` are cut to what start-up and settling need, each moving its figure by at most 0.9 % (design notes, Bench windows after the start-up figures).
      - wall and CPU time printed by ``make test``, ``make run-times``
+   * - RR6
+     - ``chain_delay`` read 115.1 ns at slow_cold against 100 ns on the extracted buffer, with no attempt recorded.
+     - serious
+     - The logic row is drawn at the common 0.8 um track pitch, which shortens every drop to ``s1`` and ``s2``, and gf_inv2 is 0.15/0.3 for both devices, the same W/L with a quarter of the gate load. The delay bench gives 54.95, 93.35 and 28.33 ns at tt, slow_cold and fast_hot, and the slack of 6.6 ns at slow_cold bounds the code-0 delay of the trim (design notes, Chain delay attempts).
+     - ``chain_delay`` at every corner, with the records in ``doc/attempts``
