@@ -50,9 +50,12 @@ def test_corners_and_phases_stay_apart(tmp_path):
 
 def test_faults_are_timed_fault_by_fault(tmp_path):
     print("checking that each fault's build and runs are timed under its own name")
-    make_run(tmp_path / "faults" / "degeneration_10x", 0.0, 40.0, "command.log.cmd")
-    make_run(tmp_path / "faults" / "degeneration_10x" / "run" / "spec" / "model" / "tt", 40.0, 540.0,
-             "command.log.cmd")
+    fault = tmp_path / "faults" / "degeneration_10x"
+    make_run(fault / "run" / "spec" / "model" / "tt", 40.0, 540.0, "command.log.cmd")
+    for name, stamp in (("patch.log.cmd", 0.0), ("build.log.cmd", 1.0), ("build.log", 40.0), ("run.log.cmd", 40.0),
+                        ("run.log", 545.0)):
+        (fault / name).write_text(name)
+        os.utime(fault / name, (stamp, stamp))
     make_run(tmp_path / "faults" / "swapped_decoder" / "run" / "spec" / "follow" / "tt", 0.0, 90.0)
     totals = run_times.table(tmp_path)
     assert totals[("faults/degeneration_10x", "build", "-")][1] == pytest.approx(40.0)

@@ -21,9 +21,10 @@ def run_folders(root):
     return found
 
 
-def run_seconds(folder):
+def run_seconds(folder, prefixes=("",)):
     """Seconds from the first file that signoff wrote into a run folder to the last one that changed."""
-    times = [path.stat().st_mtime for path in Path(folder).iterdir() if path.is_file()]
+    times = [path.stat().st_mtime for path in Path(folder).iterdir()
+             if path.is_file() and path.name.startswith(prefixes)]
     if len(times) < 2:
         raise RunError(f"{folder} holds fewer than two files, so its run time is unknown")
     return max(times) - min(times)
@@ -32,8 +33,8 @@ def run_seconds(folder):
 def group(root, folder):
     """(phase, bench, corner) of a run folder, with mismatch samples counted under their corner.
 
-    A fault's own folder holds its build, timed as bench "build"; its bench runs lie further down
-    (faults/FAULT/.../BENCH/CORNER) and count under the phase faults/FAULT.
+    A fault's own folder holds its patch and build, timed as bench "build", and its verdict; its
+    bench runs lie further down (faults/FAULT/.../BENCH/CORNER) and count under the phase faults/FAULT.
     """
     parts = Path(folder).relative_to(root).parts
     if len(parts) == 2 and parts[0] == "faults":
@@ -52,7 +53,9 @@ def table(root):
     for folder in run_folders(root):
         key = group(root, folder)
         runs, seconds = totals.get(key, (0, 0.0))
-        totals[key] = (runs + 1, seconds + run_seconds(folder))
+        # Time only the patch and the build in a fault's own folder, whose verdict comes after its runs
+        prefixes = ("patch.log", "build.log") if key[1] == "build" else ("",)
+        totals[key] = (runs + 1, seconds + run_seconds(folder, prefixes))
     return totals
 
 
