@@ -212,7 +212,7 @@ Review of the release candidate's second reading
    * - RR5
      - ``.ci/run`` took 45 minutes and 152 CPU-minutes against 30 minutes and 120 CPU-minutes.
      - serious
-     - The three ``signoff run`` calls go side by side with a log each, and the windows of ``offset``, ``startup``, ``follow``, ``dc_gain`` and ``ripple`` are cut to what start-up and settling need, each moving its figure by at most 0.9 % (design notes, Bench windows after the start-up figures).
+     - The three ``signoff run`` calls go side by side with a log each, and the windows of ``offset``, ``startup``, ``follow``, ``dc_gain`` and ``ripple`` are cut to what start-up and settling need, each moving its figure by at most 0.9 % (design notes, Bench windows after the start-up figures). The clean-clone run of 9618614 took 1,715 s and 152 CPU-minutes, so the wall time is met and the CPU time stays open on the pending list (design notes, CI time after the faults and windows).
      - wall and CPU time printed by ``make test``, ``make run-times``
    * - RR6
      - ``chain_delay`` read 115.1 ns at slow_cold against 100 ns on the extracted buffer, with no attempt recorded.

@@ -24,30 +24,32 @@ The network forms `xp = (inp + cmp)/2` and `xn = (inn + cmp)/2`, and each chain 
 
 ## Results
 
-Every row is taken in the follower with the 10 kOhm source and the 20 pF load, on the extracted buffer (Magic extraction, capacitance only, 2 ns step ceiling). The figures come from the `signoff run signoff/follower.toml` of `make test` in the clean-clone `.ci/run` of commit ab35e4f. The model rows come from the `model` bench of that run, which fits the averaged Verilog-A model from block runs on the same extracted netlist.
+Every row is taken in the follower with the 10 kOhm source and the 20 pF load, on the extracted buffer (Magic extraction, capacitance only, 2 ns step ceiling). The figures come from the `signoff run signoff/follower.toml` of `make test` in the clean-clone `.ci/run` of commit 9618614. The model rows come from the `model` bench of that run, which fits the averaged Verilog-A model from block runs on the same extracted netlist.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| follow error (mV) | at most 20 | 4.84 | 4.41 | 5.88 | met |
-| DC loop gain, two-level (dB) | at least 30 | 36.8 | 37.1 | 36.5 | met |
-| GBW (kHz) | at least 20 | 72.0 | 50.5 | 102.2 | met |
-| phase margin (deg) | at least 60 | 77.9 | 79.2 | 77.7 | met |
-| phase margin, load disconnected (deg) | at least 60 | 71.6 | 74.3 | 71.0 | met |
-| offset sigma, 30 samples (mV) | at most 4 (stretch 2) | 3.12 | | | met, stretch missed |
-| ripple at VDD/2 (mVpp) | at most 3 | 0.60 | 0.44 | 0.79 | met |
-| ripple at VDD/2 +- 250 mV (mVpp) | at most 3 | 1.31 | 1.29 | 1.66 | met |
-| power (uW) | at most 30 (stretch 10) | 8.04 | | | met, stretch met |
-| start-up settling (us) | at most 200 | 10.4 | 13.7 | 6.6 | met |
-| THD of the model, 250 mV peak at 100 Hz (%) | at most 1 | 0.102 | 0.098 | 0.160 | met |
-| model GBW against the transistors (%) | at most 15 | 2.75 | 2.33 | 2.02 | met |
-| chain delay t_d for 5 mV (ns) | at most 100 | 70.8 | 115.1 | 41.3 | missed at slow_cold, pending |
-| dead zone in vD (mV) | at most 0.3 at slow_cold | | 0.059 | | met |
+| follow error (mV) | at most 20 | 4.57 | 4.28 | 5.47 | met |
+| DC loop gain, two-level (dB) | at least 30 | 37.5 | 37.3 | 37.8 | met |
+| GBW (kHz) | at least 20 | 76.4 | 53.3 | 108.8 | met |
+| phase margin (deg) | at least 60 | 77.0 | 78.6 | 76.8 | met |
+| phase margin, load disconnected (deg) | at least 60 | 70.7 | 73.3 | 69.8 | met |
+| offset sigma, 30 samples (mV) | at most 4 (stretch 2) | 2.69 | | | met, stretch missed |
+| ripple at VDD/2 (mVpp) | at most 3 | 0.30 | 0.26 | 0.47 | met |
+| ripple at VDD/2 +- 250 mV (mVpp) | at most 3 | 1.26 | 1.26 | 1.57 | met |
+| power (uW) | at most 30 (stretch 10) | 8.19 | | | met, stretch met |
+| start-up settling (us) | at most 200 | 9.7 | 14.4 | 7.0 | met |
+| THD of the model, 250 mV peak at 100 Hz (%) | at most 1 | 0.109 | 0.092 | 0.185 | met |
+| model GBW against the transistors (%) | at most 15 | 4.09 | 2.96 | 3.62 | met |
+| chain delay t_d for 5 mV (ns) | at most 100 | 55.0 | 93.4 | 28.3 | met |
+| dead zone in vD (mV) | at most 0.3 at slow_cold | | 0.088 | | met |
 | I_up at VDD/2 + 250 mV over VDD/2 | at least 0.85 at slow_cold | | 0.774 | | out of reach, pending |
 | I_dn at VDD/2 - 250 mV over VDD/2 | at least 0.85 at slow_cold | | 0.694 | | out of reach, pending |
 
-The rows that bind at the crossings of the ranges also run in CI, through `signoff/crossings_ci.toml`, and `make crossings` runs the whole crossing table (`doc/crossings.md`). The lowest figures over the seven crossings are 31.98 dB of two-level loop gain and 2.02 mV of full-scale ripple at ss, 1.08 V, 70 C with rhigh and MIM at bcs, and 71.8 deg of phase margin and 64.6 deg without the load at ff, 1.32 V, 0 C with rhigh and MIM at wcs. Over 300 fixed-seed samples (`make mismatch`, `doc/mismatch.md`) the offset sigma is 2.86 mV with a mean of -0.44 mV. Start-up after supply ramps of 1 us, 10 us and 1 ms at slow_cold is in `doc/startup.md`.
+The rows that bind at the crossings of the ranges also run in CI, through `signoff/crossings_ci.toml`: 32.43 dB of two-level loop gain and 1.96 mV of full-scale ripple at ss, 1.08 V, 70 C with rhigh and MIM at bcs, and 63.9 deg of phase margin without the load at ff, 1.32 V, 0 C with rhigh and MIM at wcs, all met in the same CI run. `make crossings` runs the whole crossing table (`doc/crossings.md`), where every row is met at all seven crossings. Over 300 fixed-seed samples (`make mismatch`, `doc/mismatch.md`, run on the buffer before the chain-delay change, whose input pair is the same) the offset sigma is 2.86 mV with a mean of -0.44 mV. Start-up after supply ramps of 1 us, 10 us and 1 ms at slow_cold is in `doc/startup.md`, also from that earlier buffer.
 
-The chain delay runs on the extracted buffer with `cmp` held at its own trip point, up to the labelled pull-up gate, and misses its 100 ns budget at slow_cold because the drawn wiring on the first inverter's output is about four times the estimate (see `doc/design_notes.md`). The drive ratios are out of reach with a rail-driven gate, which keeps the driver in triode over the whole output range, and three attempts are recorded in `signoff/follower.toml`.
+The chain delay runs on the extracted buffer with `cmp` held at its own trip point, up to the labelled pull-up gate. It leaves 6.6 ns of its 100 ns budget at slow_cold for the code-0 delay of the calibration's trim (`doc/design_notes.md`, Chain delay attempts). The drive ratios are out of reach with a rail-driven gate, which keeps the driver in triode over the whole output range, and the three attempts of each are recorded in `doc/attempts/`.
+
+CI ran in 1,715 s of wall time and 152 CPU-minutes on an 8-core machine. The wall time is within the 30 minutes aimed at, and the CPU time is over the 120 CPU-minutes.
 
 The model's parameters at each corner come from the same run:
 
@@ -56,12 +58,12 @@ The model's parameters at each corner come from the same run:
 | R, one leg (MOhm) | 2.74 | 3.64 | 1.80 |
 | C at `out`, with the supply off (pF) | 38.6 | 42.4 | 34.8 |
 | C_cmp (pF) | 3.77 | 4.14 | 3.39 |
-| limit-cycle period T (us) | 1.02 | 1.41 | 0.71 |
-| V_eff from the slope of `xp` (mV) | 64.5 | 64.1 | 60.7 |
-| Gm (uS) | 26.8 | 20.0 | 36.1 |
-| delay from the node crossing to the drive current (ns) | 40.1 | 62.3 | 28.8 |
-| tau_x from the limit-cycle condition (us) | 0.65 | 0.78 | 0.44 |
-| model GBW (kHz) | 70.0 | 49.4 | 100.1 |
+| limit-cycle period T (us) | 0.99 | 1.36 | 0.69 |
+| V_eff from the slope of `xp` (mV) | 59.9 | 59.5 | 56.3 |
+| Gm (uS) | 28.6 | 21.1 | 38.9 |
+| delay from the node crossing to the drive current (ns) | 33.3 | 54.8 | 23.3 |
+| tau_x from the limit-cycle condition (us) | 0.74 | 0.84 | 0.51 |
+| model GBW (kHz) | 73.3 | 51.7 | 104.8 |
 
 `make blocks` runs the block benches `node`, `cm_loop` and `drive` on the hand-written levels with estimated wire loads, and `delay` on the extracted buffer. `doc/datasheet.md` gathers the results with their curves, and `doc/linearity.md` gives the model's THD against the peak and the frequency.
 
@@ -128,7 +130,7 @@ Each of the four runs outside CI keeps its runs in `build/signoff/NAME/` and the
 | `model/` | the averaged Verilog-A model of `gf_buffer` |
 | `benches/` | ngspice decks, post scripts and the command benches; `benches/blocks/` holds the block benches, `benches/extra/` the runs outside CI |
 | `python/glowmeasure/` | measurement package (cycle averaging, tone gain and phase, two-level loop gain, ripple, settling) |
-| `signoff/` | sign-off configurations (`follower.toml` of kind models, `gf_buffer.toml` of kind analog), the locked limits and the pending list; `signoff/extra/` holds the configurations run outside CI |
+| `signoff/` | sign-off configurations (`follower.toml` and `crossings_ci.toml` of kind models, `gf_buffer.toml` of kind analog), the locked limits and the pending list; `signoff/extra/` holds the configurations run outside CI |
 | `tests/` | measurement tests, `tests/cases/` for inputs written here, `tests/faults/` for planted faults |
 | `doc/` | datasheet, design review table, design notes, the tables of the runs outside CI, the curves and the layout plot |
 

@@ -395,3 +395,28 @@ The trim delay of the offset calibration stands between each chain and the outpu
 | fast_hot | 28.33 | 71.7 |
 
 slow_cold binds, at 6.6 % of the budget. The code-0 delay d = C V_trip / I_unit is also longest there, because the unit current is lowest. The `model` bench on attempt 2 gives 3.93, 2.67 and 4.94 uA of pull-up current for the three output units at tt, slow_cold and fast_hot, and the `delay` bench puts the chain's trip point at 0.576, 0.500 and 0.664 V. If the code-0 delay scales as V_trip / I_unit, it is 1.28 times its tt value at slow_cold and 0.92 times at fast_hot, so it must stay under about 5.2 ns at tt. One unit carries about 0.89 uA at slow_cold, which charges at most about 12 fF to the trip point in 6.6 ns, with the sensing gate's input and the wiring counted and the gate's own delay not. The edges delayed beyond code 0 are not in this budget. With s_x of 0.076 mV/ns at slow_cold (the architecture's figure for the previous design point), the end of a 12 mV range delays one edge by d/2 of about 79 ns, so the chain delay row can only be met at code 0.
+
+## CI time after the faults and windows
+
+With the model faults on `thd_typical`, the windows cut and the three `signoff run` calls side by side, the clean-clone `.ci/run` of commit 9618614 took 1,715 s of wall time and 152 CPU-minutes on this 8-core machine (150.8 user and 1.2 system, from the shell's `time`). The follower run took 1,650 s, of which 1,401 s was the spec phase and 248 s the faults phase. `crossings_ci` took 419 s and `gf_buffer` 123 s beside it. The review's run of 1862681 had taken 2,714 s and 152 CPU-minutes, with a faults phase of 1,315 s.
+
+`make run-times` on that run gives the time from the first to the last file of each run folder:
+
+| bench | tt (s) | slow_cold (s) | fast_hot (s) |
+|---|---|---|---|
+| offset, 30 samples | 1,695 | | |
+| model | 625 | 514 | 788 |
+| loop | 487 | 474 | 518 |
+| loop_unloaded | 332 | 286 | 381 |
+| follow | 233 | 164 | 322 |
+| model_fit | 281 | | |
+| dc_gain | 175 | 134 | 225 |
+| ripple | 162 | 122 | 259 |
+| startup | 53 | 51 | 93 |
+| delay | 32 | 33 | 29 |
+| power | 53 | | |
+| fault `degeneration_10x` (model_fit at tt) | 245 | | |
+| fault `pull_down_length` (model_fit at tt) | 192 | | |
+| fault `swapped_decoder` (follow at tt) | 85 | | |
+
+The wall time meets the specification's 30 minutes. The CPU time does not fall, although the faults phase now takes 523 s of runs against 1,315 s of wall time before. One offset sample took 56 s in this run, against 38 s for the same deck run alone on the same machine, so a run under the full load of the three side-by-side configurations costs about half as much CPU again as the same run alone. The model runs started about ten minutes into the spec phase, in the order of the locked rows, where `thd` follows the rows of the shorter benches, and the faults phase waited for them. The levers left are the 2 ns step ceiling of every follower deck (about 20 % of each run), fewer loop tones, and one fit shared by `model` and `model_fit` at tt, which the present `signoff` cannot do because benches share no results. The figure stays on the pending list.

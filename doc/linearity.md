@@ -8,31 +8,31 @@ The figures come from the extracted layout for the block runs, and the THD comes
 
 | peak (mV), 100 Hz | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| 50 | 0.010 | 0.003 | 0.046 |
-| 100 | 0.018 | 0.011 | 0.082 |
-| 150 | 0.037 | 0.027 | 0.103 |
-| 200 | 0.064 | 0.055 | 0.127 |
-| 250 | 0.102 | 0.098 | 0.160 |
-| 300 | 0.146 | 0.155 | 0.198 |
+| 50 | 0.017 | 0.009 | 0.033 |
+| 100 | 0.029 | 0.008 | 0.091 |
+| 150 | 0.048 | 0.023 | 0.130 |
+| 200 | 0.074 | 0.050 | 0.156 |
+| 250 | 0.108 | 0.092 | 0.185 |
+| 300 | 0.149 | 0.146 | 0.220 |
 
 ## THD against the frequency (%)
 
 | frequency (Hz), 250 mV peak | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| 0.5 | 0.101 | 0.097 | 0.160 |
-| 1 | 0.101 | 0.097 | 0.160 |
-| 2 | 0.101 | 0.097 | 0.160 |
-| 5 | 0.101 | 0.097 | 0.160 |
-| 10 | 0.101 | 0.097 | 0.160 |
-| 20 | 0.101 | 0.097 | 0.160 |
-| 50 | 0.102 | 0.097 | 0.160 |
-| 100 | 0.102 | 0.098 | 0.160 |
-| 250 | 0.106 | 0.105 | 0.161 |
+| 0.5 | 0.108 | 0.090 | 0.185 |
+| 1 | 0.108 | 0.090 | 0.185 |
+| 2 | 0.108 | 0.090 | 0.185 |
+| 5 | 0.108 | 0.090 | 0.185 |
+| 10 | 0.108 | 0.090 | 0.185 |
+| 20 | 0.108 | 0.090 | 0.185 |
+| 50 | 0.108 | 0.091 | 0.185 |
+| 100 | 0.108 | 0.092 | 0.185 |
+| 250 | 0.111 | 0.098 | 0.186 |
 
 ## Run
 
-The run finished at 2026-12-24 19:00 UTC. `make linearity` makes a new run and writes this file again. The command was:
+The run finished at 2026-12-24 21:03 UTC. `make linearity` makes a new run and writes this file again. The command was:
 
 ```
-signoff sim signoff/extra/linearity.toml linearity --corner tt,slow_cold,fast_hot -j 1 --out build/signoff/linearity
+signoff sim signoff/extra/linearity.toml linearity --corner tt,slow_cold,fast_hot -j 3 --out build/signoff/linearity
 ```
