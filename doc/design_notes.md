@@ -419,4 +419,4 @@ With the model faults on `thd_typical`, the windows cut and the three `signoff r
 | fault `pull_down_length` (model_fit at tt) | 192 | | |
 | fault `swapped_decoder` (follow at tt) | 85 | | |
 
-The wall time meets the specification's 30 minutes. The CPU time does not fall, although the faults phase now takes 523 s of runs against 1,315 s of wall time before. One offset sample took 56 s in this run, against 38 s for the same deck run alone on the same machine, so a run under the full load of the three side-by-side configurations costs about half as much CPU again as the same run alone. The model runs started about ten minutes into the spec phase, in the order of the locked rows, where `thd` follows the rows of the shorter benches, and the faults phase waited for them. The levers left are the 2 ns step ceiling of every follower deck (about 20 % of each run), fewer loop tones, and one fit shared by `model` and `model_fit` at tt, which the present `signoff` cannot do because benches share no results. The figure stays on the pending list.
+The wall time meets the specification's 30 minutes. The CPU time does not fall, although the faults phase now takes 523 s of runs against 1,315 s of wall time before. One offset sample took 56 s from its first to its last file in this run, against 38 s of CPU for the same deck run alone on the same machine, so a run under the full load of the three side-by-side configurations takes about half as long again as the same run alone, and the CPU time that `time` counts follows the load. The model runs started about ten minutes into the spec phase, in the order of the locked rows, where `thd` follows the rows of the shorter benches, and the faults phase waited for them. The levers left are the 2 ns step ceiling of every follower deck (about 20 % of each run), fewer loop tones, and one fit shared by `model` and `model_fit` at tt, which the present `signoff` cannot do because benches share no results. The figure stays on the pending list.
