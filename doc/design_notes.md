@@ -420,3 +420,11 @@ With the model faults on `thd_typical`, the windows cut and the three `signoff r
 | fault `swapped_decoder` (follow at tt) | 85 | | |
 
 The wall time meets the specification's 30 minutes. The CPU time does not fall, although the faults phase now takes 523 s of runs against 1,315 s of wall time before. One offset sample took 56 s from its first to its last file in this run, against 38 s of CPU for the same deck run alone on the same machine, so a run under the full load of the three side-by-side configurations takes about half as long again as the same run alone, and the CPU time that `time` counts follows the load. The model runs started about ten minutes into the spec phase, in the order of the locked rows, where `thd` follows the rows of the shorter benches, and the faults phase waited for them. The levers left are the 2 ns step ceiling of every follower deck (about 20 % of each run), fewer loop tones, and one fit shared by `model` and `model_fit` at tt, which the present `signoff` cannot do because benches share no results. The figure stays on the pending list.
+
+## Out-of-reach rows read as errors
+
+The drive-ratio rows listed their three attempts in `out_of_reach` as sentences, and `signoff` reads each entry as the path of a file that records one attempt, so the CI log printed both rows as errors. Each attempt is now a record in `doc/attempts/` (the change, the run and corner, the figure, why it falls short), and the rows list the three paths. The CI run of 9618614 prints both rows as unmet and recorded as out of reach.
+
+## Run times stopped at the faults phase
+
+`make run-times` took every run folder to be PHASE/BENCH/CORNER and stopped at a fault's own folder, which holds its patch, build and verdict files with the bench runs further down. A fault's own folder is now timed as its build, from the patch and build files only, because its verdict is written after its runs, and the runs below it count under the phase faults/FAULT.
