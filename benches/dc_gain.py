@@ -1,7 +1,7 @@
 # dc_gain post script
 from postlib import gm, load, report, settled
 
-wave = load("dc_gain.txt", ["time", "v(inp)", "v(out)", "v(xdut.xp)"])
+wave = load("dc_gain.txt", ["time", "v(inp)", "v(out)", "v(xdut.xbuf.xp)"])
 
 # average the last 10 us of both levels over whole limit cycles
 levels = {}

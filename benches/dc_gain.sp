@@ -1,5 +1,6 @@
 * dc_gain: two-level loop gain
 .include benches/follower.inc
+.include benches/at_rest.inc
 
 * VDD/2 - 100 mV until 60 us, then VDD/2 + 100 mV for 35 us. At slow_cold vD at the
 * low level creeps by tens of uV for about 40 us after start-up, enough to move the gain
@@ -8,10 +9,10 @@ vsrc src 0 pwl(0 0 10u {vdd/2-0.1} 60u {vdd/2-0.1} 61u {vdd/2+0.1} 96u {vdd/2+0.
 
 .control
 set num_threads=1
-save v(inp) v(out) v(xdut.xp)
+save v(inp) v(out) v(xdut.xbuf.xp)
 tran 5n 96u 0 2n uic
 set wr_singlescale
 set wr_vecnames
-wrdata dc_gain.txt v(inp) v(out) v(xdut.xp)
+wrdata dc_gain.txt v(inp) v(out) v(xdut.xbuf.xp)
 .endc
 .end

@@ -1,7 +1,7 @@
 # follow post script
 from postlib import gm, load, report, settled
 
-wave = load("follow.txt", ["time", "v(src)", "v(inp)", "v(out)", "v(xdut.xp)"])
+wave = load("follow.txt", ["time", "v(src)", "v(inp)", "v(out)", "v(xdut.xbuf.xp)"])
 
 # settle windows, last 10 us of each level
 levels = {"mid": (40e-6, 50e-6), "high": (76e-6, 86e-6), "low": (117e-6, 127e-6)}

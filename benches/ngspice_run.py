@@ -47,7 +47,9 @@ def include_fixture(path, leave_out=()):
     """A fixture file with its includes made absolute, less the lines that start with a prefix of leave_out.
 
     An included file that defines a subcircuit which the sign-off netlist also brings is written in
-    place without it, so a drawn block runs as extracted and never beside its schematic copy.
+    place without it, so a drawn block runs as extracted and never beside its schematic copy. An
+    included file that names $ROOT (the d_cosim wrapper of the logic) is written in place with the
+    project's root, as sign-off does for plain decks.
     """
     taken = netlist_cells()
     lines, dropped = [], 0
@@ -64,6 +66,9 @@ def include_fixture(path, leave_out=()):
                       flush=True)
                 lines.append(without_subcircuits(text, shadowed))
                 continue
+            if "$ROOT" in text:
+                lines.append(text.replace("$ROOT", str(ROOT)))
+                continue
             line = f".include {target}"
         lines.append(line)
     if dropped != len(leave_out):
@@ -73,7 +78,8 @@ def include_fixture(path, leave_out=()):
 
 def fixture(loaded=True):
     """The follower fixture; with loaded False the 20 pF load is left off, as while the converter holds its sample."""
-    return include_fixture(ROOT / "benches" / "follower.inc", () if loaded else ("cload ",))
+    return "\n".join([include_fixture(ROOT / "benches" / "follower.inc", () if loaded else ("cload ",)),
+                      include_fixture(ROOT / "benches" / "at_rest.inc")])
 
 
 def header():

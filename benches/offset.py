@@ -1,7 +1,7 @@
 # offset post script
 from postlib import load, report, settled
 
-wave = load("offset.txt", ["time", "v(src)", "v(out)", "v(xdut.xp)"])
+wave = load("offset.txt", ["time", "v(src)", "v(out)", "v(xdut.xbuf.xp)"])
 
 # signed offset, out minus source, over whole cycles
 out, cycles = settled(wave, "v(out)", 40e-6, 50e-6)

@@ -1,14 +1,15 @@
 * offset: input offset at VDD/2, one mismatch sample a run
 .include benches/follower.inc
+.include benches/at_rest.inc
 
 vsrc src 0 pwl(0 0 10u {vdd/2})
 
 .control
 set num_threads=1
-save v(src) v(out) v(xdut.xp)
+save v(src) v(out) v(xdut.xbuf.xp)
 tran 5n 50u 0 2n uic
 set wr_singlescale
 set wr_vecnames
-wrdata offset.txt v(src) v(out) v(xdut.xp)
+wrdata offset.txt v(src) v(out) v(xdut.xbuf.xp)
 .endc
 .end

@@ -20,7 +20,7 @@ def load(name, vectors):
     return gm.read_wrdata(run_dir() / name, names=vectors)
 
 
-def limit_cycles(wave, start, stop, clock="v(xdut.xp)", min_cycles=3):
+def limit_cycles(wave, start, stop, clock="v(xdut.xbuf.xp)", min_cycles=3):
     """(t0, t1, count) of the whole limit cycles of the clock node inside [start, stop], about its mean."""
     t = wave["time"]
     window = (t >= start) & (t <= stop)
@@ -28,7 +28,7 @@ def limit_cycles(wave, start, stop, clock="v(xdut.xp)", min_cycles=3):
     return gm.whole_cycles(t, wave[clock], level, start, stop, min_cycles=min_cycles)
 
 
-def settled(wave, node, start, stop, clock="v(xdut.xp)", min_cycles=3):
+def settled(wave, node, start, stop, clock="v(xdut.xbuf.xp)", min_cycles=3):
     """Average of a node over whole limit cycles of the clock node inside [start, stop].
 
     A stopped limit cycle is itself a fault of the circuit, and the node then holds still, so the

@@ -1,7 +1,7 @@
 # power post script
 from postlib import load, report, settled
 
-wave = load("power.txt", ["time", "i(vdd)", "v(vdd)", "v(xdut.xp)"])
+wave = load("power.txt", ["time", "i(vdd)", "v(vdd)", "v(xdut.xbuf.xp)"])
 
 # supply power over whole limit cycles; ngspice gives the source current into its plus node
 wave["p(vdd)"] = -wave["i(vdd)"] * wave["v(vdd)"]

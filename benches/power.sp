@@ -1,14 +1,15 @@
 * power: supply power at VDD/2
 .include benches/follower.inc
+.include benches/at_rest.inc
 
 vsrc src 0 pwl(0 0 10u {vdd/2})
 
 .control
 set num_threads=1
-save i(vdd) v(vdd) v(xdut.xp)
+save i(vdd) v(vdd) v(xdut.xbuf.xp)
 tran 5n 60u 0 2n uic
 set wr_singlescale
 set wr_vecnames
-wrdata power.txt i(vdd) v(vdd) v(xdut.xp)
+wrdata power.txt i(vdd) v(vdd) v(xdut.xbuf.xp)
 .endc
 .end

@@ -1,7 +1,7 @@
 # ripple post script
 from postlib import gm, limit_cycles, load, report
 
-wave = load("ripple.txt", ["time", "v(out)", "v(xdut.xp)"])
+wave = load("ripple.txt", ["time", "v(out)", "v(xdut.xbuf.xp)"])
 t = wave["time"]
 
 # peak-to-peak over whole cycles, last 10 us of each level

@@ -1,5 +1,6 @@
 * ripple: output peak-to-peak at VDD/2 and at both full-scale ends
 .include benches/follower.inc
+.include benches/at_rest.inc
 
 * mid level until 52 us, then the high level for 35 us and the low level for 42 us.
 * At slow_cold the output creeps for about 35 us after start-up and after the 500 mV
@@ -8,10 +9,10 @@ vsrc src 0 pwl(0 0 10u {vdd/2} 52u {vdd/2} 53u {vdd/2+0.25} 88u {vdd/2+0.25} 89u
 
 .control
 set num_threads=1
-save v(out) v(xdut.xp)
+save v(out) v(xdut.xbuf.xp)
 tran 2n 131u uic
 set wr_singlescale
 set wr_vecnames
-wrdata ripple.txt v(out) v(xdut.xp)
+wrdata ripple.txt v(out) v(xdut.xbuf.xp)
 .endc
 .end

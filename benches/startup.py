@@ -5,7 +5,7 @@ RAMP_END = 10e-6
 STOP = 60e-6
 FINAL_WINDOW = 10e-6
 BAND = 5e-3
-wave = load("startup.txt", ["time", "v(out)", "v(xdut.xp)"])
+wave = load("startup.txt", ["time", "v(out)", "v(xdut.xbuf.xp)"])
 
 # final value over the last 10 us, then the 5 mV band
 final, cycles = settled(wave, "v(out)", STOP - FINAL_WINDOW, STOP)

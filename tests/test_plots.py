@@ -264,7 +264,7 @@ def startup_run(root, corner="tt", settle_us=SETTLE_US, vdd="1.2", second_vdd=No
         "tran 5n 60u 0 2n uic", f".param vdd={second_vdd or vdd}", ".end", ""]))
     t = np.linspace(0.0, 60e-6, 6001)
     out = np.where(t < 10e-6, 0.55 * t / 10e-6, 0.6 - 0.05 * np.exp(-(t - 10e-6) / 3e-6))
-    write_wrdata(folder / "startup.txt", {"time": t, "v(out)": out, "v(xdut.xp)": 0.3 + 0.01 * np.sin(2e6 * np.pi * t)})
+    write_wrdata(folder / "startup.txt", {"time": t, "v(out)": out, "v(xdut.xbuf.xp)": 0.3 + 0.01 * np.sin(2e6 * np.pi * t)})
     (folder / "post.log").write_text(f"final 0.600000 V over 20 cycles\nsettle_us = {settle_us:.4g}\n")
     (folder / "post.log.cmd").write_text("cd . && python3 benches/startup.py\n")
     return folder

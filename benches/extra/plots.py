@@ -270,7 +270,7 @@ def read_startup(run, corner):
     conditions, ramp = supply_ramp(folder / "run.sp")
     ramp_end = ramp[-1][0]
     data = folder / "startup.txt"
-    wave = waveform(data, ["time", "v(out)", "v(xdut.xp)"])
+    wave = waveform(data, ["time", "v(out)", "v(xdut.xbuf.xp)"])
 
     # Settle as the post script does
     try:

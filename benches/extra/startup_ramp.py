@@ -11,7 +11,7 @@ from postlib import gm, report, settled  # noqa: E402
 BAND = 5e-3
 FINAL_WINDOW = 20e-6
 STEP = 5e-9
-VECTORS = ["v(out)", "v(xdut.xp)"]
+VECTORS = ["v(out)", "v(xdut.xbuf.xp)"]
 
 
 def main():
@@ -24,11 +24,13 @@ def main():
         raise gm.MeasureError(f"{args.after_us} us after the ramp leaves no room before the final-value window")
 
     # Replace the fixture's 10 us supply ramp, with the input following VDD/2 as in the startup bench
-    fixture = include_fixture(ROOT / "benches" / "follower.inc", ("vdd ",))
+    fixture = "\n".join([include_fixture(ROOT / "benches" / "follower.inc", ("vdd ",)),
+                         include_fixture(ROOT / "benches" / "at_rest.inc", ("vrst ",))])
     body = "\n".join([
         "* supply and input ramps",
         f"vdd vdd 0 pwl(0 0 {ramp:.6g} {{vdd}})",
         f"vsrc src 0 pwl(0 0 {ramp:.6g} {{vdd/2}})",
+        f"vrst rst_n 0 pwl(0 0 {ramp:.6g} 0 {ramp + 0.1e-6:.6g} {{vdd}})",
     ])
     name = f"startup_{args.ramp_us:g}us"
     wave = simulate(name, body, VECTORS, stop, STEP, fixture_text=fixture)
