@@ -14,11 +14,12 @@ include mk/kit_rules.mk
 include mk/runs.mk
 include mk/model.mk
 include mk/plots.mk
+include mk/logic.mk
 
 .PHONY: all test pytest signoff blocks bench run-times clean
 
 # follow bench at typical
-all: cells layout model
+all: cells layout model logic
 	signoff sim signoff/follower.toml follow --corner tt --out build/signoff/make_follow
 
 # unit tests, the kit rules, then every sign-off configuration whole
@@ -38,16 +39,16 @@ $(VENV)/.installed: pyproject.toml
 # Every configuration reads the drawn buffer's GDS and LVS schematic from build/.
 # The runs go side by side, so that the cores left idle by the short ones and
 # by the faults phase are used.
-signoff: cells layout model
+signoff: cells layout model logic
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	mk/signoff_all.sh $(CONFIGS)
 
 # block design point at one corner
-blocks: cells layout model
+blocks: cells layout model logic
 	signoff sim signoff/follower.toml $(BLOCKS) --corner $(CORNER) --out build/signoff/blocks_$(CORNER)
 
 # one bench at one corner, for example make bench BENCH=loop CORNER=slow_cold
-bench: cells layout model
+bench: cells layout model logic
 	signoff sim signoff/follower.toml $(BENCH) --corner $(CORNER) --out build/signoff/$(BENCH)_$(CORNER)
 
 # time of each bench run of a sign-off run, for example make run-times RUN=build/signoff/follower

@@ -428,3 +428,17 @@ The drive-ratio rows listed their three attempts in `out_of_reach` as sentences,
 ## Run times stopped at the faults phase
 
 `make run-times` took every run folder to be PHASE/BENCH/CORNER and stopped at a fault's own folder, which holds its patch, build and verdict files with the bench runs further down. A fault's own folder is now timed as its build, from the patch and build files only, because its verdict is written after its runs, and the runs below it count under the phase faults/FAULT.
+
+## Calibration logic held unknown under d_cosim
+
+In the first ngspice run of `spice/gf_cal.spice` (a scratch deck at tt with a pulse clock, no transistors), the outputs of gf_cal stayed at 0 until the first clock edge at 0.3 us, with `rst_n` low from t = 0. The Icarus shim sets every input of the image to 0 before the Verilog processes start, so a `rst_n` that is low from the start never gives the falling edge that the asynchronous reset waits for. The registers were only cleared because the clock gate is held open during reset, so the first clock edge with `rst_n` low cleared them. With the clock stopped they would have stayed unknown.
+
+The wrapper now holds the `rst_n` seen by the image high for the first nanosecond (a source and a `d_or` inside the subcircuit). The same run then left the reset state at 2.4 ns. The gate stays open during reset as well, so a running clock clears the registers whatever the simulator does at t = 0.
+
+## $isunknown in Icarus 13
+
+In Icarus 13, `$isunknown` of a concatenation returned 1 for fully known values, and the first reset test reported every check as a failure. The testbench now tests the reduction XOR of the outputs against `x`.
+
+## Sign of the offset search
+
+gf_cal sets the sign bit to the value of `sense` at code 0 and keeps a magnitude bit while `sense` reads as at the sign decision, as the interface of the calibration specifies. By the pulse table of the architecture, a positive code shortens both up pulses by d/2, so it pulls `out` down, and during a decision `out` integrates Gm (V_os - s_x d). A part whose `out` rises at code 0 (`sense` = 1) therefore needs a positive code (`trim6` = 0), the opposite of the interface. This was found by reading and has not been simulated with the buffer. If the trim bench confirms that a positive code lowers `out`, either the sign bit must take the inverse of `sense` in gf_cal (and a magnitude bit be kept when `sense` differs from the sign bit) or the trim delays must swap their edges. The sequence test models the polarity of the interface.
