@@ -45,8 +45,9 @@ module gf_cal #(
     // Synchronise cal on the free clock
     // The chain carries cal inverted, so that its reset value reads as "not
     // seen low" with reset-only flops. A calibration then needs cal to be
-    // seen low after reset and to rise again, and a cal held high through
-    // reset starts nothing.
+    // seen low after reset, or after the last calibration, and to rise
+    // again. A cal held high through reset or raised during a calibration
+    // starts nothing.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             cal_low_meta <= 1'b0;
@@ -55,10 +56,10 @@ module gf_cal #(
         end else begin
             cal_low_meta <= ~cal;
             cal_low <= cal_low_meta;
-            if (cal_low)
-                armed <= 1'b1;
-            else if (start)
+            if (busy)
                 armed <= 1'b0;
+            else if (cal_low)
+                armed <= 1'b1;
         end
     end
 

@@ -122,7 +122,7 @@ module tb_sequence;
     end
 
     // Run one calibration
-    task automatic calibrate(real value, string label);
+    task automatic calibrate(real value, string label, bit disturb = 1'b0);
         int expected, result, edges_before, cycles;
         real remaining;
 
@@ -138,9 +138,22 @@ module tb_sequence;
         #(PERIOD * 4);
         cal = 1'b0;
         cycles = 4;
+
+        // Raise cal and trim_load during a disturbed run
         while (!cal_done && cycles < 2 * GATED_EDGES) begin
             @(posedge clk);
             cycles++;
+            if (disturb && cycles == 100) begin
+                #(PERIOD * 0.3);
+                cal = 1'b1;
+                trim_load = 1'b1;
+            end
+            if (disturb && cycles == 110)
+                cal = 1'b0;
+            if (disturb && cycles == 200)
+                cal = 1'b1;
+            if (disturb && cycles == 300)
+                trim_load = 1'b0;
         end
         @(negedge clk);
 
@@ -174,6 +187,9 @@ module tb_sequence;
             fail($sformatf("%s: loop not closed after the calibration", label));
 
         // Check that the clock stays gated and the code holds
+        if (disturb) begin
+            $display("sequence test: %s, cal raised during the run and high across its end, trim_load high during the run", label);
+        end
         edges_before = gated_edges;
         result = trim;
         repeat (40) @(posedge clk);
@@ -210,7 +226,9 @@ module tb_sequence;
         calibrate(0.3, "below half an LSB");
         calibrate(-0.7, "between zero and minus one");
         calibrate(12.5, "tie at 12.5");
-        calibrate(17.2, "positive mid-range");
+        calibrate(17.2, "positive mid-range, disturbed", 1'b1);
+        cal = 1'b0;
+        repeat (5) @(posedge clk);
         calibrate(-29.6, "negative mid-range");
         calibrate(40.45, "positive mid-range");
         calibrate(-45.49, "negative mid-range");
