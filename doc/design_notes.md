@@ -435,6 +435,10 @@ In the first ngspice run of `spice/gf_cal.spice` (a scratch deck at tt with a pu
 
 The wrapper now holds the `rst_n` seen by the image high for the first nanosecond (a source and a `d_or` inside the subcircuit). The same run then left the reset state at 2.4 ns. The gate stays open during reset as well, so a running clock clears the registers whatever the simulator does at t = 0.
 
+## Calibration request remembered across a run
+
+The first sequence test with `cal` raised during a calibration and held high across its end failed: a second calibration started on the clock edge after `cal_done` rose, so `cal_done` fell again and the gated clock ran on. The flop that arms a request after `cal` is seen low was set during the run and still held when the run ended. It is now cleared throughout a calibration, so a request needs `cal` to be seen low after the run and to rise again. The sequence test then passed with that disturbance and with `trim_load` high during the run.
+
 ## $isunknown in Icarus 13
 
 In Icarus 13, `$isunknown` of a concatenation returned 1 for fully known values, and the first reset test reported every check as a failure. The testbench now tests the reduction XOR of the outputs against `x`.
