@@ -92,6 +92,9 @@ module gf_cal #(
             cal_done <= 1'b0;
         end else begin
             case (state)
+                // Open the loop and power the sense inverter a clock ahead of
+                // the short and the auto-zero, which would otherwise tie out
+                // to the output of an unpowered inverter.
                 IDLE: begin
                     if (start) begin
                         loop_open <= 1'b1;
