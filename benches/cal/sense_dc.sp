@@ -15,7 +15,7 @@ let gain = -deriv(y)
 meas dc trip_first_v when y=v(out)
 meas dc trip_sense_v when v(sense)={vdd/2}
 meas dc gain_first max gain
-let d = trip_sense_v - trip_first_v
+let d = (trip_sense_v - trip_first_v) * 1000
 echo offset_referred_mv = "$&d"
 op
 print i(vdd)

@@ -428,3 +428,15 @@ The drive-ratio rows listed their three attempts in `out_of_reach` as sentences,
 ## Run times stopped at the faults phase
 
 `make run-times` took every run folder to be PHASE/BENCH/CORNER and stopped at a fault's own folder, which holds its patch, build and verdict files with the bench runs further down. A fault's own folder is now timed as its build, from the patch and build files only, because its verdict is written after its runs, and the runs below it count under the phase faults/FAULT.
+
+## Decision bench blind to an offset at the follower's input
+
+The first sweep of the `decision` bench put the offset source between the 10 kOhm source and `inp`. During a decision `inn` is switched onto `inp`, so that source was common mode to the buffer. The integration step moved only from -2.76 mV to -3.29 mV while the offset went from -1.73 mV to +2.27 mV (`decision` at tt, schematic with the stand-ins). The offset source now sits inside the stand-in buffer, in series with the network's `inp` leg, which is where the trim acts.
+
+## Read-out offset of the sense
+
+With gf_inv2 as the second inverter, `sense` switched 0.88 mV of `out` above the auto-zero point (`sense_dc` at tt), because gf_inv2 trips at about 0.49 V while the copy of gf_inv_in rests at 0.576 V with a gain of 103. A decision whose `out` rose by 0.50 mV read 0.106 V, a 0 (`decision_nocopy` at tt, offset 0). The second inverter is now a gf_inv_in, which trips 8 uV of `out` from the first stage, and the same decision reads 1.10 V. It costs about 2.4 uA of crowbar during decisions and 4 nA of gate leakage at rest, because its nMOS gate sits at VDD while the sense is off.
+
+## Null point at full scale
+
+The leg copy brings the decision's null to within 0.02 mV of the closed-loop offset at the pins at VDD/2 (0.21 mV without it), but not at the full-scale levels. At VDD/2 + 250 mV the null lies 0.93 mV below the closed-loop offset, and at VDD/2 - 250 mV it lies 1.19 mV above it (`decision` at tt, offsets at the pins). The cause is the drive's dependence on the level of `out`. In the closed loop the leg current is sourced at the level of `out`, where the pull-up keeps 0.75 of its mid-scale current and the pull-down 0.70 (`pull_up_full_scale` and `pull_down_full_scale` at tt). In a decision `out` rests at V_T, where the drive is at its mid-scale value. The difference is a gain error of the follower and it changes with the input level, so no single code can null it at both ends. It is not fixed here. A calibration at VDD/2 is not affected. Resting `out` at its closed-loop level during the decision, for example with a sense coupled through a capacitor, would remove it, but the leg copy would then need a new far end.
