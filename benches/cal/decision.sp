@@ -10,7 +10,7 @@
 
 * input level from VDD/2, input offset of the buffer, and the decision window
 .param level=0 offset=0
-.param t_open=45u t_az=65u t_close=105u
+.param t_open=45u t_az=59.4u t_close=89u
 
 * supply ramp
 vdd vdd 0 pwl(0 0 10u {vdd})
