@@ -446,3 +446,15 @@ In Icarus 13, `$isunknown` of a concatenation returned 1 for fully known values,
 ## Sign of the offset search
 
 gf_cal sets the sign bit to the value of `sense` at code 0 and keeps a magnitude bit while `sense` reads as at the sign decision, as the interface of the calibration specifies. By the pulse table of the architecture, a positive code shortens both up pulses by d/2, so it pulls `out` down, and during a decision `out` integrates Gm (V_os - s_x d). A part whose `out` rises at code 0 (`sense` = 1) therefore needs a positive code (`trim6` = 0), the opposite of the interface. This was found by reading and has not been simulated with the buffer. If the trim bench confirms that a positive code lowers `out`, either the sign bit must take the inverse of `sense` in gf_cal (and a magnitude bit be kept when `sense` differs from the sign bit) or the trim delays must swap their edges. The sequence test models the polarity of the interface.
+
+## Decision bench blind to an offset at the follower's input
+
+The first sweep of the `decision` bench put the offset source between the 10 kOhm source and `inp`. During a decision `inn` is switched onto `inp`, so that source was common mode to the buffer. The integration step moved only from -2.76 mV to -3.29 mV while the offset went from -1.73 mV to +2.27 mV (`decision` at tt, schematic with the stand-ins). The offset source now sits inside the stand-in buffer, in series with the network's `inp` leg, which is where the trim acts.
+
+## Read-out offset of the sense
+
+With gf_inv2 as the second inverter, `sense` switched 0.88 mV of `out` above the auto-zero point (`sense_dc` at tt), because gf_inv2 trips at about 0.49 V while the copy of gf_inv_in rests at 0.576 V with a gain of 103. A decision whose `out` rose by 0.50 mV read 0.106 V, a 0 (`decision_nocopy` at tt, offset 0). The second inverter is now a gf_inv_in, which trips 8 uV of `out` from the first stage, and the same decision reads 1.10 V. It costs about 2.4 uA of crowbar during decisions and 4 nA of gate leakage at rest, because its nMOS gate sits at VDD while the sense is off.
+
+## Null point at full scale
+
+The leg copy brings the decision's null to within 0.02 mV of the closed-loop offset at the pins at VDD/2 (0.21 mV without it), but not at the full-scale levels. At VDD/2 + 250 mV the null lies 0.93 mV below the closed-loop offset, and at VDD/2 - 250 mV it lies 1.19 mV above it (`decision` at tt, offsets at the pins). The cause is the drive's dependence on the level of `out`. In the closed loop the leg current is sourced at the level of `out`, where the pull-up keeps 0.75 of its mid-scale current and the pull-down 0.70 (`pull_up_full_scale` and `pull_down_full_scale` at tt). In a decision `out` rests at V_T, where the drive is at its mid-scale value. The difference is a gain error of the follower and it changes with the input level, so no single code can null it at both ends. It is not fixed here. A calibration at VDD/2 is not affected. Resting `out` at its closed-loop level during the decision, for example with a sense coupled through a capacitor, would remove it, but the leg copy would then need a new far end.
