@@ -145,6 +145,8 @@ module gf_cal #(
     end
 
     // Decide and set the next trial bit
+    // out rising at code 0 means the part needs a positive code, which
+    // shortens both up pulses, so the sign bit takes the inverse of sense.
     // sense reaches exactly one flop of the code at each decision, and the
     // kept bit is read again only one decision later, so a sample taken as
     // out crosses the trip point has A + K cycles to resolve.
@@ -155,10 +157,10 @@ module gf_cal #(
             code <= '0;
         end else if (state == DECIDE && count == COUNT_BITS'(A + K - 1)) begin
             if (step == 3'd0) begin
-                code[6] <= sense;
+                code[6] <= ~sense;
                 code[5] <= 1'b1;
             end else begin
-                code[3'(LAST_STEP) - step] <= sense == code[6];
+                code[3'(LAST_STEP) - step] <= sense != code[6];
                 if (step != 3'(LAST_STEP))
                     code[3'(LAST_STEP - 1) - step] <= 1'b1;
             end

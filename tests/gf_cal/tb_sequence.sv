@@ -37,12 +37,13 @@ module tb_sequence;
     endtask
 
     // Model the analog side
-    // The offset is in LSB. Following the polarity of the interface, a
-    // negative code cancels a positive offset, so the residual is the
-    // offset plus the signed code, less half an LSB of magnitude while half
-    // is high. out is cleared by the auto-zero and integrates the residual
-    // once a clock, and sense is unknown while the sense inverter is off or
-    // auto-zeroed.
+    // The offset is in LSB. A positive code delays the rising edge of p and
+    // the falling edge of n, which shortens both up pulses and pulls out
+    // down, so a positive code cancels a positive offset and the residual
+    // is the offset less the signed code, with half an LSB of magnitude
+    // given back while half is high. out is cleared by the auto-zero and
+    // integrates the residual once a clock, and sense is unknown while the
+    // sense inverter is off or auto-zeroed.
     real offset = 0.0;
     real residual;
     real out_level = 0.0;
@@ -54,7 +55,7 @@ module tb_sequence;
         return code[6] ? -magnitude : magnitude;
     endfunction
 
-    always @* residual = offset + code_value(trim, half);
+    always @* residual = offset - code_value(trim, half);
 
     always @(posedge clk) begin
         if (!short_en || az) begin
@@ -158,13 +159,13 @@ module tb_sequence;
         @(negedge clk);
 
         if (value > 63.0)
-            expected = -63;
-        else if (value < -63.0)
             expected = 63;
+        else if (value < -63.0)
+            expected = -63;
         else
-            expected = -$rtoi(value + (value >= 0.0 ? 0.5 : -0.5));
+            expected = $rtoi(value + (value >= 0.0 ? 0.5 : -0.5));
         result = trim[6] ? -int'(trim[5:0]) : int'(trim[5:0]);
-        remaining = value + real'(result);
+        remaining = value - real'(result);
 
         $display("sequence test: %s, offset %0.2f LSB, code %0d, residual %0.2f LSB, %0d decisions, %0d gated edges, about %0d cycles from cal",
                  label, value, result, remaining, decisions, gated_edges - edges_before, cycles);
