@@ -3,6 +3,7 @@
 .include spice/gf_chain.spice
 .include spice/gf_output_stage.spice
 .include spice/gf_cm_extractor.spice
+.include spice/gf_trim_delay.spice
 .include spice/gf_buffer.spice
 
 * supply ramp
@@ -11,5 +12,15 @@ vss vss 0 0
 
 * source impedance and load
 rsrc src inp 10k
-xdut inp out out vdd vss gf_buffer
+xdut inp out out cmp clk trim6 trim5 trim4 trim3 trim2 trim1 trim0 half vdd vss gf_buffer
 cload out 0 20p
+
+* trim code 0
+vtrim6 trim6 0 0
+vtrim5 trim5 0 0
+vtrim4 trim4 0 0
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+vhalf half 0 0

@@ -204,7 +204,7 @@ def cm_levels(wave, level):
             "vd": gm.cycle_average(t, wave["v(inp)"] - wave["v(inn)"], t0, t1),
             "current": gm.cycle_average(t, wave["i(vout)"], t0, t1),
             "common": gm.cycle_average(t, (xp + wave["v(xdut.xn)"]) / 2, t0, t1),
-            "cmp": gm.cycle_average(t, wave["v(xdut.cmp)"], t0, t1),
+            "cmp": gm.cycle_average(t, wave["v(cmp)"], t0, t1),
             "period": period, "slope": crossing_slope(t, xp, level, t0, t1, period, CM_HYSTERESIS),
             "cycles": count, "window": (t0, t1),
         }
@@ -262,7 +262,7 @@ def pulse_delays(wave, rows, level, i_up, i_down):
 
 
 def cm_loop_figures(vdd, i_up_mid, i_dn_mid, trip):
-    vectors = ["v(inp)", "v(inn)", "v(xdut.xp)", "v(xdut.xn)", "v(xdut.cmp)", "i(vout)"]
+    vectors = ["v(inp)", "v(inn)", "v(xdut.xp)", "v(xdut.xn)", "v(cmp)", "i(vout)"]
     stop = CM_START + len(CM_LEVELS_MV) * CM_HOLD
     wave = simulate("cm_loop", cm_loop_body(), vectors, stop, 2e-9, fixture_text=block_fixture())
     t = wave["time"]

@@ -1,6 +1,6 @@
 # Leaf cell netlists
 
-CELLS := gf_inv_in gf_inv2 gf_inv gf_nor2 gf_tristate
+CELLS := gf_inv_in gf_inv2 gf_inv gf_nor2 gf_tristate gf_starve gf_mux2
 
 CELL_DIR := cells
 CELL_BUILD_DIR := build/cells

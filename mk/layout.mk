@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 
 # The drawn buffer has no estimated wire loads, so its LVS schematic drops them.
 LVS_LEVELS := spice/gf_buffer.spice spice/gf_sum_network.spice spice/gf_chain.spice \
-  spice/gf_output_stage.spice spice/gf_cm_extractor.spice
+  spice/gf_output_stage.spice spice/gf_cm_extractor.spice spice/gf_trim_delay.spice
 
 .PHONY: layout lvs-schematic layout-plot
 

@@ -1,0 +1,102 @@
+* gf_trim_delay
+
+* One capacitor bank, from three MIM sizes. The half-LSB capacitor is the
+* smallest square that the kit allows (1.3 um2). The LSB plate (1.66 um) and
+* the eight-LSB plate (4.795 um) are sized for two and sixteen times its
+* capacitance with the kit's edge term counted, so the binary weights hold.
+* Each bit has one switch at its bottom plates, all of one size.
+.subckt gf_trim_bank top e0 e1 e2 e3 e4 e5 eh vss
+
+* half LSB
+xsh bh eh vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xch_0 top bh cap_cmim w=1.16u l=1.16u
+
+* bit 0
+xs0 b0 e0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xc0_0 top b0 cap_cmim w=1.66u l=1.66u
+
+* bit 1
+xs1 b1 e1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xc1_0 top b1 cap_cmim w=1.66u l=1.66u
+xc1_1 top b1 cap_cmim w=1.66u l=1.66u
+
+* bit 2
+xs2 b2 e2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xc2_0 top b2 cap_cmim w=1.66u l=1.66u
+xc2_1 top b2 cap_cmim w=1.66u l=1.66u
+xc2_2 top b2 cap_cmim w=1.66u l=1.66u
+xc2_3 top b2 cap_cmim w=1.66u l=1.66u
+
+* bit 3
+xs3 b3 e3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xc3_0 top b3 cap_cmim w=4.795u l=4.795u
+
+* bit 4
+xs4 b4 e4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xc4_0 top b4 cap_cmim w=4.795u l=4.795u
+xc4_1 top b4 cap_cmim w=4.795u l=4.795u
+
+* bit 5
+xs5 b5 e5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xc5_0 top b5 cap_cmim w=4.795u l=4.795u
+xc5_1 top b5 cap_cmim w=4.795u l=4.795u
+xc5_2 top b5 cap_cmim w=4.795u l=4.795u
+xc5_3 top b5 cap_cmim w=4.795u l=4.795u
+.ends
+
+* One delay line. The selector feeds s1 with the true input (select low) or its
+* complement (select high), so that s1 delays the rising edge of the input at a
+* positive code and the falling edge at a negative one, and s2 the other edge.
+* The second selector restores the polarity, and the last two inverters give
+* the complement and the output. Banks c (on s1) and h (on s2) have the same
+* plates and switches, so both slow nodes carry the same load at code 0.
+.subckt gf_trim_line in in_b out out_b sel sel_b c0 c1 c2 c3 c4 c5 ch h0 h1 h2 h3 h4 h5 hh vdd vss
+xm1 in in_b sel sel_b x vdd vss gf_mux2
+
+* slow edge of the input rising at a positive code
+xs1 x a vdd vss gf_starve
+xbc a c0 c1 c2 c3 c4 c5 ch vss gf_trim_bank
+xi1 a a1 vdd vss gf_inv
+xi2 a1 a2 vdd vss gf_inv
+
+* slow edge of the input falling at a positive code
+xs2 a2 b vdd vss gf_starve
+xbh b h0 h1 h2 h3 h4 h5 hh vss gf_trim_bank
+xi3 b b_b vdd vss gf_inv
+
+* polarity back and the outputs
+xm2 b b_b sel sel_b y vdd vss gf_mux2
+xi4 y out_b vdd vss gf_inv
+xi5 out_b out vdd vss gf_inv
+
+* 2 LSB fixed on each slow node. The first few fF of a slow edge
+* charge the stack's channel, so without them the first code steps and the
+* half step come out at a third of an LSB.
+xfa0 a vss cap_cmim w=1.66u l=1.66u
+xfa1 a vss cap_cmim w=1.66u l=1.66u
+xfb0 b vss cap_cmim w=1.66u l=1.66u
+xfb1 b vss cap_cmim w=1.66u l=1.66u
+
+* wire loads
+cwx x vss 1f
+cwa a vss 3f
+cwb b vss 3f
+cwa1 a1 vss 1f
+cwa2 a2 vss 1f
+cwbb b_b vss 1f
+cwy y vss 1f
+.ends
+
+.subckt gf_trim_delay p pb n nb pd pbd nd nbd trim6 trim5 trim4 trim3 trim2 trim1 trim0 half vdd vss
+
+* sign: trim6 high is a negative code
+xis trim6 sb vdd vss gf_inv
+
+* A positive code delays p rising and n falling, so the code's bank is on s1 of
+* chain p and on s2 of chain n, and the half capacitor on the other stage.
+xlp p pb pd pbd trim6 sb trim0 trim1 trim2 trim3 trim4 trim5 vss vss vss vss vss vss vss half vdd vss gf_trim_line
+xln n nb nd nbd trim6 sb vss vss vss vss vss vss half trim0 trim1 trim2 trim3 trim4 trim5 vss vdd vss gf_trim_line
+
+* wire loads
+cwsb sb vss 10f
+.ends
