@@ -2,8 +2,8 @@
 from postlib import gm, load, report, settled
 
 # codes in the order of the deck (half high is +0.5) and the end of each window
-CODES = [(-63, 34e-6), (0, 44e-6), (0.5, 50e-6), (1, 56e-6), (32, 66e-6), (31, 72e-6), (63, 82e-6)]
-WINDOW = 4e-6
+CODES = [(-63, 34e-6), (0, 45e-6), (0.5, 52e-6), (1, 59e-6), (32, 70e-6), (31, 77e-6), (63, 88e-6)]
+WINDOW = 5e-6
 
 wave = load("trim.txt", ["time", "v(src)", "v(out)", "v(xdut.xp)"])
 
