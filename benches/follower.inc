@@ -18,3 +18,4 @@ rsrc src inp 10k
 xdut inp out cal trim_load trim_in6 trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 rst_n cal_done
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd vss gf_follower
 cload out 0 20p
+
