@@ -1,6 +1,5 @@
 * ripple_trim: output peak-to-peak with a code loaded at reset
 .include benches/follower.inc
-.param code=63
 .include benches/trim_code.inc
 
 * mid level until 52 us, then the high level for 35 us and the low level for 42 us.

@@ -1,5 +1,5 @@
 * follower controls for a code loaded at reset
-* The code is the deck's parameter code, from -63 to 63, loaded through
+* The code is the parameter code (-63 to 63) that the rows set, loaded through
 * trim_load while reset holds through the supply ramp.
 vrst rst_n 0 pwl(0 0 10u 0 10.1u {vdd})
 vcal cal 0 0

@@ -219,3 +219,43 @@ Review of the release candidate's second reading
      - serious
      - The logic row is drawn at the common 0.8 um track pitch, which shortens every drop to ``s1`` and ``s2``, and gf_inv2 is 0.15/0.3 for both devices, the same W/L with a quarter of the gate load. The delay bench gives 54.95, 93.35 and 28.33 ns at tt, slow_cold and fast_hot, and the slack of 6.6 ns at slow_cold bounds the code-0 delay of the trim (design notes, Chain delay attempts).
      - ``chain_delay`` at every corner, with the records in ``doc/attempts``
+
+Review of the offset calibration plan
+-------------------------------------
+
+The plan of the pulse-width calibration was read against the extracted design point before the first cut was built. Each finding stands in the plan with its fix. The last column names the run of the first cut that covers it, or the pending item that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - CR1
+     - A delay on the rising edge of ``p`` alone leaves a pull-down of d/2 at one crossing and a pull-up of d/2 at the other. A 12 mV trim at tt (d = 114 ns) gives 3.4 mV of ripple at VDD/2 and 4.8 mV at full scale.
+     - serious
+     - A positive code delays the rising edge of ``p`` and the falling edge of ``n`` by d/2 each, a negative code the other two, so both pulses vanish together. One delay line a chain gives the signal and its complement from its last two inverters, so each complement moves with its signal, and both starved stages of a line carry the same fixed load at code 0.
+     - ``ripple_trim_ends`` and ``ripple_full_scale_trim_ends`` (bench ``ripple_trim`` on gf_follower, code -63 and +63 loaded through ``trim_load``) at every corner
+   * - CR2
+     - With ``inn`` on ``inp`` during a decision, the ``inn`` leg no longer loads ``out``, so the search nulls the open OTA and leaves every part at -(inp - V_T)/(R Gm) plus the source drop, -0.53 mV at tt.
+     - serious
+     - A copy of one network leg is switched from ``out`` to ``cmp`` during decisions, and the sense inverter is a copy of gf_inv_in, so ``out`` rests at V_T. At VDD/2 the decision's null lies within 0.02 mV of the closed-loop offset with the copy and 0.21 mV from it without (design notes, Null point at full scale, which also records the 1 mV left at the full-scale levels).
+     - ``cal_residual`` (bench ``calibrate``, three samples at tt); the decision at slow_cold and fast_hot is pending (``cal_corners``)
+   * - CR3
+     - A calibration at power-up keeps ``out`` at the sense trip point or integrating for 0.27 to 0.53 ms, against the 200 us start-up row.
+     - serious
+     - The asynchronous ``rst_n`` leaves the loop closed with the code at 0, or at ``trim_in`` when ``trim_load`` is high. A calibration starts only on a rise of ``cal`` seen after reset, and every follower bench runs gf_follower with ``cal`` low.
+     - ``startup`` at every corner; ``cal_reset`` (bench ``cal_logic``, Icarus) and its planted fault ``gf_cal_code_sync_reset``
+   * - CR4
+     - A binary search truncates, leaving up to one LSB of residual with the offset's sign.
+     - serious
+     - Each magnitude decision applies the trial code less half an LSB through the half-size capacitor on the edges of the other sign, so the search rounds to the nearest code.
+     - ``cal_sequence`` (bench ``cal_logic``, rounding checked over 14 offsets); ``cal_residual``; the model's calibration bench at every corner is pending (``cal_model_trim``)
+   * - CR5
+     - The whole calibration on transistors needs about 430 us of transient, over 4 minutes on one core.
+     - minor
+     - CI runs the whole sequence on transistors at tt only, on three samples. One decision from a loaded code at every corner, the model's calibration at every corner and the mismatch run of the calibrated follower are pending.
+     - ``cal_residual`` and ``cal_time``; pending ``cal_corners``, ``cal_model_trim`` and ``cal_mismatch``
