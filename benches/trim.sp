@@ -18,10 +18,12 @@ vtrim1 trim1 0 pwl(0 0 10u {vdd} 34u {vdd} 34.01u 0 70u 0 70.01u {vdd})
 vtrim0 trim0 0 pwl(0 0 10u {vdd} 34u {vdd} 34.01u 0 45u 0 45.01u {vdd} 59u {vdd} 59.01u 0 70u 0 70.01u {vdd})
 vhalf half 0 pwl(0 0 10u 0 45u 0 45.01u {vdd} 52u {vdd} 52.01u 0)
 
+* The 1.5 ns step ceiling passes a "timestep too small" that the 2 ns ceiling
+* met at slow_cold, see the design notes.
 .control
 set num_threads=1
 save v(src) v(out) v(xdut.xp)
-tran 5n 88u 0 2n uic
+tran 5n 88u 0 1.5n uic
 set wr_singlescale
 set wr_vecnames
 wrdata trim.txt v(src) v(out) v(xdut.xp)

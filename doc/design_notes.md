@@ -428,3 +428,41 @@ The drive-ratio rows listed their three attempts in `out_of_reach` as sentences,
 ## Run times stopped at the faults phase
 
 `make run-times` took every run folder to be PHASE/BENCH/CORNER and stopped at a fault's own folder, which holds its patch, build and verdict files with the bench runs further down. A fault's own folder is now timed as its build, from the patch and build files only, because its verdict is written after its runs, and the runs below it count under the phase faults/FAULT.
+
+## Trim delay
+
+The offset trim acts in time at the output decoder's inputs. `gf_trim_delay` holds one delay line for each chain, fed from `p` and `pb` (`n` and `nb`), and gives `pd pbd nd nbd` to the output stage. The CM extractor keeps the undelayed signals. Each line is a selector (`gf_mux2`), a starved stage s1, two `gf_inv`, a second starved stage s2, one `gf_inv`, a second selector and two `gf_inv` for the complement and the output. A starved stage (`gf_starve`) has a 1 um pMOS pull-up and a pull-down through a switch and the stack of `gf_tristate` (three 5 um long nMOS and its rhigh degeneration) with three fingers, so its current is three driver units and tracks I_cm. It delays only the falling edge of its output, on the capacitor bank at that node, and the next gate's trip point ends the delay.
+
+The selectors pick the true input at a positive code and the complement at a negative code (`trim6` high), so s1 always delays the edge that the code's sign names and s2 the other one. Both lines are the same circuit with the same selector setting. Only the banks differ: chain p carries the code on s1 and the half capacitor on s2, chain n the reverse, so that a positive code delays `p` rising and `n` falling and a negative code `n` rising and `p` falling. Each slow node has a full bank of the same plates and switches, with the unused switches held off, so all four edges carry the same load at code 0 and the selectors need no decoding of the code.
+
+| item | value |
+|---|---|
+| bank plates (cap_cmim, square) | half LSB 1.355 um (2.97 fF), LSB 1.935 um (5.93 fF), eight LSB 5.575 um (47.5 fF) |
+| bank, bits 0 to 5 and half | 1, 2, 4 LSB plates, then 1, 2, 4 eight-LSB plates, and one half plate |
+| bank switch | sg13_lv_nmos 0.5/0.13 at the bottom plate, one a bit |
+| fixed load on each slow node | two LSB plates |
+| bank capacitance | 377 fF, of which 374 fF is the code at +63 or -63 |
+| added devices | 94 MOS (84 in the two lines, of which 28 are bank switches, 2 in the sign inverter, 8 in the clock buffer and its dummy), 12 rhigh, 68 cap_cmim |
+| MIM plate area | 1,012 um2 (4 banks of 245.6 um2 and 8 fixed plates of 3.74 um2), without spacing |
+
+`gf_buffer` brings out `cmp` and a calibration clock `clk`, two `gf_inv` from `p`, with the same two inverters on `n` as a dummy load.
+
+### Small codes lost in the stack
+
+With the switch at the top of the stack, the stack's channel sits at `vss` between edges and takes the first charge of every slow edge. In a run of the line alone (tt, no load on the outputs) the first code step came out at a third of the mean step and the half capacitor at a sixth. Two LSB plates fixed on each slow node raise the first step to about 0.7 of the mean (trim bench, tt at 1.08 V, commit c50bf75). The step stays above zero, so the transfer is monotonic, but the half step is smaller than half an LSB, so the rounding of the search is not exact near code 0.
+
+### Decoding by series switches
+
+Gating each plate by the code bit and the sign in series, to drop the decoder, made the load of the unused banks depend on the code bits, and the series device's channel loads the plate while the code bit is high. In a run of the line alone at tt, code -63 added 7 ns to the edge of the other sign. The selectors replaced it.
+
+### Output selector through an extra inverter
+
+The first selector design fed chain n from `nb` and took its output through one more inverter than chain p. At code 0 in a run of the line alone at tt, `p` fell 0.39 ns later than `n`, which would shift the offset and flip that shift with the sign. Both lines now run the same path and only the banks are swapped.
+
+### Simulation time and the first decoder
+
+The first cut decoded the code into fourteen enables with `gf_nor2` and `gf_inv` (72 devices) and built each bank from 127 unit plates. The trim bench at tt then ran 3.9 s for each microsecond of transient and stopped at 152 us with "timestep too small" at `out`. Nearly all of the time is device evaluation (5.0 s of 5.7 s in a run of the line alone), so the selector design, with 62 devices fewer, and the larger plates were taken.
+
+### Timestep too small in the trim bench
+
+At commit c50bf75 the trim bench at tt (1.2 V) stopped at 26.43 us with "timestep too small" at `xdut.xnet.a3`, while the runs at 1.08 V and 1.32 V completed, and at commit 494a7fd the run at slow_cold stopped at 40.64 us at `xdut.xnet.a2`. The same deck with `rshunt=1e12` stopped at the same point. With the bank and fixed plates written as plain capacitors of the kit's value (area and edge terms, without the 55 mOhm series resistor of the kit's cap_cmim subcircuit), it passed that point. A 1 ns step ceiling also passed it, but doubles the run time.
