@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {gf_starve} -200 -280 0 0 0.5 0.5 {}
-T {1 um: recharges a full bank in about 2 % of its slow edge} 160 -125 0 0 0.25 0.25 {}
+T {1 um: recharges a full bank within a few percent of its slow edge} 160 -125 0 0 0.25 0.25 {}
 T {switch only: the stack below sets the current} 160 -5 0 0 0.25 0.25 {}
 T {gf_tristate's pull-down stack, three 0.15 um fingers: three units} 160 115 0 0 0.25 0.25 {}
 T {gate on vdd, as the driver's stack when on: tracks I_cm} 160 235 0 0 0.25 0.25 {}

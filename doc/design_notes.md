@@ -466,3 +466,36 @@ The first cut decoded the code into fourteen enables with `gf_nor2` and `gf_inv`
 ### Timestep too small in the trim bench
 
 At commit c50bf75 the trim bench at tt (1.2 V) stopped at 26.43 us with "timestep too small" at `xdut.xnet.a3`, while the runs at 1.08 V and 1.32 V completed, and at commit 494a7fd the run at slow_cold stopped at 40.64 us at `xdut.xnet.a2`. The same deck with `rshunt=1e12` stopped at the same point. With the bank and fixed plates written as plain capacitors of the kit's value (area and edge terms, without the 55 mOhm series resistor of the kit's cap_cmim subcircuit), it passed that point. A 1 ns step ceiling also passed it, but doubles the run time.
+
+### Figures
+
+All figures are from `signoff sim` on the schematic (`--schematic`), because the drawn layout has not got the new ports. The trim bench reads the offset (out against the source, over whole limit cycles) at codes -63, 0, +1 with `half` high, +1, +32, +31 and +63, relative to code 0. A positive code moves `out` down against the source at every run below. The runs at commit 494a7fd used a 2 ns step ceiling, the one at e610b4f 1.5 ns.
+
+| run | commit | LSB (mV) | range + (mV) | range - (mV) | smallest step (mV a code) | largest step (mV a code) | first step (mV) | half step (mV) | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.2 V | 494a7fd | 0.2353 | 14.87 | 14.77 | 0.1183 | 0.3351 | 0.1285 | 0.0694 | 4 min 37 s |
+| tt, 1.08 V | 494a7fd | 0.2211 | 13.98 | 13.88 | 0.1216 | 0.3068 | 0.1439 | 0.0831 | 4 min 13 s (half of two runs) |
+| tt, 1.32 V | 494a7fd | 0.2496 | 15.75 | 15.69 | 0.1178 | 0.3596 | 0.1240 | 0.0651 | 4 min 13 s (half of two runs) |
+| fast_hot | 494a7fd | 0.2408 | 15.21 | 15.14 | 0.0909 | 0.3584 | 0.0990 | 0.0455 | 5 min 34 s |
+| slow_cold | e610b4f | 0.2430 | 15.50 | 15.12 | 0.1833 | 0.3715 | 0.2774 | 0.1857 | 3 min 55 s |
+
+At tt and fast_hot the smallest step is the first one from code 0 and the largest is the carry from +31 to +32, about 1.4 LSB. At slow_cold the windows hold three limit cycles and the reading at code 0 still moves after the jump from -63, which is the likely reason why its first and half steps read larger than an LSB and half an LSB there. The bench takes more than its 3 CPU-minutes at every corner, because the trim delay more than doubles the devices that ngspice evaluates at each step. The LSB follows s_x, and the schematic's limit cycle is faster than the drawn buffer's. The slope of `xp` at its mean level, read from the code-0 window of these waveforms, is 0.129 mV/ns at tt and 0.165 mV/ns at fast_hot (commit 494a7fd) and 0.082 mV/ns at slow_cold (commit c50bf75), against 0.105, 0.137 and 0.076 mV/ns on the extracted buffer. Scaled by those ratios (0.81, 0.83 and 0.93), the LSB on the drawn buffer would be about 0.19 mV at tt and 0.20 mV at fast_hot, and at tt 1.08 V about 0.18 mV, which is under the 12 mV range. That is an estimate, not a run. The plate sides are the one setting to move once the extracted LSB is measured: the schematic leaves no room above, since tt at 1.32 V reads 0.2496 mV.
+
+The chain delay from the `delay` bench, which now probes the hierarchical nets of a schematic netlist:
+
+| run | tt (ns) | slow_cold (ns) |
+|---|---|---|
+| main's schematic (commit c003151, the bench change alone) | 26.22 | 42.72 |
+| trim delay at code 0 (commit 494a7fd) | 27.90 | 46.30 |
+| added | 1.68 | 3.58 |
+
+Ripple at tt:
+
+| run | commit | ripple at VDD/2 (mVpp) | full-scale ripple (mVpp) |
+|---|---|---|---|
+| `ripple`, main's schematic | 4b113ab | 0.1437 | 1.039 |
+| `ripple`, code 0 | e610b4f | 0.1437 | 1.039 |
+| `ripple_trim_pos` (signoff/extra/trim_ends.toml), code +63 | c50bf75 | 0.2733 | 1.286 |
+| `ripple_trim_neg`, code -63 | c50bf75 | 0.3333 | 1.153 |
+
+`follow` at tt, code 0 (commit e610b4f): error 4.059 mV at VDD/2 - 250 mV, -3.821 mV at VDD/2 + 250 mV and -0.302 mV at VDD/2, with 38.13 dB of two-level loop gain from the outer levels.
