@@ -449,7 +449,7 @@ The selectors pick the true input at a positive code and the complement at a neg
 
 ### Small codes lost in the stack
 
-With the switch at the top of the stack, the stack's channel sits at `vss` between edges and takes the first charge of every slow edge. In a run of the line alone (tt, no load on the outputs) the first code step came out at a third of the mean step and the half capacitor at a sixth. Two LSB plates fixed on each slow node raise the first step to about 0.7 of the mean (trim bench, tt at 1.08 V, commit c50bf75). The step stays above zero, so the transfer is monotonic, but the half step is smaller than half an LSB, so the rounding of the search is not exact near code 0.
+With the switch at the top of the stack, the stack's channel sits at `vss` between edges and takes the first charge of every slow edge. In a run of the line alone (tt, no load on the outputs) the first code step came out at a third of the mean step and the half capacitor at a sixth. Two LSB plates fixed on each slow node raise the first step to 0.72 of the mean at tt 1.08 V (trim bench, commit c50bf75), and with the final sizing it is 0.55 of the mean at tt and 0.41 at fast_hot (commit 494a7fd). The step stays above zero, so the transfer is monotonic, but the half step is smaller than half an LSB, so the rounding of the search is not exact near code 0.
 
 ### Decoding by series switches
 
