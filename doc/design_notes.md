@@ -458,3 +458,74 @@ With gf_inv2 as the second inverter, `sense` switched 0.88 mV of `out` above the
 ## Null point at full scale
 
 The leg copy brings the decision's null to within 0.02 mV of the closed-loop offset at the pins at VDD/2 (0.21 mV without it), but not at the full-scale levels. At VDD/2 + 250 mV the null lies 0.93 mV below the closed-loop offset, and at VDD/2 - 250 mV it lies 1.19 mV above it (`decision` at tt, offsets at the pins). The cause is the drive's dependence on the level of `out`. In the closed loop the leg current is sourced at the level of `out`, where the pull-up keeps 0.75 of its mid-scale current and the pull-down 0.70 (`pull_up_full_scale` and `pull_down_full_scale` at tt). In a decision `out` rests at V_T, where the drive is at its mid-scale value. The difference is a gain error of the follower and it changes with the input level, so no single code can null it at both ends. It is not fixed here. A calibration at VDD/2 is not affected. Resting `out` at its closed-loop level during the decision, for example with a sense coupled through a capacitor, would remove it, but the leg copy would then need a new far end.
+
+## Trim delay
+
+The offset trim acts in time at the output decoder's inputs. `gf_trim_delay` holds one delay line for each chain, fed from `p` and `pb` (`n` and `nb`), and gives `pd pbd nd nbd` to the output stage. The CM extractor keeps the undelayed signals. Each line is a selector (`gf_mux2`), a starved stage s1, two `gf_inv`, a second starved stage s2, one `gf_inv`, a second selector and two `gf_inv` for the complement and the output. A starved stage (`gf_starve`) has a 1 um pMOS pull-up and a pull-down through a switch and the stack of `gf_tristate` (three 5 um long nMOS and its rhigh degeneration) with three fingers, so its current is three driver units and tracks I_cm. It delays only the falling edge of its output, on the capacitor bank at that node, and the next gate's trip point ends the delay.
+
+The selectors pick the true input at a positive code and the complement at a negative code (`trim6` high), so s1 always delays the edge that the code's sign names and s2 the other one. Both lines are the same circuit with the same selector setting. Only the banks differ: chain p carries the code on s1 and the half capacitor on s2, chain n the reverse, so that a positive code delays `p` rising and `n` falling and a negative code `n` rising and `p` falling. Each slow node has a full bank of the same plates and switches, with the unused switches held off, so all four edges carry the same load at code 0 and the selectors need no decoding of the code.
+
+| item | value |
+|---|---|
+| bank plates (cap_cmim, square) | half LSB 1.355 um (2.97 fF), LSB 1.935 um (5.93 fF), eight LSB 5.575 um (47.5 fF) |
+| bank, bits 0 to 5 and half | 1, 2, 4 LSB plates, then 1, 2, 4 eight-LSB plates, and one half plate |
+| bank switch | sg13_lv_nmos 0.5/0.13 at the bottom plate, one a bit |
+| fixed load on each slow node | two LSB plates |
+| bank capacitance | 377 fF, of which 374 fF is the code at +63 or -63 |
+| added devices | 94 MOS (84 in the two lines, of which 28 are bank switches, 2 in the sign inverter, 8 in the clock buffer and its dummy), 12 rhigh, 68 cap_cmim |
+| MIM plate area | 1,012 um2 (4 banks of 245.6 um2 and 8 fixed plates of 3.74 um2), without spacing |
+
+`gf_buffer` brings out `cmp` and a calibration clock `clk`, two `gf_inv` from `p`, with the same two inverters on `n` as a dummy load.
+
+### Small codes lost in the stack
+
+With the switch at the top of the stack, the stack's channel sits at `vss` between edges and takes the first charge of every slow edge. In a run of the line alone (tt, no load on the outputs) the first code step came out at a third of the mean step and the half capacitor at a sixth. Two LSB plates fixed on each slow node raise the first step to 0.72 of the mean at tt 1.08 V (trim bench, commit c50bf75), and with the final sizing it is 0.55 of the mean at tt and 0.41 at fast_hot (commit 494a7fd). The step stays above zero, so the transfer is monotonic, but the half step is smaller than half an LSB, so the rounding of the search is not exact near code 0.
+
+### Decoding by series switches
+
+Gating each plate by the code bit and the sign in series, to drop the decoder, made the load of the unused banks depend on the code bits, and the series device's channel loads the plate while the code bit is high. In a run of the line alone at tt, code -63 added 7 ns to the edge of the other sign. The selectors replaced it.
+
+### Output selector through an extra inverter
+
+The first selector design fed chain n from `nb` and took its output through one more inverter than chain p. At code 0 in a run of the line alone at tt, `p` fell 0.39 ns later than `n`, which would shift the offset and flip that shift with the sign. Both lines now run the same path and only the banks are swapped.
+
+### Simulation time and the first decoder
+
+The first cut decoded the code into fourteen enables with `gf_nor2` and `gf_inv` (72 devices) and built each bank from 127 unit plates. The trim bench at tt then ran 3.9 s for each microsecond of transient and stopped at 152 us with "timestep too small" at `out`. Nearly all of the time is device evaluation (5.0 s of 5.7 s in a run of the line alone), so the selector design, with 62 devices fewer, and the larger plates were taken.
+
+### Timestep too small in the trim bench
+
+At commit c50bf75 the trim bench at tt (1.2 V) stopped at 26.43 us with "timestep too small" at `xdut.xnet.a3`, while the runs at 1.08 V and 1.32 V completed, and at commit 494a7fd the run at slow_cold stopped at 40.64 us at `xdut.xnet.a2`. The same deck with `rshunt=1e12` stopped at the same point. With the bank and fixed plates written as plain capacitors of the kit's value (area and edge terms, without the 55 mOhm series resistor of the kit's cap_cmim subcircuit), it passed that point. A 1 ns step ceiling also passed it, but doubles the run time.
+
+### Figures
+
+All figures are from `signoff sim` on the schematic (`--schematic`), because the drawn layout has not got the new ports. The trim bench reads the offset (out against the source, over whole limit cycles) at codes -63, 0, +1 with `half` high, +1, +32, +31 and +63, relative to code 0. A positive code moves `out` down against the source at every run below. The runs at commit 494a7fd used a 2 ns step ceiling, the one at e610b4f 1.5 ns.
+
+| run | commit | LSB (mV) | range + (mV) | range - (mV) | smallest step (mV a code) | largest step (mV a code) | first step (mV) | half step (mV) | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.2 V | 494a7fd | 0.2353 | 14.87 | 14.77 | 0.1183 | 0.3351 | 0.1285 | 0.0694 | 4 min 37 s |
+| tt, 1.08 V | 494a7fd | 0.2211 | 13.98 | 13.88 | 0.1216 | 0.3068 | 0.1439 | 0.0831 | 4 min 13 s (half of two runs) |
+| tt, 1.32 V | 494a7fd | 0.2496 | 15.75 | 15.69 | 0.1178 | 0.3596 | 0.1240 | 0.0651 | 4 min 13 s (half of two runs) |
+| fast_hot | 494a7fd | 0.2408 | 15.21 | 15.14 | 0.0909 | 0.3584 | 0.0990 | 0.0455 | 5 min 34 s |
+| slow_cold | e610b4f | 0.2430 | 15.50 | 15.12 | 0.1833 | 0.3715 | 0.2774 | 0.1857 | 3 min 55 s |
+
+At tt and fast_hot the smallest step is the first one from code 0 and the largest is the carry from +31 to +32, about 1.4 LSB. At slow_cold the windows hold three limit cycles and the reading at code 0 still moves after the jump from -63, which is the likely reason why its first and half steps read larger than an LSB and half an LSB there. The bench takes more than its 3 CPU-minutes at every corner, because the trim delay more than doubles the devices that ngspice evaluates at each step. The LSB follows s_x, and the schematic's limit cycle is faster than the drawn buffer's. The slope of `xp` at its mean level, read from the code-0 window of these waveforms, is 0.129 mV/ns at tt and 0.165 mV/ns at fast_hot (commit 494a7fd) and 0.082 mV/ns at slow_cold (commit c50bf75), against 0.105, 0.137 and 0.076 mV/ns on the extracted buffer. Scaled by those ratios (0.81, 0.83 and 0.93), the LSB on the drawn buffer would be about 0.19 mV at tt and 0.20 mV at fast_hot, and at tt 1.08 V about 0.18 mV, which is under the 12 mV range. That is an estimate, not a run. The plate sides are the one setting to move once the extracted LSB is measured: the schematic leaves no room above, since tt at 1.32 V reads 0.2496 mV.
+
+The chain delay from the `delay` bench, which now probes the hierarchical nets of a schematic netlist:
+
+| run | tt (ns) | slow_cold (ns) |
+|---|---|---|
+| main's schematic (commit c003151, the bench change alone) | 26.22 | 42.72 |
+| trim delay at code 0 (commit 494a7fd) | 27.90 | 46.30 |
+| added | 1.68 | 3.58 |
+
+Ripple at tt:
+
+| run | commit | ripple at VDD/2 (mVpp) | full-scale ripple (mVpp) |
+|---|---|---|---|
+| `ripple`, main's schematic | 4b113ab | 0.1437 | 1.039 |
+| `ripple`, code 0 | e610b4f | 0.1437 | 1.039 |
+| `ripple_trim_pos` (signoff/extra/trim_ends.toml), code +63 | c50bf75 | 0.2733 | 1.286 |
+| `ripple_trim_neg`, code -63 | c50bf75 | 0.3333 | 1.153 |
+
+`follow` at tt, code 0 (commit e610b4f): error 4.059 mV at VDD/2 - 250 mV, -3.821 mV at VDD/2 + 250 mV and -0.302 mV at VDD/2, with 38.13 dB of two-level loop gain from the outer levels.
