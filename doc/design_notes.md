@@ -445,7 +445,7 @@ In Icarus 13, `$isunknown` of a concatenation returned 1 for fully known values,
 
 ## Sign of the offset search
 
-gf_cal sets the sign bit to the value of `sense` at code 0 and keeps a magnitude bit while `sense` reads as at the sign decision, as the interface of the calibration specifies. By the pulse table of the architecture, a positive code shortens both up pulses by d/2, so it pulls `out` down, and during a decision `out` integrates Gm (V_os - s_x d). A part whose `out` rises at code 0 (`sense` = 1) therefore needs a positive code (`trim6` = 0), the opposite of the interface. This was found by reading and has not been simulated with the buffer. If the trim bench confirms that a positive code lowers `out`, either the sign bit must take the inverse of `sense` in gf_cal (and a magnitude bit be kept when `sense` differs from the sign bit) or the trim delays must swap their edges. The sequence test models the polarity of the interface.
+gf_cal first set the sign bit to the value of `sense` at code 0. By the pulse table of the architecture, a positive code shortens both up pulses by d/2, so it pulls `out` down, and during a decision `out` integrates Gm (V_os - s_x d). A part whose `out` rises at code 0 (`sense` = 1) therefore needs a positive code (`trim6` = 0), and the first gf_cal would have driven every part to the wrong end of the range. The trim bench confirms the direction: a positive code moves `out` down against the source in every run of the schematic. The sign bit now takes the inverse of `sense`, a magnitude bit is kept while `sense` differs from the sign bit, and the sequence test's stand-in for the buffer follows the same polarity.
 
 ## Decision bench blind to an offset at the follower's input
 
@@ -525,7 +525,7 @@ Ripple at tt:
 |---|---|---|---|
 | `ripple`, main's schematic | 4b113ab | 0.1437 | 1.039 |
 | `ripple`, code 0 | e610b4f | 0.1437 | 1.039 |
-| `ripple_trim_pos` (signoff/extra/trim_ends.toml), code +63 | c50bf75 | 0.2733 | 1.286 |
-| `ripple_trim_neg`, code -63 | c50bf75 | 0.3333 | 1.153 |
+| a copy of the `ripple` deck with the code tied to +63 | c50bf75 | 0.2733 | 1.286 |
+| the same with the code tied to -63 | c50bf75 | 0.3333 | 1.153 |
 
 `follow` at tt, code 0 (commit e610b4f): error 4.059 mV at VDD/2 - 250 mV, -3.821 mV at VDD/2 + 250 mV and -0.302 mV at VDD/2, with 38.13 dB of two-level loop gain from the outer levels.
