@@ -447,6 +447,10 @@ In Icarus 13, `$isunknown` of a concatenation returned 1 for fully known values,
 
 gf_cal first set the sign bit to the value of `sense` at code 0. By the pulse table of the architecture, a positive code shortens both up pulses by d/2, so it pulls `out` down, and during a decision `out` integrates Gm (V_os - s_x d). A part whose `out` rises at code 0 (`sense` = 1) therefore needs a positive code (`trim6` = 0), and the first gf_cal would have driven every part to the wrong end of the range. The trim bench confirms the direction: a positive code moves `out` down against the source in every run of the schematic. The sign bit now takes the inverse of `sense`, a magnitude bit is kept while `sense` differs from the sign bit, and the sequence test's stand-in for the buffer follows the same polarity.
 
+## Front-end runs with stand-ins
+
+The switch, the sense and the leg copy were first run on their own, with stand-ins for the buffer (the present schematic with the new ports and an offset source in series with the network's `inp` leg) and for gf_cal (PWL controls). The `decision` and `rest` decks and the stand-ins are in `benches/cal` at commit 564121c. They were removed once gf_follower ran with the real gf_buffer and gf_cal, and the `calibrate` bench took their place. The switch and sense leaf runs stay in `benches/cal/front_end.toml`.
+
 ## Decision bench blind to an offset at the follower's input
 
 The first sweep of the `decision` bench put the offset source between the 10 kOhm source and `inp`. During a decision `inn` is switched onto `inp`, so that source was common mode to the buffer. The integration step moved only from -2.76 mV to -3.29 mV while the offset went from -1.73 mV to +2.27 mV (`decision` at tt, schematic with the stand-ins). The offset source now sits inside the stand-in buffer, in series with the network's `inp` leg, which is where the trim acts.
