@@ -46,3 +46,12 @@ def test_subcircuit_without_ends():
     text = (CASES / "unended.spice").read_text()
     with pytest.raises(MeasureError, match="no .ends"):
         ngspice_run.without_subcircuits(text, {"top_block"})
+
+
+def test_root_written_into_the_logic_wrapper(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "levels.spice"))
+    monkeypatch.setattr(ngspice_run, "netlist_cells", lambda: set())
+    text = ngspice_run.include_fixture(CASES / "cosim_fixture.inc")
+    assert "$ROOT" not in text
+    assert f'sim_args=["{ROOT}/build/logic/logic.vvp"]' in text
+    assert ".include" not in text

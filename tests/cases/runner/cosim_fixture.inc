@@ -1,0 +1,3 @@
+* runner test fixture with logic
+.include tests/cases/runner/cosim.spice
+xlogic clk q logic_block
