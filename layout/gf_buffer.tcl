@@ -27,6 +27,23 @@ set c_out_n 5
 set c_cmp_w 50.0
 set c_cmp_l 50.0
 
+# set trim delay sizes
+# The starved stage's stack has three levels of starve_fingers fingers, and
+# starve_res_n degeneration resistors in parallel.
+set mux_n {0.3 0.13}
+set mux_p {0.6 0.13}
+set starve_p {1 0.13}
+set starve_n {0.3 0.13}
+set starve_stack {0.15 5}
+set starve_fingers 3
+set starve_res_l 8.5
+set starve_res_n 3
+set switch_n {0.5 0.13}
+set plate_half 1.355
+set plate_lsb 1.935
+set plate_big 5.575
+set fixed_plates 2
+
 # set drawing rules
 set mim_max_area 5625.0
 set res_pitch 1.6
@@ -180,7 +197,7 @@ proc mos_kind {type spec} {
         set side [expr {$side eq "top" ? "bottom" : "top"}]
         set vias {0 0}
     } else {
-        set vias [list [expr {$left ni {vss vdd}}] [expr {$right ni {vss vdd}}]]
+        set vias [lmap net [list $left $right] { expr {$net ni {vss vdd} && ![string match down:* $net]} }]
     }
     return [mos_params $type $w $l $side $vias]
 }
@@ -208,14 +225,18 @@ proc terminals {type spec placed} {
     if {[dict exists $placed gate.right]} { set x2 [lindex [dict get $placed gate.right] 2] }
     set gx [expr {($x1 + $x2) / 2.0}]
     if {$l > 4.0} { set gx [expr {$gx + ($type eq "nmos" ? -1.5 : 1.5)}] }
-    set offset [expr {$l < 2.0 ? 0.6 : 0.0}]
+    # A short device with a signal on its right contact takes its gate via
+    # beyond that contact's metal2 drop.
+    set right [lindex $spec 4]
+    set signal [expr {$right ni {vss vdd} && ![string match up:* $right] && ![string match down:* $right]}]
+    set offset [expr {$l < 2.0 ? ($signal ? 0.9 : 0.6) : 0.0}]
     return [list [dict get $placed contact.left] [dict get $placed contact.right] $gx [expr {($gy1 + $gy2) / 2.0}] [expr {$gx + $offset}]]
 }
 
 proc row_place {row y0} {
     global rows track_pitch
     set columns [dict get $rows $row columns]
-    set n_bottom [expr {$y0 + 1.1}]
+    set n_bottom [expr {$y0 + 1.1 + ([dict exists $rows $row lift] ? [dict get $rows $row lift] : 0)}]
 
     # collect pins and heights
     set n_height 0
@@ -245,9 +266,9 @@ proc row_place {row y0} {
             }
             if {$dummy ne "" && $dummy} { continue }
             lassign [terminals $type $spec $placed] drain source - - via_x
-            lappend requests [list $gate $via_x]
+            if {$gate ne "vdd"} { lappend requests [list $gate $via_x] }
             foreach contact [list $drain $source] net [list $left $right] {
-                if {$net in {vss vdd} || [string match up:* $net]} { continue }
+                if {$net in {vss vdd} || [string match up:* $net] || [string match down:* $net]} { continue }
                 lappend requests [list $net [lindex [center $contact] 0]]
             }
         }
@@ -323,6 +344,7 @@ proc row_draw {row} {
 
     # place devices and connect their terminals
     set ups {}
+    set downs {}
     set pads {}
     foreach column [dict get $rows $row columns] {
         lassign $column x n p
@@ -348,27 +370,39 @@ proc row_draw {row} {
                 continue
             }
 
-            # gate strap to its track
             lassign [terminals $type $spec $placed] drain source gx gy via_x
-            set ty [track_y $row $gate]
-            # The nMOS and pMOS of one column share a gate via where theirs
-            # would fall closer than the via space.
-            set shared ""
-            if {[dict exists $pads $gate]} {
-                foreach other [dict get $pads $gate] {
-                    if {abs($other - $via_x) < 0.6} { set shared $other }
-                }
-            }
-            vwire metal1 $gx $gy $ty 0.26
-            if {$shared ne ""} {
-                hwire metal1 $ty $gx $shared
+
+            # A gate on vdd leaves its contact sideways and runs up to the rail
+            # in the column gap, beside the drain contact.
+            if {$gate eq "vdd"} {
+                lassign [dict get $placed gate.all] gx1 gy1 gx2 gy2
+                set side_x [expr {$gx2 + 0.4}]
+                set mid_y [expr {($gy1 + $gy2) / 2.0}]
+                hwire metal1 $mid_y $gx $side_x 0.26
+                vwire metal1 $side_x $mid_y $vdd_y 0.26
             } else {
-                hwire metal1 $ty $gx $via_x
-                stack $via_x $ty 1 3
-                dict lappend pads $gate $via_x
+                # gate strap to its track
+                set ty [track_y $row $gate]
+                # The nMOS and pMOS of one column share a gate via where theirs
+                # would fall closer than the via space.
+                set shared ""
+                if {[dict exists $pads $gate]} {
+                    foreach other [dict get $pads $gate] {
+                        if {abs($other - $via_x) < 0.6} { set shared $other }
+                    }
+                }
+                vwire metal1 $gx $gy $ty 0.26
+                if {$shared ne ""} {
+                    hwire metal1 $ty $gx $shared
+                } else {
+                    hwire metal1 $ty $gx $via_x
+                    stack $via_x $ty 1 3
+                    dict lappend pads $gate $via_x
+                }
             }
 
             # source and drain
+            set narrow [expr {$l < 2.0 && [llength [lsearch -all -regexp [list $left $right] {^(vss|vdd|up:.*|down:.*)$}]] == 0}]
             foreach side {left right} contact [list $drain $source] net [list $left $right] {
                 lassign $contact cx1 cy1 cx2 cy2
                 set cx [expr {($cx1 + $cx2) / 2.0}]
@@ -379,6 +413,15 @@ proc row_draw {row} {
                     rect metal1 [expr {$cx1 - 0.05}] $cy1 [expr {$cx2 + 0.05}] [expr {$vdd_y + 0.3}]
                 } elseif {[string match up:* $net]} {
                     lappend ups [list [string range $net 3 end] $cx $cy]
+                } elseif {[string match down:* $net]} {
+                    lappend downs [list [string range $net 5 end] $cx $cy]
+                } elseif {$narrow} {
+                    # Both contacts of a short device carry signals, 0.51 um
+                    # apart, so the via takes no pad wider than its cut's.
+                    set ty [track_y $row $net]
+                    vwire metal2 $cx $cy $ty 0.2
+                    rect via2 [expr {$cx - 0.15}] [expr {$ty - 0.15}] [expr {$cx + 0.15}] [expr {$ty + 0.15}]
+                    dict lappend pads $net $cx
                 } else {
                     set ty [track_y $row $net]
                     vwire metal2 $cx $cy $ty 0.2
@@ -435,6 +478,27 @@ proc row_draw {row} {
         hwire metal2 $uy [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
     }
 
+    # join the straps under the nMOS
+    set dy [expr {$n_bottom - 0.35}]
+    foreach net [lsort -unique [lmap down $downs { lindex $down 0 }]] {
+        set xs {}
+        foreach down $downs {
+            lassign $down name cx cy
+            if {$name ne $net} { continue }
+            vwire metal1 $cx $cy $dy 0.26
+            lappend xs $cx
+        }
+        hwire metal1 $dy [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 0.26
+    }
+
+    # tie rail-named tracks down to the vss rail
+    foreach {net x} [expr {[dict exists $rows $row ties] ? [dict get $rows $row ties] : {}}] {
+        set ty [track_y $row $net]
+        via 2 $x $ty
+        vwire metal2 $x $ty [expr {$y0 + 0.3}] 0.3
+        via 1 $x [expr {$y0 + 0.3}]
+    }
+
     # draw tracks, shields and exits
     global x_vss
     foreach index [expr {[dict exists $rows $row shields] ? [dict get $rows $row shields] : {}}] {
@@ -474,11 +538,14 @@ proc segment {x y} {
 }
 
 # place a MIM unit centred at (x, y)
+# The kit's 0.2 um margin leaves a plate under 1.54 um without its TopVia1
+# (MIM.h), so a small plate takes 0.1 um.
 proc mim {x y w l} {
     set p [sg13g2::cap_cmim_defaults]
     dict set p w $w
     dict set p l $l
     dict set p doports 0
+    if {min($w, $l) < 1.54} { dict set p cap_surround 0.1 }
     set found [probe cap_cmim $p]
     lassign [dict get $found bbox] - y1 - -
     device cap_cmim $p $x [expr {$y + $y1}]
@@ -643,11 +710,12 @@ proc spec_width {type spec} {
 }
 
 set cursor $x_rows
-proc place {row n p} {
+proc place {row n p {space ""}} {
     global cursor column_space
+    if {$space eq ""} { set space $column_space }
     set width [expr {max([spec_width nmos $n], [spec_width pmos $p])}]
     column $row [expr {$cursor + $width / 2.0}] $n $p
-    set cursor [expr {$cursor + $width + $column_space}]
+    set cursor [expr {$cursor + $width + $space}]
 }
 
 # define the repeated units
@@ -714,8 +782,10 @@ proc row_resistors {row y_rail_above} {
 }
 
 proc row_height {row} {
-    global tri_res_l
-    return [expr {[row_get $row vdd_y] + 1.6 + $tri_res_l + 2.2 - [row_get $row y0]}]
+    global rows
+    set top [expr {[row_get $row vdd_y] + 2.2}]
+    if {[dict exists $rows $row res_l]} { set top [expr {$top + 1.6 + [row_get $row res_l]}] }
+    return [expr {$top - [row_get $row y0]}]
 }
 
 # fill the logic row with both chains and the input pair, mirrored about the
@@ -759,22 +829,23 @@ foreach net {xp xn} {
     row_exit logic $net $pair_end 0
 }
 
-# Chain outputs drop to the decoder row on metal4 lines placed symmetrically
-# about the axis, so both chains see the same load.
-foreach net {pb p nb n} offset {-1.6 -2.4 1.6 2.4} {
+# Chain outputs drop to the decoder row and on to the trim delay rows on
+# metal4 lines placed symmetrically about the axis, so both chains see the
+# same load. The delayed outputs come back up beside them.
+foreach net {pb p nb n pbd pd nbd nd} offset {-0.4 -1.2 0.4 1.2 -5.2 -6.0 5.2 6.0} {
     dict set bus_x $net [expr {$axis + $offset}]
-    row_exit logic $net [dict get $bus_x $net]
 }
+foreach net {pb p nb n} { row_exit logic $net [dict get $bus_x $net] }
 
 # fill the decoder row, centred under the axis: output stage, then CM extractor
 set nor_column [expr {max([spec_width nmos [list {*}$nor_n a y vss]], [spec_width pmos [list {*}$nor_p a up:m vdd]])}]
 set decoder_width [expr {8 * ($nor_column + $column_space) - $column_space}]
 set cursor [expr {$axis - $decoder_width / 2.0}]
-nor2 decoder pb n up
-nor2 decoder p nb dn
+nor2 decoder pbd nd up
+nor2 decoder pd nbd dn
 nor2 decoder p n cm_up
 nor2 decoder pb nb cm_dn
-foreach net {pb p nb n} { row_exit decoder $net [dict get $bus_x $net] }
+foreach net {pb p nb n pbd pd nbd nd} { row_exit decoder $net [dict get $bus_x $net] }
 foreach net {up dn cm_up cm_dn} { row_exit decoder $net [dict get $bus_x $net] }
 
 # fill the tri-state rows, CM extractor units first
@@ -783,7 +854,7 @@ for {set i 0} {$i < $n_cm} {incr i} { lappend units {cm_up cm_dn cmp} }
 for {set i 0} {$i < $n_out} {incr i} { lappend units {up dn out} }
 set tri_rows {}
 proc fill_tri_rows {per_row} {
-    global units tri_rows tri_count resistors rows cursor x_rows bus_x
+    global units tri_rows tri_count resistors rows cursor x_rows bus_x tri_res_l
     foreach row $tri_rows { dict unset rows $row }
     set tri_rows {}
     set tri_count 0
@@ -797,11 +868,251 @@ proc fill_tri_rows {per_row} {
             tristate $row {*}$unit
             lappend nets {*}$unit
         }
+        dict set rows $row res_l $tri_res_l
         foreach net [lsort -unique $nets] { row_exit $row $net [dict get $bus_x $net] }
     }
 }
 set per_row 3
 fill_tri_rows $per_row
+
+# lay out one plate group of the trim strip
+# A group holds one bank and the fixed plates of one slow node in three rows,
+# two of the large plates' height and one of the small. Each island is one
+# bit's bottom plate on Metal5, and the tap island takes the node down from
+# the group's TopMetal1 sheet. Offsets run right and down from the group's
+# top left corner.
+# The generator rounds a plate up to the 0.01 um grid, and plates of one
+# island keep 0.62 um, so that MIM.b holds after the rounding.
+proc drawn {size} { return [expr {ceil($size * 100.0 - 1e-6) / 100.0}] }
+
+proc island_size {plate count cols} {
+    set plate [drawn $plate]
+    set lines [expr {int(ceil(double($count) / $cols))}]
+    return [list [expr {$cols * $plate + ($cols - 1) * 0.62 + 1.2}] [expr {$lines * $plate + ($lines - 1) * 0.62 + 1.2}]]
+}
+
+# Islands keep 0.25 um side by side, and the rows 0.62 um, because two
+# islands over 5 um wide that run side by side for 10 um need 0.6 um (M5.f).
+set island_space 0.25
+set island_row_space 0.62
+
+set group_rows [list \
+    [list {b5 big 4 4} [list fixed lsb $fixed_plates 1]] \
+    [list {b4 big 2 2} {b3 big 1 1} {b2 lsb 4 2} {tap}] \
+    [list {b1 lsb 2 2} {b0 lsb 1 1} {bh half 1 1}]]
+set tap_w 1.5
+set tap_h 2.0
+set group_items {}
+set group_w 0
+set row_top 0
+foreach items $group_rows index {0 1 2} {
+    set x 0
+    set row_h 0
+    foreach item $items {
+        lassign $item name size count cols
+        if {$name eq "tap"} {
+            lassign [list $tap_w $tap_h] w h
+        } else {
+            lassign [island_size [set plate_$size] $count $cols] w h
+        }
+        # Lines from lower rows pass under the upper islands, so each row
+        # takes its vias at its own offset from the island's left edge.
+        set drop [expr {$index == 0 ? $x + 0.8 : ($index == 1 ? $x + 1.8 : $x + $w / 2.0)}]
+        if {$name eq "tap"} { set drop [expr {$x + $w / 2.0}] }
+        if {$drop > $x + $w - 0.5} { error "plate group: island $name is too narrow for its via" }
+        lappend group_items [list $name $size $count $cols $x $row_top $w $h $drop]
+        set x [expr {$x + $w + $island_space}]
+        set row_h [expr {max($row_h, $h)}]
+    }
+    set group_w [expr {max($group_w, $x - $island_space)}]
+    set row_top [expr {$row_top + $row_h + $island_row_space}]
+}
+set group_h [expr {$row_top - $island_row_space}]
+set drops [lsort -real [lmap item $group_items { if {[lindex $item 0] eq "fixed"} continue; lindex $item end }]]
+foreach a [lrange $drops 0 end-1] b [lrange $drops 1 end] {
+    if {$b - $a < 0.75} { error "plate group: two island vias fall [format %.2f [expr {$b - $a}]] um apart" }
+}
+
+# place the four groups along the strip
+# Line p's groups have their taps on the right, line n's are mirrored, and
+# row LN is shifted so that each line's slow nodes meet their taps at the
+# same offsets. The TopMetal1 sheets of two groups keep 1.64 um (TM1.b), and
+# the strip keeps 0.6 um from the vss sheet above (M5.f).
+set group_pitch [expr {$group_w + 0.5}]
+set strip_x0 [expr {[dict get $bus_x cmp] + 1.2}]
+set strip_top -0.62
+set groups {}
+foreach name {lp_c lp_h ln_c ln_h} node {lp_a lp_b ln_a ln_b} mirror {0 0 1 1} k {0 1 2 3} {
+    dict set groups $name [list [expr {$strip_x0 + $k * $group_pitch}] $mirror $node]
+}
+proc group_x {name offset} {
+    global groups group_w
+    lassign [dict get $groups $name] gx mirror
+    return [expr {$mirror ? $gx + $group_w - $offset : $gx + $offset}]
+}
+set tap_offset [lindex [lsearch -inline -index 0 $group_items tap] end]
+set line_shift [expr {[group_x ln_c $tap_offset] - [group_x lp_c $tap_offset]}]
+
+# name the bottom plates and their switch gates
+# Line p has the code's bank on s1 and the half plate on s2; line n the other way.
+set bank_gates [dict create \
+    lp_c {b0 trim0 b1 trim1 b2 trim2 b3 trim3 b4 trim4 b5 trim5 bh vss} \
+    lp_h {b0 vss b1 vss b2 vss b3 vss b4 vss b5 vss bh half} \
+    ln_c {b0 vss b1 vss b2 vss b3 vss b4 vss b5 vss bh half} \
+    ln_h {b0 trim0 b1 trim1 b2 trim2 b3 trim3 b4 trim4 b5 trim5 bh vss}]
+set bus_x_trim {}
+dict for {name group} $groups {
+    lassign $group gx mirror node
+    foreach item $group_items {
+        lassign $item bit - - - - - - - drop
+        if {$bit eq "fixed"} { continue }
+        set net [expr {$bit eq "tap" ? $node : "${name}_$bit"}]
+        dict set bus_x $net [group_x $name $drop]
+    }
+}
+
+# define the trim delay cells
+# Each mux device has signals on both contacts, so each stands in a column
+# of its own, closer than the usual column space.
+proc mux2 {row a b s sb y} {
+    global mux_n mux_p
+    place $row [list {*}$mux_n $sb $a $y] {} 0.6
+    place $row {} [list {*}$mux_p $sb $b $y] 0.6
+    place $row [list {*}$mux_n $s $b $y] {} 0.6
+    place $row {} [list {*}$mux_p $s $a $y]
+}
+
+# The stack's fingers stand turned with the inner nodes t and t2 joined under
+# the row, so only t1 and sn need tracks.
+proc starve {row in out tag} {
+    global starve_n starve_p starve_stack starve_fingers cursor
+    place $row [list {*}$starve_n $in $out down:t$tag] [list {*}$starve_p $in $out vdd]
+    set columns {}
+    foreach {top bottom} [list t1$tag down:t$tag t1$tag down:t2$tag sn$tag down:t2$tag] {
+        for {set i 0} {$i < $starve_fingers} {incr i} {
+            set spec [list {*}$starve_stack vdd $top $bottom 0 1]
+            lappend columns [expr {$cursor + [spec_width nmos $spec] / 2.0}]
+            place $row $spec {}
+        }
+    }
+    row_push $row starves [list sn$tag $columns]
+}
+
+proc trim_line {row line in in_b out out_b clock} {
+    global inv_n inv_p
+    mux2 $row $in $in_b trim6 sb ${line}_x
+    inverter $row $inv_n $inv_p $in [lindex $clock 0]
+    inverter $row $inv_n $inv_p [lindex $clock 0] [lindex $clock 1]
+    starve $row ${line}_x ${line}_a ${line}_1
+    inverter $row $inv_n $inv_p ${line}_a ${line}_a1
+    inverter $row $inv_n $inv_p ${line}_a1 ${line}_a2
+    starve $row ${line}_a2 ${line}_b ${line}_2
+    inverter $row $inv_n $inv_p ${line}_b ${line}_bb
+    mux2 $row ${line}_b ${line}_bb trim6 sb ${line}_y
+    inverter $row $inv_n $inv_p ${line}_y $out_b
+    inverter $row $inv_n $inv_p $out_b $out
+}
+
+# fill the trim delay rows
+# Row LP holds line p with the clock buffer next to its input, row LN line n
+# with the dummy buffer, and row SW the sign inverter and the bank switches above their plates.
+set trim_x0 $x_rows
+set cursor $trim_x0
+trim_line LP lp p pb pd pbd {ckb clk}
+set cursor [expr {$trim_x0 + $line_shift}]
+trim_line LN ln n nb nd nbd {dmb dm}
+foreach row {LP LN} {
+    dict set rows $row lift 0.5
+    dict set rows $row res_l $starve_res_l
+}
+foreach net {p pb pd pbd lp_a lp_b} { row_exit LP $net [dict get $bus_x $net] }
+foreach net {n nb nd nbd ln_a ln_b} { row_exit LN $net [dict get $bus_x $net] }
+
+dict set bus_x trim6 [dict get $bus_x dn]
+dict set bus_x sb [dict get $bus_x out]
+set cursor $x_rows
+inverter SW $inv_n $inv_p trim6 sb
+dict for {name group} $groups {
+    set switches {}
+    dict for {bit gate} [dict get $bank_gates $name] {
+        lappend switches [list [dict get $bus_x ${name}_$bit] $gate ${name}_$bit]
+    }
+    set switches [lsort -real -index 0 $switches]
+    set cursor [expr {max($cursor, [lindex $switches 0 0] - 1.0)}]
+    foreach switch $switches {
+        lassign $switch x gate net
+        place SW [list {*}$switch_n $gate $net vss] {}
+        row_exit SW $net $x
+    }
+}
+set x_tie [expr {$cursor + 0.3}]
+row_exit SW vss $x_tie 0
+dict set rows SW ties [list vss $x_tie]
+foreach row {SW LN LP} {
+    foreach net {trim6 sb} { row_exit $row $net [dict get $bus_x $net] }
+}
+
+# choose the degeneration resistors' columns
+# The resistors stand above the vdd rail of rows LP and LN and reach sn on
+# metal4, so their columns keep clear of every line that passes the rows.
+# Both lines take the same columns.
+set passing [lmap net {p pb n nb pd pbd nd nbd lp_a lp_b ln_a ln_b} { dict get $bus_x $net }]
+proc clear_of {x lines} {
+    foreach line $lines { if {abs($x - $line) < 0.9} { return 0 } }
+    return 1
+}
+foreach p_starve [row_get LP starves] n_starve [row_get LN starves] {
+    lassign $p_starve p_net p_columns
+    lassign $n_starve n_net n_columns
+    set chosen {}
+    foreach px $p_columns nx $n_columns {
+        if {[llength $chosen] == $starve_res_n} { break }
+        if {[clear_of $px $passing] && [clear_of $nx $passing]} { lappend chosen [list $px $nx] }
+    }
+    if {[llength $chosen] < $starve_res_n} { error "starved stage $p_net: only [llength $chosen] columns clear of the passing lines" }
+    foreach pair $chosen {
+        lassign $pair px nx
+        row_exit LP $p_net $px
+        row_exit LN $n_net $nx
+        row_push LP res [list $px $p_net]
+        row_push LN res [list $nx $n_net]
+    }
+}
+
+# place sn resistors above the vdd rail, from a metal4 drop to the rail above
+proc sn_resistors {row y_rail_above} {
+    global starve_res_l
+    set p [rhigh_params $starve_res_l]
+    set vdd_y [row_get $row vdd_y]
+    foreach pair [row_get $row res] {
+        lassign $pair x net
+        set placed [device rhigh $p $x [expr {$vdd_y + 1.6}]]
+        lassign [center [dict get $placed end.bottom]] bx by
+        lassign [center [dict get $placed end.top]] tx ty
+        vwire metal1 $tx $ty $y_rail_above
+        stack $bx $by 1 4
+        vwire metal4 $bx $by [track_y $row $net]
+    }
+}
+
+# Give the paired tracks of the two lines one length, by stretching the
+# shorter one to the right.
+proc equalize_tracks {} {
+    global rows
+    foreach {a b} {p n pb nb pd nd pbd nbd lp_a ln_a lp_b ln_b} {
+        lassign [dict get $rows LP spans $a] a1 a2
+        lassign [dict get $rows LN spans $b] b1 b2
+        set difference [expr {($a2 - $a1) - ($b2 - $b1)}]
+        if {$difference < -0.01} {
+            row_exit LP $a [expr {$a2 - $difference}] 0
+        } elseif {$difference > 0.01} {
+            row_exit LN $b [expr {$b2 + $difference}] 0
+        }
+    }
+}
+foreach row {SW LN LP} { row_place $row 0 }
+equalize_tracks
+set trim_rows {SW LN LP}
 
 # stack the rows
 # The logic row sits under the network's top ends, the decoder row under it,
@@ -820,19 +1131,27 @@ set row_gap 0.3
 # Long degeneration resistors make the rows taller. Put more units in each row
 # until the stack fits under the decoder row, because a decoder row pushed up
 # would carry the vdd and vss straps across the network's xp and xn exits.
-set y_floor 3.0
+set y_floor 1.0
+set trim_height 0
+foreach row $trim_rows { set trim_height [expr {$trim_height + [row_height $row]}] }
 while {1} {
     set tri_height 0
     foreach row $tri_rows {
         row_place $row 0
         set tri_height [expr {$tri_height + [row_height $row]}]
     }
-    if {$y_decoder - $row_gap - $tri_height >= $y_floor} { break }
+    if {$y_decoder - $row_gap - $tri_height - $trim_height >= $y_floor} { break }
     if {$per_row >= [llength $units]} {
         error [format "the tri-state row of %d units with %.2f um degeneration resistors (tri_res_l) is %.2f um tall, but only %.2f um lie under the decoder row" \
-            [llength $units] $tri_res_l $tri_height [expr {$y_decoder - $row_gap - $y_floor}]]
+            [llength $units] $tri_res_l $tri_height [expr {$y_decoder - $row_gap - $trim_height - $y_floor}]]
     }
     fill_tri_rows [incr per_row]
+}
+set y [expr {$y_decoder - $row_gap - $tri_height}]
+set y_tri_bottom $y
+foreach row [lreverse $trim_rows] {
+    set y [expr {$y - [row_height $row]}]
+    row_place $row $y
 }
 set y [expr {$y_decoder - $row_gap - $tri_height}]
 foreach row $tri_rows {
@@ -843,7 +1162,7 @@ set y_tri_top $y
 row_place decoder $y_decoder
 row_place logic $y_logic
 set x_right $logic_end
-set all_rows [list {*}$tri_rows decoder logic]
+set all_rows [list {*}$trim_rows {*}$tri_rows decoder logic]
 foreach row $all_rows {
     set x_right [expr {max($x_right, [row_get $row x_max])}]
 }
@@ -853,6 +1172,19 @@ foreach row $all_rows {
 }
 foreach row $all_rows {
     row_draw $row
+}
+sn_resistors LP [expr {$y_tri_bottom + 0.3}]
+sn_resistors LN [expr {[row_get LP y0] + 0.3}]
+
+# check the axis lines against the tri-state rows' resistor drops
+foreach net {p pb n nb pd pbd nd nbd} {
+    dict for {row pairs} $resistors {
+        foreach pair $pairs {
+            foreach x [list [lindex $pair 0] [lindex $pair 2]] {
+                if {abs($x - [dict get $bus_x $net]) < 0.9} { error "the $net line passes a resistor drop of row $row at x $x (axis $axis)" }
+            }
+        }
+    }
 }
 foreach row $tri_rows next [list {*}[lrange $tri_rows 1 end] {}] {
     if {$next ne ""} {
@@ -865,9 +1197,9 @@ foreach row $tri_rows next [list {*}[lrange $tri_rows 1 end] {}] {
 }
 
 # tie the rails to the straps
-set y_low 3.0
+set y_low [tcl::mathfunc::min 3.0 {*}[lmap row $all_rows { row_get $row y0 }]]
 set y_high [expr {[row_get logic vdd_y] + 0.3}]
-vwire metal2 $x_vss [dict get $end_y bottom:vss] $y_high 1.0
+vwire metal2 $x_vss [expr {min([dict get $end_y bottom:vss], $y_low)}] $y_high 1.0
 vwire metal2 $x_vdd $y_low $y_high 1.0
 foreach row $all_rows {
     set y0 [row_get $row y0]
@@ -892,15 +1224,17 @@ foreach row $all_rows {
 # size the block
 set top_tracks [lmap key [dict keys $end_y top:*] { dict get $end_y $key }]
 set height [expr {max([tcl::mathfunc::max {*}$top_tracks], [row_get logic vdd_y] + 2.0) + 1.0}]
-set y_island 1.3
-set y_notch 2.8
+set y_island [expr {$height - 1.3}]
+set y_notch [expr {$height - 2.8}]
 
 # place the MIM capacitors over the circuit
 # Every unit keeps under the kit's largest MIM (MIM.g), so C_out is drawn as
 # columns of the block height; LVS compares the total plate area. The column
-# that carries a net's island starts above it, the others reach the bottom.
+# that carries a net's island ends below it at the top edge, the others
+# span the block. The islands sit at the top edge, so that the lines from
+# the trim switches drop freely to the strip under the bottom edge.
 set full_h [expr {$height - 1.2}]
-set short_h [expr {$height - 0.6 - $y_notch - 0.6}]
+set short_h [expr {$y_notch - 0.6 - 0.6}]
 set c_out_area [expr {$c_out_w * $c_out_l * $c_out_n}]
 set c_cmp_area [expr {$c_cmp_w * $c_cmp_l}]
 set cmp_w [expr {$c_cmp_area / $short_h}]
@@ -924,7 +1258,7 @@ foreach {net count w gap} [list cmp 1 $cmp_w 1.3 out $out_columns $out_w 0] {
         # An out island left of the out bus line would cross the cmp line.
         if {!$island_done && ($net eq "cmp" || $x > [dict get $bus_x out] + 4.0)} {
             set island_done 1
-            mim $x [expr {$height - 0.6 - $short_h / 2.0}] $w [q $short_h]
+            mim $x [expr {0.6 + $short_h / 2.0}] $w [q $short_h]
             lappend islands [list $net $x [expr {min($w, 6.0)}] $mim_x [expr {$mim_x + $w}]]
         } else {
             mim $x [expr {$height / 2.0}] $w [q $full_h]
@@ -933,21 +1267,23 @@ foreach {net count w gap} [list cmp 1 $cmp_w 1.3 out $out_columns $out_w 0] {
     }
     rect metal6 [expr {$x_first + 0.2}] 0.8 [expr {$mim_x - 0.82}] [expr {$height - 0.8}]
     lassign [lindex $islands end] - - - x1 x2
-    box values [q [expr {$x1 - 0.82}]] 0 [q [expr {$x2 + 0.82}]] [q [expr {$y_notch + 0.8}]]
+    box values [q [expr {$x1 - 0.82}]] [q [expr {$y_notch - 0.8}]] [q [expr {$x2 + 0.82}]] [q $height]
     erase metal6
     set mim_x [expr {$mim_x - 0.62 + $gap}]
 }
-set width [expr {max($mim_x + 0.6, $x_right + 0.5)}]
-puts "block [format %.2f $width] x [format %.2f $height] um, MIM cmp [format %.2f $cmp_w] x [format %.2f $short_h], out $out_columns x [format %.2f $out_w] um"
+set strip_end [expr {$strip_x0 + 3 * $group_pitch + $group_w}]
+set width [expr {max($mim_x + 0.6, $x_right + 0.5, $strip_end + 0.6)}]
+set strip_bottom [expr {$strip_top - $group_h}]
+puts "block [format %.2f $width] x [format %.2f [expr {$height - $strip_bottom}]] um with the trim strip of [format %.2f [expr {-$strip_bottom}]] um, MIM cmp [format %.2f $cmp_w] x [format %.2f $short_h], out $out_columns x [format %.2f $out_w] um"
 
 # draw the bottom plate sheet and the top plate islands
 rect metal5 0 0 $width $height
 foreach island $islands {
     lassign $island net x w x1 x2
-    box values [q $x1] 0 [q $x2] [q $y_notch]
+    box values [q $x1] [q $y_notch] [q $x2] [q $height]
     erase metal5
     set h [expr {$w / 2.0}]
-    rect metal6 [expr {$x - $h}] [expr {$y_island - 0.7}] [expr {$x + $h}] [expr {$y_notch + 1.6}]
+    rect metal6 [expr {$x - $h}] [expr {$y_notch - 1.6}] [expr {$x + $h}] [expr {$y_island + 0.7}]
     rect metal5 [expr {$x - $h}] [expr {$y_island - 0.7}] [expr {$x + $h}] [expr {$y_island + 0.7}]
     rect metal4 [expr {$x - $h}] [expr {$y_island - 0.7}] [expr {$x + $h}] [expr {$y_island + 0.7}]
     rect via5 [expr {$x - $h + 0.3}] [expr {$y_island - 0.4}] [expr {$x + $h - 0.3}] [expr {$y_island + 0.4}]
@@ -958,6 +1294,54 @@ foreach net {cmp out} {
     set xs [list {*}[dict get $island_x $net] [dict get $bus_x $net]]
     hwire metal4 $y_island [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 1.4
     bus_reach $net $y_island
+}
+
+# draw the trim strip under the block
+# Each bit's island takes its switch's line at its via; the fixed plates'
+# island joins the vss sheet at the block's edge.
+dict for {name group} $groups {
+    lassign $group gx mirror node
+    foreach item $group_items {
+        lassign $item bit size count cols x y w h drop
+        set x1 [group_x $name [expr {$mirror ? $x + $w : $x}]]
+        set y_top [expr {$strip_top - $y}]
+        set y_bottom [expr {$y_top - $h}]
+        set vx [group_x $name $drop]
+        set vy [expr {($y_top + $y_bottom) / 2.0}]
+        if {$bit eq "tap"} {
+            foreach layer {metal5 metal4} { rect $layer $x1 $y_bottom [expr {$x1 + $w}] $y_top }
+            foreach layer {via4 via5} { rect $layer [expr {$x1 + 0.3}] [expr {$y_bottom + 0.3}] [expr {$x1 + $w - 0.3}] [expr {$y_top - 0.3}] }
+            bus_reach $node $vy
+            continue
+        }
+        rect metal5 $x1 $y_bottom [expr {$x1 + $w}] [expr {$bit eq "fixed" ? 0 : $y_top}]
+        set plate [set plate_$size]
+        set pitch [expr {[drawn $plate] + 0.62}]
+        for {set i 0} {$i < $count} {incr i} {
+            set column [expr {$i % $cols}]
+            set line [expr {$i / $cols}]
+            mim [expr {$x1 + 0.6 + [drawn $plate] / 2.0 + $column * $pitch}] \
+                [expr {$y_top - 0.6 - [drawn $plate] / 2.0 - $line * $pitch}] $plate $plate
+        }
+        if {$bit ne "fixed"} {
+            via 4 $vx $vy
+            bus_reach ${name}_$bit $vy
+        }
+    }
+    rect metal6 [expr {$gx + 0.6}] [expr {$strip_bottom + 0.6}] [expr {$gx + $group_w - 0.6}] [expr {$strip_top - 0.6}]
+}
+
+# Give the paired lines of the two delay lines one length. The axis lines
+# reach down to row LN, and line n's taps reach up as far as line p's.
+foreach {a b} {p n pb nb pd nd pbd nbd} {
+    set bottom [tcl::mathfunc::min {*}[dict get $bus_y $a] {*}[dict get $bus_y $b]]
+    bus_reach $a $bottom
+    bus_reach $b $bottom
+}
+foreach {a b} {lp_a ln_a lp_b ln_b} {
+    set ys [dict get $bus_y $a]
+    set length [expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]}]
+    bus_reach $b [expr {[tcl::mathfunc::min {*}[dict get $bus_y $b]] + $length}]
 }
 dict for {net ys} $bus_y {
     vwire metal4 [dict get $bus_x $net] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
@@ -978,8 +1362,8 @@ pin inp metal2 [dict get $end_x bottom:inp] [dict get $end_y bottom:inp]
 pin inn metal2 [dict get $end_x bottom:inn] [dict get $end_y bottom:inn]
 pin vss metal2 $x_vss [expr {$y_low + 2.0}]
 pin vdd metal2 $x_vdd [expr {$y_low + 2.0}]
-pin out metal4 [dict get $bus_x out] [expr {$y_island + 3.0}]
-pin cmp metal4 [dict get $bus_x cmp] [expr {$y_island + 3.0}]
+pin out metal4 [dict get $bus_x out] [expr {$y_island - 3.0}]
+pin cmp metal4 [dict get $bus_x cmp] [expr {$y_island - 3.0}]
 pin xp metal2 [dict get $bus_x xp] [expr {[track_y logic xp] + 3.0}]
 pin xn metal2 [dict get $bus_x xn] [expr {[track_y logic xn] + 3.0}]
 
@@ -990,8 +1374,19 @@ set unit [expr {$n_cm + 1}]
 set unit_row tri[expr {($unit - 1) / $per_row}]
 lassign [dict get $rows $unit_row spans upb$unit] gate_a gate_b
 pin xout_xu1_upb metal3 [expr {($gate_a + $gate_b) / 2.0}] [track_y $unit_row upb$unit]
+
+# label the trim ports, the clock and the delayed decoder inputs
+foreach net {trim6 trim5 trim4 trim3 trim2 trim1 trim0 half} {
+    lassign [dict get $rows SW spans $net] a b
+    pin $net metal3 [expr {($a + $b) / 2.0}] [track_y SW $net]
+}
+lassign [dict get $rows LP spans clk] a b
+pin clk metal3 [expr {($a + $b) / 2.0}] [track_y LP clk]
+foreach net {pd pbd nd nbd} {
+    pin $net metal3 [dict get $bus_x $net] [track_y decoder $net]
+}
 set port_index 0
-foreach name {inp inn out vdd vss} {
+foreach name {inp inn out cmp clk trim6 trim5 trim4 trim3 trim2 trim1 trim0 half vdd vss} {
     select clear
     port $name make [incr port_index]
 }
