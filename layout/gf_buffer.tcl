@@ -832,7 +832,7 @@ foreach net {xp xn} {
 # Chain outputs drop to the decoder row and on to the trim delay rows on
 # metal4 lines placed symmetrically about the axis, so both chains see the
 # same load. The delayed outputs come back up beside them.
-foreach net {pb p nb n pbd pd nbd nd} offset {-0.4 -1.2 0.4 1.2 -5.2 -6.0 5.2 6.0} {
+foreach net {pb p nb n pbd pd nbd nd} offset {-0.4 -6.0 0.4 6.0 -6.8 -7.6 6.8 7.6} {
     dict set bus_x $net [expr {$axis + $offset}]
 }
 foreach net {pb p nb n} { row_exit logic $net [dict get $bus_x $net] }
@@ -876,11 +876,12 @@ set per_row 3
 fill_tri_rows $per_row
 
 # lay out one plate group of the trim strip
-# A group holds one bank and the fixed plates of one slow node in three rows,
-# two of the large plates' height and one of the small. Each island is one
-# bit's bottom plate on Metal5, and the tap island takes the node down from
-# the group's TopMetal1 sheet. Offsets run right and down from the group's
-# top left corner.
+# A group holds one bank and the fixed plates of one slow node in three rows:
+# the small plates next to the block, so that their bottom plates, which the
+# switch sees in series with the plate, have the shortest lines, then two
+# rows of large plates. Each island is one bit's bottom plate on Metal5, and
+# the tap island takes the node down from the group's TopMetal1 sheet.
+# Offsets run right and down from the group's top left corner.
 # The generator rounds a plate up to the 0.01 um grid, and plates of one
 # island keep 0.62 um, so that MIM.b holds after the rounding.
 proc drawn {size} { return [expr {ceil($size * 100.0 - 1e-6) / 100.0}] }
@@ -891,23 +892,31 @@ proc island_size {plate count cols} {
     return [list [expr {$cols * $plate + ($cols - 1) * 0.62 + 1.2}] [expr {$lines * $plate + ($lines - 1) * 0.62 + 1.2}]]
 }
 
-# Islands keep 0.25 um side by side, and the rows 0.62 um, because two
-# islands over 5 um wide that run side by side for 10 um need 0.6 um (M5.f).
+# Islands keep 0.25 um, and 0.62 um between two rows of large plates,
+# because two islands over 5 um wide that run side by side for 10 um need
+# 0.6 um (M5.f).
 set island_space 0.25
-set island_row_space 0.62
+set wide_space 0.62
 
 set group_rows [list \
-    [list {b5 big 4 4} [list fixed lsb $fixed_plates 1]] \
-    [list {b4 big 2 2} {b3 big 1 1} {b2 lsb 4 2} {tap}] \
-    [list {b1 lsb 2 2} {b0 lsb 1 1} {bh half 1 1}]]
+    [list {b1 lsb 2 2} {b0 lsb 1 1} {bh half 1 1} [list fixed lsb $fixed_plates $fixed_plates]] \
+    [list {b4 big 2 2} {b3 big 1 1} {b2 lsb 4 2}] \
+    [list {b5 big 4 4}]]
 set tap_w 1.5
 set tap_h 2.0
 set group_items {}
 set group_w 0
 set row_top 0
+set last_h 0
 foreach items $group_rows index {0 1 2} {
     set x 0
     set row_h 0
+    foreach item $items {
+        lassign $item name size count cols
+        if {$name ne "tap"} { set row_h [expr {max($row_h, [lindex [island_size [set plate_$size] $count $cols] 1])}] }
+    }
+    if {$index > 0} { set row_top [expr {$row_top + ($row_h > 5.0 && $last_h > 5.0 ? $wide_space : $island_space)}] }
+    set last_h $row_h
     foreach item $items {
         lassign $item name size count cols
         if {$name eq "tap"} {
@@ -917,17 +926,25 @@ foreach items $group_rows index {0 1 2} {
         }
         # Lines from lower rows pass under the upper islands, so each row
         # takes its vias at its own offset from the island's left edge.
-        set drop [expr {$index == 0 ? $x + 0.8 : ($index == 1 ? $x + 1.8 : $x + $w / 2.0)}]
+        set drop [expr {$index == 2 ? $x + 0.8 : ($index == 1 ? $x + 1.8 : $x + $w / 2.0)}]
         if {$name eq "tap"} { set drop [expr {$x + $w / 2.0}] }
         if {$drop > $x + $w - 0.5} { error "plate group: island $name is too narrow for its via" }
         lappend group_items [list $name $size $count $cols $x $row_top $w $h $drop]
         set x [expr {$x + $w + $island_space}]
-        set row_h [expr {max($row_h, $h)}]
     }
     set group_w [expr {max($group_w, $x - $island_space)}]
-    set row_top [expr {$row_top + $row_h + $island_row_space}]
+    set row_top [expr {$row_top + $row_h}]
 }
-set group_h [expr {$row_top - $island_row_space}]
+set group_h $row_top
+
+# The tap stands in the row of small plates, as far out and as high as the
+# TopMetal1 sheet's enclosure of its via allows. Its place sets the shift of
+# row LN and keeps line p's first tap between the axis lines.
+set tap_x [expr {$group_w - 0.72 - $tap_w}]
+set first_row [lsearch -all -inline -index 5 $group_items 0]
+set row_end [tcl::mathfunc::max {*}[lmap item $first_row { expr {[lindex $item 4] + [lindex $item 6]} }]]
+if {$row_end + $island_space > $tap_x} { error "plate group: no room for the tap in the row of small plates" }
+lappend group_items [list tap - 0 0 $tap_x 0.72 $tap_w $tap_h [expr {$tap_x + $tap_w / 2.0}]]
 set drops [lsort -real [lmap item $group_items { if {[lindex $item 0] eq "fixed"} continue; lindex $item end }]]
 foreach a [lrange $drops 0 end-1] b [lrange $drops 1 end] {
     if {$b - $a < 0.75} { error "plate group: two island vias fall [format %.2f [expr {$b - $a}]] um apart" }
@@ -1014,8 +1031,9 @@ proc trim_line {row line in in_b out out_b clock} {
 }
 
 # fill the trim delay rows
-# Row LP holds line p with the clock buffer next to its input, row LN line n
-# with the dummy buffer, and row SW the sign inverter and the bank switches above their plates.
+# From the bottom, row SW holds the sign inverter and the bank switches
+# above their plates, row LP line p with the clock buffer next to its input,
+# and row LN line n with the dummy buffer.
 set trim_x0 $x_rows
 set cursor $trim_x0
 trim_line LP lp p pb pd pbd {ckb clk}
@@ -1037,18 +1055,20 @@ dict for {name group} $groups {
     dict for {bit gate} [dict get $bank_gates $name] {
         lappend switches [list [dict get $bus_x ${name}_$bit] $gate ${name}_$bit]
     }
-    set switches [lsort -real -index 0 $switches]
-    set cursor [expr {max($cursor, [lindex $switches 0 0] - 1.0)}]
-    foreach switch $switches {
+    # Each switch stands with its drain under its island's line, where the
+    # row leaves room, to keep the bottom plate's wiring short.
+    foreach switch [lsort -real -index 0 $switches] {
         lassign $switch x gate net
-        place SW [list {*}$switch_n $gate $net vss] {}
+        set spec [list {*}$switch_n $gate $net vss]
+        set cursor [expr {max($cursor, $x + 0.255 - [spec_width nmos $spec] / 2.0)}]
+        place SW $spec {}
         row_exit SW $net $x
     }
 }
 set x_tie [expr {$cursor + 0.3}]
 row_exit SW vss $x_tie 0
 dict set rows SW ties [list vss $x_tie]
-foreach row {SW LN LP} {
+foreach row {SW LP LN} {
     foreach net {trim6 sb} { row_exit $row $net [dict get $bus_x $net] }
 }
 
@@ -1057,6 +1077,11 @@ foreach row {SW LN LP} {
 # metal4, so their columns keep clear of every line that passes the rows.
 # Both lines take the same columns.
 set passing [lmap net {p pb n nb pd pbd nd nbd lp_a lp_b ln_a ln_b} { dict get $bus_x $net }]
+foreach tap {lp_a lp_b ln_a ln_b} {
+    foreach net {p pb n nb pd pbd nd nbd} {
+        if {abs([dict get $bus_x $tap] - [dict get $bus_x $net]) < 0.9} { error "the tap line of $tap meets the $net line" }
+    }
+}
 proc clear_of {x lines} {
     foreach line $lines { if {abs($x - $line) < 0.9} { return 0 } }
     return 1
@@ -1110,9 +1135,9 @@ proc equalize_tracks {} {
         }
     }
 }
-foreach row {SW LN LP} { row_place $row 0 }
+foreach row {SW LP LN} { row_place $row 0 }
 equalize_tracks
-set trim_rows {SW LN LP}
+set trim_rows {SW LP LN}
 
 # stack the rows
 # The logic row sits under the network's top ends, the decoder row under it,
@@ -1147,12 +1172,13 @@ while {1} {
     }
     fill_tri_rows [incr per_row]
 }
-set y [expr {$y_decoder - $row_gap - $tri_height}]
-set y_tri_bottom $y
-foreach row [lreverse $trim_rows] {
-    set y [expr {$y - [row_height $row]}]
+# The trim rows stand on the floor, close to their plates under the block.
+set y $y_floor
+foreach row $trim_rows {
     row_place $row $y
+    set y [expr {$y + [row_height $row]}]
 }
+set y_trim_top $y
 set y [expr {$y_decoder - $row_gap - $tri_height}]
 foreach row $tri_rows {
     row_place $row $y
@@ -1173,8 +1199,10 @@ foreach row $all_rows {
 foreach row $all_rows {
     row_draw $row
 }
-sn_resistors LP [expr {$y_tri_bottom + 0.3}]
-sn_resistors LN [expr {[row_get LP y0] + 0.3}]
+rect metal1 $x_bus [expr {$y_trim_top - 0.6}] $x_right $y_trim_top
+via 1 $x_vss [expr {$y_trim_top - 0.3}]
+sn_resistors LP [expr {[row_get LN y0] + 0.3}]
+sn_resistors LN [expr {$y_trim_top - 0.3}]
 
 # check the axis lines against the tri-state rows' resistor drops
 foreach net {p pb n nb pd pbd nd nbd} {
@@ -1332,16 +1360,22 @@ dict for {name group} $groups {
 }
 
 # Give the paired lines of the two delay lines one length. The axis lines
-# reach down to row LN, and line n's taps reach up as far as line p's.
+# reach down to row LP, and line p's taps reach up as far as line n's.
 foreach {a b} {p n pb nb pd nd pbd nbd} {
     set bottom [tcl::mathfunc::min {*}[dict get $bus_y $a] {*}[dict get $bus_y $b]]
     bus_reach $a $bottom
     bus_reach $b $bottom
 }
 foreach {a b} {lp_a ln_a lp_b ln_b} {
-    set ys [dict get $bus_y $a]
-    set length [expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]}]
-    bus_reach $b [expr {[tcl::mathfunc::min {*}[dict get $bus_y $b]] + $length}]
+    set length {}
+    foreach net [list $a $b] {
+        set ys [dict get $bus_y $net]
+        dict set length $net [expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]}]
+    }
+    set longest [tcl::mathfunc::max {*}[dict values $length]]
+    foreach net [list $a $b] {
+        bus_reach $net [expr {[tcl::mathfunc::min {*}[dict get $bus_y $net]] + $longest}]
+    }
 }
 dict for {net ys} $bus_y {
     vwire metal4 [dict get $bus_x $net] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
