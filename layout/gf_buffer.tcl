@@ -959,8 +959,11 @@ set group_pitch [expr {$group_w + 0.5}]
 set strip_x0 [expr {[dict get $bus_x cmp] + 1.2}]
 set strip_top -0.62
 set groups {}
+# The lines' groups keep line_gap apart, so that the facing taps of lp_b
+# and ln_a do not run close side by side.
+set line_gap 4.0
 foreach name {lp_c lp_h ln_c ln_h} node {lp_a lp_b ln_a ln_b} mirror {0 0 1 1} k {0 1 2 3} {
-    dict set groups $name [list [expr {$strip_x0 + $k * $group_pitch}] $mirror $node]
+    dict set groups $name [list [expr {$strip_x0 + $k * $group_pitch + ($k > 1 ? $line_gap : 0)}] $mirror $node]
 }
 proc group_x {name offset} {
     global groups group_w
@@ -990,13 +993,14 @@ dict for {name group} $groups {
 
 # define the trim delay cells
 # Each mux device has signals on both contacts, so each stands in a column
-# of its own, closer than the usual column space.
+# of its own, closer than the usual column space. The two devices of each
+# input stand side by side to keep the input's track short.
 proc mux2 {row a b s sb y} {
     global mux_n mux_p
     place $row [list {*}$mux_n $sb $a $y] {} 0.6
-    place $row {} [list {*}$mux_p $sb $b $y] 0.6
+    place $row {} [list {*}$mux_p $s $a $y] 0.6
     place $row [list {*}$mux_n $s $b $y] {} 0.6
-    place $row {} [list {*}$mux_p $s $a $y]
+    place $row {} [list {*}$mux_p $sb $b $y]
 }
 
 # The stack's fingers stand turned with the inner nodes t and t2 joined under
@@ -1039,9 +1043,12 @@ set cursor $trim_x0
 trim_line LP lp p pb pd pbd {ckb clk}
 set cursor [expr {$trim_x0 + $line_shift}]
 trim_line LN ln n nb nd nbd {dmb dm}
+# The slow nodes run on these tracks, so the tracks stand 1.2 um apart to
+# couple less to their neighbours.
 foreach row {LP LN} {
     dict set rows $row lift 0.5
     dict set rows $row res_l $starve_res_l
+    dict set rows $row pitch 1.2
 }
 foreach net {p pb pd pbd lp_a lp_b} { row_exit LP $net [dict get $bus_x $net] }
 foreach net {n nb nd nbd ln_a ln_b} { row_exit LN $net [dict get $bus_x $net] }
@@ -1299,7 +1306,7 @@ foreach {net count w gap} [list cmp 1 $cmp_w 1.3 out $out_columns $out_w 0] {
     erase metal6
     set mim_x [expr {$mim_x - 0.62 + $gap}]
 }
-set strip_end [expr {$strip_x0 + 3 * $group_pitch + $group_w}]
+set strip_end [expr {$strip_x0 + 3 * $group_pitch + $line_gap + $group_w}]
 set width [expr {max($mim_x + 0.6, $x_right + 0.5, $strip_end + 0.6)}]
 set strip_bottom [expr {$strip_top - $group_h}]
 puts "block [format %.2f $width] x [format %.2f [expr {$height - $strip_bottom}]] um with the trim strip of [format %.2f [expr {-$strip_bottom}]] um, MIM cmp [format %.2f $cmp_w] x [format %.2f $short_h], out $out_columns x [format %.2f $out_w] um"
@@ -1359,23 +1366,13 @@ dict for {name group} $groups {
     rect metal6 [expr {$gx + 0.6}] [expr {$strip_bottom + 0.6}] [expr {$gx + $group_w - 0.6}] [expr {$strip_top - 0.6}]
 }
 
-# Give the paired lines of the two delay lines one length. The axis lines
-# reach down to row LP, and line p's taps reach up as far as line n's.
+# Give the paired axis lines of the two delay lines one length, down to row
+# LP. The taps are left unequal, because a stub on a slow node would add to
+# its delay: line n's taps are one row longer.
 foreach {a b} {p n pb nb pd nd pbd nbd} {
     set bottom [tcl::mathfunc::min {*}[dict get $bus_y $a] {*}[dict get $bus_y $b]]
     bus_reach $a $bottom
     bus_reach $b $bottom
-}
-foreach {a b} {lp_a ln_a lp_b ln_b} {
-    set length {}
-    foreach net [list $a $b] {
-        set ys [dict get $bus_y $net]
-        dict set length $net [expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]}]
-    }
-    set longest [tcl::mathfunc::max {*}[dict values $length]]
-    foreach net [list $a $b] {
-        bus_reach $net [expr {[tcl::mathfunc::min {*}[dict get $bus_y $net]] + $longest}]
-    }
 }
 dict for {net ys} $bus_y {
     vwire metal4 [dict get $bus_x $net] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
