@@ -295,6 +295,9 @@ proc row_place {row y0} {
     set ends [lrepeat $reserved 1e9]
     set track $fixed
     set order [lsort -real -index 1 [lmap net [dict keys $spans] { list $net {*}[dict get $spans $net] }]]
+    set first [expr {[dict exists $rows $row first] ? [dict get $rows $row first] : {}}]
+    set order [list {*}[lsearch -all -inline -regexp -index 0 $order "^([join $first |])\$"] \
+        {*}[lsearch -all -inline -not -regexp -index 0 $order "^([join $first |])\$"]]
     foreach item $order {
         lassign $item net a b
         if {[dict exists $fixed $net]} { continue }
@@ -1072,6 +1075,8 @@ dict for {name group} $groups {
         row_exit SW $net $x
     }
 }
+# The bottom plates take the lowest tracks, next to their drains and lines.
+dict set rows SW first [lmap net [dict keys $bus_x] { if {![regexp {^l[pn]_[ch]_b} $net]} continue; set net }]
 set x_tie [expr {$cursor + 0.3}]
 row_exit SW vss $x_tie 0
 dict set rows SW ties [list vss $x_tie]
