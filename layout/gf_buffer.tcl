@@ -500,6 +500,7 @@ proc row_draw {row} {
         via 2 $x $ty
         vwire metal2 $x $ty [expr {$y0 + 0.3}] 0.3
         via 1 $x [expr {$y0 + 0.3}]
+        rect metal1 [expr {min($x, $x_max) - 0.3}] $y0 [expr {max($x, $x_max) + 0.3}] [expr {$y0 + 0.6}]
     }
 
     # draw tracks, shields and exits
