@@ -466,3 +466,47 @@ The first cut decoded the code into fourteen enables with `gf_nor2` and `gf_inv`
 ### Timestep too small in the trim bench
 
 At commit c50bf75 the trim bench at tt (1.2 V) stopped at 26.43 us with "timestep too small" at `xdut.xnet.a3`, while the runs at 1.08 V and 1.32 V completed, and at commit 494a7fd the run at slow_cold stopped at 40.64 us at `xdut.xnet.a2`. The same deck with `rshunt=1e12` stopped at the same point. With the bank and fixed plates written as plain capacitors of the kit's value (area and edge terms, without the 55 mOhm series resistor of the kit's cap_cmim subcircuit), it passed that point. A 1 ns step ceiling also passed it, but doubles the run time.
+
+## Trim delay in the layout
+
+The trim delay, the clock buffer and the new ports are drawn into `gf_buffer` in three rows under the tri-state rows and a strip of plates under the block's bottom edge (see the layout's user guide). LVS matches the schematic of the trim-delay design at commit e610b4f, and the kit's DRC deck and `make kit-rules` pass. The cell grew from 160.20 um x 182.97 um (29,312 um2) to 160.20 um x 201.16 um (32,226 um2), so the trim delay takes 2,914 um2 of the calibration's 6,000 um2. The rows use the empty floor under the tri-state rows and add no area, and the strip is the whole of it.
+
+### Layout faults met while drawing the trim delay
+
+Each item was found by `signoff run signoff/gf_buffer.toml --only drc,lvs`, and the fix is in `layout/gf_buffer.tcl`.
+
+| fault | cause | fix |
+|---|---|---|
+| LVS short of `p` and `pb`, M2.b | the nMOS and pMOS of a mux column carry different nets on the contacts at the same x, and both contacts of a mux device carry signals 0.51 um apart, which leaves a 0.19 um gap to a 0.44 um via pad | each mux device stands in its own column, its gate via sits 0.9 um beyond the contact, and a via on such a contact has no pad wider than its 0.3 um cut region |
+| MIM.h | the kit's 0.2 um margin leaves a 1.355 um half plate 0.96 um of contact, under the 1.14 um that gives a TopVia1 | plates under 1.54 um take a 0.1 um margin |
+| MIM.b and M5.b | the generator rounds 1.935 um and 5.575 um plates up to 1.94 um and 5.58 um, so 0.6 um spaces became 0.595 um | plates of one island keep 0.62 um, islands 0.25 um |
+| M5.f | an island over 5 um wide beside the `vss` sheet or another wide island for over 10 um needs 0.6 um | the strip keeps 0.62 um from the sheet, and so do two rows of large plates |
+| TM1.b | the small plates' own TopMetal1 pads reached past the group's sheet and left 0.05 um notches | the sheet covers every MIM of its group, and groups keep 0.5 um |
+| TV1.d and TM1.a | a tap at the group's edge stood outside its TopMetal1 sheet | the tap stands inside the sheet in the row of small plates |
+| LVS short of `lp_a` and `p` | the tap line of `lp_a` and the `p` line shared an x | the axis lines sit at 0.4, 6.0, 6.8 and 7.6 um from the axis, and the script checks every tap against them |
+| layout script error | the axis lines at 2.4 um from the axis met a tri-state resistor's drop | the same offsets, and a check against every resistor drop |
+| LVS open of 14 switch gates | the tie of their `vss` track stood past the end of the rail | the rail is drawn out to the tie |
+
+The fault patch `swapped_decoder` now swaps `pd` and `pbd` at the decoder in the layout script, and LVS still matches with it applied.
+
+### Slow nodes on the extracted netlist
+
+The extracted trim path is much slower than the schematic's. The `delay` bench gives the time from `p` to `xout_up`:
+
+| run | rise (ns) | fall (ns) | t_d (ns) |
+|---|---|---|---|
+| schematic, tt (`--schematic`, spice of commit e610b4f) | 1.50 | 2.31 | 27.90 |
+| extracted, tt (commit aa6922d) | 6.58 | 12.08 | 67.65 |
+| extracted, slow_cold (commit 9dbb36d, same geometry) | 11.95 | 21.30 | 115.8 |
+| extracted, fast_hot (commit aa6922d) | 4.85 | 8.84 | 37.36 |
+
+At slow_cold the chain delay misses the 100 ns row, against 93.35 ns of the drawn buffer before the trim delay. The extraction puts 25.7 fF of wiring on `lp_a`, 28.4 fF on `lp_b`, 30.0 fF on `ln_a` and 33.1 fF on `ln_b` (all capacitance of the net, couplings included), against the 3 fF estimate of the hand-written levels. On `lp_a`, 10.1 fF of it goes to `vss` (the group's TopMetal1 sheet, the tap line and the tracks under the `vss` sheet of C_out), about 6 fF couples to the node's own bottom plates and so adds to the plates, and 1.7 fF couples to `out` across the TopMetal1 space at the block's edge. Each bottom plate carries 4 to 12 fF more (for example 5.95 fF on bit 0 and 4.06 fF on the half plate of `lp_c`), and at code 0 every plate is in series with its own, so the slow node also sees close to the sum of these. Line n's taps are one row longer, so its slow nodes carry about 4 fF more than line p's, which is about 0.07 mV of offset at code 0 with the slope of `xp` at tt.
+
+The bottom plates' wiring also makes the small steps smaller than on the schematic, because a bit adds its plate less the series value. By that estimate bit 0 (5.93 fF) adds about 3.5 fF. The trim bench on the extracted netlist (tt at 1.2 V only, `--at vdd=1.2`, commit 9dbb36d, same geometry as aa6922d) still meets its rows, against the schematic's figures at commit 494a7fd:
+
+| run | LSB (mV) | range + (mV) | range - (mV) | smallest step (mV a code) | largest step (mV a code) | first step (mV) | half step (mV) |
+|---|---|---|---|---|---|---|---|
+| schematic, tt, 1.2 V | 0.2353 | 14.87 | 14.77 | 0.1183 | 0.3351 | 0.1285 | 0.0694 |
+| extracted, tt, 1.2 V | 0.243 | 15.44 | 15.19 | 0.2301 | 1.206 | 0.8634 | 0.6029 |
+
+The LSB is 0.007 mV under its 0.25 mV row. The first step and the half step read far above an LSB on the extracted netlist, which suggests that the reading at code 0 has not settled after the jump from -63, as at slow_cold on the schematic. That was not looked into. The runs at 1.08 V and 1.32 V and at the other corners were not made. The layout was tightened as far as the floorplan allows: the rows stand next to the strip, the small plates lie nearest the switches, the switches stand under their lines on the lowest tracks, and the slow nodes' rows have 1.2 um track pitch. That took the extracted t_d at tt from 71.78 ns (commit 668927b) to 67.65 ns. Meeting 100 ns at slow_cold needs a change to the trim delay's design, for example fewer fixed plates (the layout now gives more than the few fF that they were added for) or more current in the starved stages. That was not tried here.
