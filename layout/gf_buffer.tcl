@@ -886,6 +886,7 @@ fill_tri_rows $per_row
 # rows of large plates. Each island is one bit's bottom plate on Metal5, and
 # the tap island takes the node down from the group's TopMetal1 sheet.
 # Offsets run right and down from the group's top left corner.
+
 # The generator rounds a plate up to the 0.01 um grid, and plates of one
 # island keep 0.62 um, so that MIM.b holds after the rounding.
 proc drawn {size} { return [expr {ceil($size * 100.0 - 1e-6) / 100.0}] }
@@ -917,21 +918,16 @@ foreach items $group_rows index {0 1 2} {
     set row_h 0
     foreach item $items {
         lassign $item name size count cols
-        if {$name ne "tap"} { set row_h [expr {max($row_h, [lindex [island_size [set plate_$size] $count $cols] 1])}] }
+        set row_h [expr {max($row_h, [lindex [island_size [set plate_$size] $count $cols] 1])}]
     }
     if {$index > 0} { set row_top [expr {$row_top + ($row_h > 5.0 && $last_h > 5.0 ? $wide_space : $island_space)}] }
     set last_h $row_h
     foreach item $items {
         lassign $item name size count cols
-        if {$name eq "tap"} {
-            lassign [list $tap_w $tap_h] w h
-        } else {
-            lassign [island_size [set plate_$size] $count $cols] w h
-        }
+        lassign [island_size [set plate_$size] $count $cols] w h
         # Lines from lower rows pass under the upper islands, so each row
         # takes its vias at its own offset from the island's left edge.
         set drop [expr {$index == 2 ? $x + 0.8 : ($index == 1 ? $x + 1.8 : $x + $w / 2.0)}]
-        if {$name eq "tap"} { set drop [expr {$x + $w / 2.0}] }
         if {$drop > $x + $w - 0.5} { error "plate group: island $name is too narrow for its via" }
         lappend group_items [list $name $size $count $cols $x $row_top $w $h $drop]
         set x [expr {$x + $w + $island_space}]
@@ -978,13 +974,13 @@ set tap_offset [lindex [lsearch -inline -index 0 $group_items tap] end]
 set line_shift [expr {[group_x ln_c $tap_offset] - [group_x lp_c $tap_offset]}]
 
 # name the bottom plates and their switch gates
-# Line p has the code's bank on s1 and the half plate on s2; line n the other way.
+# Line p has the code's bank on s1 and the half plate on s2, and line n the
+# other way round.
 set bank_gates [dict create \
     lp_c {b0 trim0 b1 trim1 b2 trim2 b3 trim3 b4 trim4 b5 trim5 bh vss} \
     lp_h {b0 vss b1 vss b2 vss b3 vss b4 vss b5 vss bh half} \
     ln_c {b0 vss b1 vss b2 vss b3 vss b4 vss b5 vss bh half} \
     ln_h {b0 trim0 b1 trim1 b2 trim2 b3 trim3 b4 trim4 b5 trim5 bh vss}]
-set bus_x_trim {}
 dict for {name group} $groups {
     lassign $group gx mirror node
     foreach item $group_items {
