@@ -1368,13 +1368,24 @@ dict for {name group} $groups {
     rect metal6 [expr {$gx + 0.6}] [expr {$strip_bottom + 0.6}] [expr {$gx + $group_w - 0.6}] [expr {$strip_top - 0.6}]
 }
 
-# Give the paired axis lines of the two delay lines one length, down to row
-# LP. The taps are left unequal, because a stub on a slow node would add to
-# its delay: line n's taps are one row longer.
+# Give the paired lines of the two delay lines one length. The axis lines
+# reach down to row LP, and line p's taps, which end one row lower, reach up
+# as far as line n's.
 foreach {a b} {p n pb nb pd nd pbd nbd} {
     set bottom [tcl::mathfunc::min {*}[dict get $bus_y $a] {*}[dict get $bus_y $b]]
     bus_reach $a $bottom
     bus_reach $b $bottom
+}
+foreach {a b} {lp_a ln_a lp_b ln_b} {
+    set length {}
+    foreach net [list $a $b] {
+        set ys [dict get $bus_y $net]
+        dict set length $net [expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]}]
+    }
+    set longest [tcl::mathfunc::max {*}[dict values $length]]
+    foreach net [list $a $b] {
+        bus_reach $net [expr {[tcl::mathfunc::min {*}[dict get $bus_y $net]] + $longest}]
+    }
 }
 dict for {net ys} $bus_y {
     vwire metal4 [dict get $bus_x $net] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
