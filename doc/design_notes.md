@@ -502,7 +502,7 @@ Ripple at tt:
 
 ## Trim delay in the layout
 
-The trim delay, the clock buffer and the new ports are drawn into `gf_buffer` in three rows under the tri-state rows and a strip of plates under the block's bottom edge (see the layout's user guide). LVS matches the schematic of the trim-delay design at commit e610b4f, and the kit's DRC deck and `make kit-rules` pass. The cell grew from 160.20 um x 182.97 um (29,312 um2) to 160.20 um x 201.16 um (32,226 um2), so the trim delay takes 2,914 um2 of the calibration's 6,000 um2. The rows use the empty floor under the tri-state rows and add no area, and the strip is the whole of it.
+The trim delay, the clock buffer and the new ports are drawn into `gf_buffer` in three rows under the tri-state rows and a strip of plates under the block's bottom edge (see the layout's user guide). LVS matches the schematic of the trim-delay design at commit 4e58edc, and the kit's DRC deck and `make kit-rules` pass. The cell grew from 160.20 um x 182.97 um (29,312 um2) to 160.20 um x 201.16 um (32,226 um2), so the trim delay takes 2,914 um2 of the calibration's 6,000 um2. The rows use the empty floor under the tri-state rows and add no area, and the strip is the whole of it.
 
 ### Layout faults met while drawing the trim delay
 
@@ -529,17 +529,21 @@ The extracted trim path is much slower than the schematic's. The `delay` bench g
 | run | rise (ns) | fall (ns) | t_d (ns) |
 |---|---|---|---|
 | schematic, tt (`--schematic`, spice of commit e610b4f) | 1.50 | 2.31 | 27.90 |
-| extracted, tt (commit aa6922d) | 6.58 | 12.08 | 67.65 |
-| extracted, slow_cold (commit 9dbb36d, same geometry) | 11.95 | 21.30 | 115.8 |
-| extracted, fast_hot (commit aa6922d) | 4.85 | 8.84 | 37.36 |
+| extracted, tt (commit 4cb687a) | 7.38 | 13.21 | 68.80 |
+| extracted, slow_cold (commit 4cb687a) | 13.19 | 23.06 | 117.6 |
+| extracted, fast_hot (commit 4cb687a) | 5.50 | 9.79 | 38.39 |
 
-At slow_cold the chain delay misses the 100 ns row, against 93.35 ns of the drawn buffer before the trim delay. The extraction puts 25.7 fF of wiring on `lp_a`, 28.4 fF on `lp_b`, 30.0 fF on `ln_a` and 33.1 fF on `ln_b` (all capacitance of the net, couplings included), against the 3 fF estimate of the hand-written levels. On `lp_a`, 10.1 fF of it goes to `vss` (the group's TopMetal1 sheet, the tap line and the tracks under the `vss` sheet of C_out), about 6 fF couples to the node's own bottom plates and so adds to the plates, and 1.7 fF couples to `out` across the TopMetal1 space at the block's edge. Each bottom plate carries 4 to 12 fF more (for example 5.95 fF on bit 0 and 4.06 fF on the half plate of `lp_c`), and at code 0 every plate is in series with its own, so the slow node also sees close to the sum of these. Line n's taps are one row longer, so its slow nodes carry about 4 fF more than line p's, which is about 0.07 mV of offset at code 0 with the slope of `xp` at tt.
+At slow_cold the chain delay misses the 100 ns row, against 93.35 ns of the drawn buffer before the trim delay. The extraction at commit 4cb687a puts 30.8 fF of wiring on `lp_a`, 34.3 fF on `lp_b`, 29.8 fF on `ln_a` and 33.1 fF on `ln_b` (all capacitance of the net, couplings included), against the 3 fF estimate of the hand-written levels. On `lp_a`, 13.0 fF of it goes to `vss` (the group's TopMetal1 sheet, the tap line and the tracks under the `vss` sheet of C_out), about 6 fF couples to the node's own bottom plates and so adds to the plates, and 1.7 fF couples to `out` across the TopMetal1 space at the block's edge. Each bottom plate carries 4 to 12 fF more (for example 5.95 fF on bit 0 and 4.06 fF on the half plate of `lp_c`), and at code 0 every plate is in series with its own, so the slow node also sees close to the sum of these. Line p's taps end one row lower than line n's, so they are stretched up to the same length, which adds about 5 fF to line p's slow nodes.
 
-The bottom plates' wiring also makes the small steps smaller than on the schematic, because a bit adds its plate less the series value. By that estimate bit 0 (5.93 fF) adds about 3.5 fF. The trim bench on the extracted netlist (tt at 1.2 V only, `--at vdd=1.2`, commit 9dbb36d, same geometry as aa6922d) still meets its rows, against the schematic's figures at commit 494a7fd:
+The bottom plates' wiring also makes the small steps smaller than on the schematic, because a bit adds its plate less the series value. By that estimate bit 0 (5.93 fF) adds about 3.5 fF. The trim bench on the extracted netlist (tt at 1.2 V only, `--at vdd=1.2`, commit 4cb687a) still meets its rows, against the schematic's figures at commit 494a7fd:
 
 | run | LSB (mV) | range + (mV) | range - (mV) | smallest step (mV a code) | largest step (mV a code) | first step (mV) | half step (mV) |
 |---|---|---|---|---|---|---|---|
 | schematic, tt, 1.2 V | 0.2353 | 14.87 | 14.77 | 0.1183 | 0.3351 | 0.1285 | 0.0694 |
-| extracted, tt, 1.2 V | 0.243 | 15.44 | 15.19 | 0.2301 | 1.206 | 0.8634 | 0.6029 |
+| extracted, tt, 1.2 V | 0.2444 | 15.35 | 15.44 | 0.2317 | 1.427 | 0.9005 | 0.7136 |
 
-The LSB is 0.007 mV under its 0.25 mV row. The first step and the half step read far above an LSB on the extracted netlist, which suggests that the reading at code 0 has not settled after the jump from -63, as at slow_cold on the schematic. That was not looked into. The runs at 1.08 V and 1.32 V and at the other corners were not made. The layout was tightened as far as the floorplan allows: the rows stand next to the strip, the small plates lie nearest the switches, the switches stand under their lines on the lowest tracks, and the slow nodes' rows have 1.2 um track pitch. That took the extracted t_d at tt from 71.78 ns (commit 668927b) to 67.65 ns. Meeting 100 ns at slow_cold needs a change to the trim delay's design, for example fewer fixed plates (the layout now gives more than the few fF that they were added for) or more current in the starved stages. That was not tried here.
+The LSB is 0.0056 mV under its 0.25 mV row. The first step and the half step read far above an LSB on the extracted netlist, which suggests that the reading at code 0 has not settled after the jump from -63, as at slow_cold on the schematic. That was not looked into. The runs at 1.08 V and 1.32 V and at the other corners were not made. Before line p's taps were stretched (commit 9dbb36d) the same run gave an LSB of 0.243 mV, ranges of 15.44 and 15.19 mV, and first and half steps of 0.8634 and 0.6029 mV.
+
+`follow` and `ripple` at tt on the extracted netlist of commit f51164f (before the stretched taps) meet their rows: the follow error is 4.88 mV at the low level, -4.654 mV at the high level and -0.6981 mV at VDD/2, with 36.01 dB of two-level loop gain, and the ripple is 0.2583 mVpp at VDD/2 and 1.323 mVpp at full scale. The schematic gave 4.059 mV, 38.13 dB, 0.1437 mVpp and 1.039 mVpp (commit e610b4f).
+
+The layout was tightened as far as the floorplan allows: the rows stand next to the strip, the small plates lie nearest the switches, the switches stand under their lines on the lowest tracks, and the slow nodes' rows have 1.2 um track pitch. That took the extracted t_d at tt from 71.78 ns (commit 668927b) to 67.65 ns (commit aa6922d), and the stretched taps then gave 68.80 ns. Meeting 100 ns at slow_cold needs a change to the trim delay's design, for example fewer fixed plates (the layout now gives more than the few fF that they were added for) or more current in the starved stages. That was not tried here.

@@ -33,7 +33,7 @@ A starved stage is one column for its pMOS and switch nMOS, then nine turned fin
 
 The strip holds four groups of plates, one for each slow node, in the order `lp_a lp_b ln_a ln_b` from the left. Line n's groups are mirrored. A group has three rows of Metal5 islands, one island for each bit's bottom plate: the small plates next to the block, then two rows of large plates. The fixed plates' island joins the `vss` sheet. Each group's top plates share one TopMetal1 sheet, which reaches its slow node through a tap island and a metal4 line. Each bit's island takes a metal4 line straight up to its switch, whose drain stands under the line where the row leaves room, and the bottom plates take the switch row's lowest tracks.
 
-The chain outputs `p pb n nb` continue on their metal4 lines from the decoder row down to the trim rows, and the delayed outputs `pd pbd nd nbd` come back beside them. The lines of chain p reach down to row LP, and those of chain n are stretched to the same length. The offsets of these lines from the axis keep clear of the tri-state resistors and of the taps, and the script stops with an error when one of them would meet a resistor's drop or a tap.
+The chain outputs `p pb n nb` continue on their metal4 lines from the decoder row down to the trim rows, and the delayed outputs `pd pbd nd nbd` come back beside them. The lines of chain p reach down to row LP, and those of chain n are stretched to the same length. In the same way, line p's taps reach up as far as line n's. The offsets of these lines from the axis keep clear of the tri-state resistors and of the taps, and the script stops with an error when one of them would meet a resistor's drop or a tap.
 
 ## Building
 
@@ -65,4 +65,4 @@ The network's 170 um segments set the block's height, and the MIM plates set its
 
 Magic extracts every rhigh body as a node of its own, with about 20 fF to `vss` for a 169 um segment and small couplings to its neighbours, and no device connects it. These nodes float in the extracted netlist. Note that ngspice stopped with "Timestep too small" at node `inp` in some follower runs on that netlist, and that removing a single small coupling capacitor on `inp` let the same run finish.
 
-The trim delay's slow nodes carry 26 to 33 fF of extracted wiring, mostly the group's TopMetal1 sheet, the tap line and the tracks under the `vss` sheet, and each bank's bottom plates 4 to 12 fF, which a plate sees in series while its switch is off. Line n's taps are one row longer than line p's. The design notes give the delays that follow from these loads.
+The trim delay's slow nodes carry 30 to 34 fF of extracted wiring, mostly the group's TopMetal1 sheet, the tap line and the tracks under the `vss` sheet, and each bank's bottom plates 4 to 12 fF, which a plate sees in series while its switch is off. Line p's taps are stretched to the length of line n's, which end one row higher. The design notes give the delays that follow from these loads.
