@@ -40,8 +40,8 @@ set starve_res_l 8.5
 set starve_res_n 3
 set switch_n {0.5 0.13}
 set plate_half 1.355
-set plate_lsb 1.935
-set plate_big 5.575
+set plate_lsb 1.88
+set plate_big 5.41
 set fixed_plates 2
 
 # set drawing rules

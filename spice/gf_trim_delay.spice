@@ -1,9 +1,10 @@
 * gf_trim_delay
 
 * One capacitor bank, from three square MIM sizes: the half-LSB plate (1.355 um,
-* 2.97 fF), the LSB plate (1.935 um) and the eight-LSB plate (5.575 um). Their
-* sides are set for two and sixteen times the half plate's capacitance with the
-* kit's edge term counted, so the binary weights hold.
+* 2.97 fF), the LSB plate (1.88 um, 5.60 fF) and the eight-LSB plate (5.41 um).
+* The LSB and eight-LSB sides are set for a ratio of eight with the kit's edge
+* term counted, so the binary weights hold. The half plate is the smallest that
+* keeps its TopVia1 (MIM.h), 0.53 LSB.
 * Each bit has one switch at its bottom plates, all of one size.
 .subckt gf_trim_bank top e0 e1 e2 e3 e4 e5 eh vss
 
@@ -13,35 +14,35 @@ xch_0 top bh cap_cmim w=1.355u l=1.355u
 
 * bit 0
 xs0 b0 e0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xc0_0 top b0 cap_cmim w=1.935u l=1.935u
+xc0_0 top b0 cap_cmim w=1.88u l=1.88u
 
 * bit 1
 xs1 b1 e1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xc1_0 top b1 cap_cmim w=1.935u l=1.935u
-xc1_1 top b1 cap_cmim w=1.935u l=1.935u
+xc1_0 top b1 cap_cmim w=1.88u l=1.88u
+xc1_1 top b1 cap_cmim w=1.88u l=1.88u
 
 * bit 2
 xs2 b2 e2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xc2_0 top b2 cap_cmim w=1.935u l=1.935u
-xc2_1 top b2 cap_cmim w=1.935u l=1.935u
-xc2_2 top b2 cap_cmim w=1.935u l=1.935u
-xc2_3 top b2 cap_cmim w=1.935u l=1.935u
+xc2_0 top b2 cap_cmim w=1.88u l=1.88u
+xc2_1 top b2 cap_cmim w=1.88u l=1.88u
+xc2_2 top b2 cap_cmim w=1.88u l=1.88u
+xc2_3 top b2 cap_cmim w=1.88u l=1.88u
 
 * bit 3
 xs3 b3 e3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xc3_0 top b3 cap_cmim w=5.575u l=5.575u
+xc3_0 top b3 cap_cmim w=5.41u l=5.41u
 
 * bit 4
 xs4 b4 e4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xc4_0 top b4 cap_cmim w=5.575u l=5.575u
-xc4_1 top b4 cap_cmim w=5.575u l=5.575u
+xc4_0 top b4 cap_cmim w=5.41u l=5.41u
+xc4_1 top b4 cap_cmim w=5.41u l=5.41u
 
 * bit 5
 xs5 b5 e5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xc5_0 top b5 cap_cmim w=5.575u l=5.575u
-xc5_1 top b5 cap_cmim w=5.575u l=5.575u
-xc5_2 top b5 cap_cmim w=5.575u l=5.575u
-xc5_3 top b5 cap_cmim w=5.575u l=5.575u
+xc5_0 top b5 cap_cmim w=5.41u l=5.41u
+xc5_1 top b5 cap_cmim w=5.41u l=5.41u
+xc5_2 top b5 cap_cmim w=5.41u l=5.41u
+xc5_3 top b5 cap_cmim w=5.41u l=5.41u
 .ends
 
 * One delay line. The selector feeds s1 with the true input (select low) or its
@@ -72,10 +73,10 @@ xi5 out_b out vdd vss gf_inv
 * 2 LSB fixed on each slow node. The first few fF of a slow edge
 * charge the stack's channel, so without them the first code steps and the
 * half step come out at a third of an LSB.
-xfa0 a vss cap_cmim w=1.935u l=1.935u
-xfa1 a vss cap_cmim w=1.935u l=1.935u
-xfb0 b vss cap_cmim w=1.935u l=1.935u
-xfb1 b vss cap_cmim w=1.935u l=1.935u
+xfa0 a vss cap_cmim w=1.88u l=1.88u
+xfa1 a vss cap_cmim w=1.88u l=1.88u
+xfb0 b vss cap_cmim w=1.88u l=1.88u
+xfb1 b vss cap_cmim w=1.88u l=1.88u
 
 * wire loads
 cwx x vss 1f

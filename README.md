@@ -19,12 +19,18 @@ The network forms `xp = (inp + cmp)/2` and `xn = (inn + cmp)/2`, and each chain 
 | inp | input | non-inverting input |
 | inn | input | inverting input, tied to `out` in the follower |
 | out | output | buffer output |
+| cmp | output | the CM node, for the calibration's leg copy |
+| clk | output | buffered copy of chain P's output, the calibration's clock |
+| trim6..trim0 | input | trim code, sign-magnitude (`trim6` high is negative), 0 for no trim |
+| half | input | half an LSB against the code's sign, used by the calibration's search |
 | vdd | supply | 1.08 V to 1.32 V |
 | vss | supply | ground |
 
+These are the ports of `gf_buffer`. The follower with the offset calibration is `gf_follower`, described below.
+
 ## Results
 
-Every row is taken in the follower with the 10 kOhm source and the 20 pF load, on the extracted buffer (Magic extraction, capacitance only, 2 ns step ceiling). The figures come from the `signoff run signoff/follower.toml` of `make test` in the clean-clone `.ci/run` of commit 9618614. The model rows come from the `model` bench of that run, which fits the averaged Verilog-A model from block runs on the same extracted netlist.
+Every row is taken in the follower with the 10 kOhm source and the 20 pF load, on the extracted buffer (Magic extraction, capacitance only, 2 ns step ceiling). The figures come from the `signoff run signoff/follower.toml` of `make test` in the clean-clone `.ci/run` of commit 9618614, the release candidate before the calibration. The trim delays and the follower top moved some of them, and the section on the offset calibration gives the figures measured since. The model rows come from the `model` bench of that run, which fits the averaged Verilog-A model from block runs on the same extracted netlist.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -67,6 +73,26 @@ The model's parameters at each corner come from the same run:
 
 `make blocks` runs the block benches `node`, `cm_loop` and `drive` on the hand-written levels with estimated wire loads, and `delay` on the extracted buffer. `doc/datasheet.md` gathers the results with their curves, and `doc/linearity.md` gives the model's THD against the peak and the frequency.
 
+## Offset calibration
+
+The second release adds a pulse-width offset calibration under a new top, `gf_follower`. It nulls the follower's input offset once, when you ask for it, and then holds a 7-bit sign-magnitude code with every clock stopped. The trim acts in time: `gf_trim_delay` delays, at the output decoder's inputs only, the rising edge of `p` and the falling edge of `n` for a positive code (the other two edges for a negative one), so both pulses of a limit cycle vanish together at an input offset of s_x d. The delay is a starved stage of the `gf_tristate` kind discharging a binary-weighted cap_cmim bank, so it follows C_code / C_cmp. During a decision the loop is opened, `inn` is switched onto `inp`, a copy of one network leg is switched from `out` to `cmp`, and `out` integrates the residual on C_out. A power-gated, auto-zeroed copy of gf_inv_in reads it. The sequencer `gf_cal` (`rtl/gf_cal.sv`) is clocked by a buffered copy of chain P's output and decides the sign at code 0, then six magnitude bits MSB first, each with 16 clock cycles of auto-zero and 32 of integration, with half an LSB taken off during magnitude decisions so that the search rounds.
+
+| port | direction | function |
+|---|---|---|
+| inp | input | follower input |
+| out | output | follower output (`inn` is inside, switched to `out` at rest) |
+| rst_n | input | asynchronous reset, low through the supply ramp: loop closed, code 0 or `trim_in` |
+| cal | input | a rise after reset starts one calibration; hold it for at least 3 limit cycles each way |
+| trim_load | input | while high and no calibration runs, the code is `trim_in` |
+| trim_in6..trim_in0 | input | code to load, `trim_in6` high is a negative code |
+| cal_done | output | high once the calibration has ended and the loop is closed again |
+| trim6..trim0 | output | the code in use |
+| vdd, vss | supply | as the buffer |
+
+Results on gf_follower with the drawn buffer extracted are below; the runs named there are `signoff sim` runs of this commit's benches.
+
+CALRESULTS
+
 ## Model
 
 `model/gf_buffer.va` is an averaged model of the buffer in duty-cycle form, with no events, that OpenVAF compiles into `build/model/gf_buffer.osdi` (module `gf_buffer_avg`, ports `inp inn out vdd vss`). It carries the summing network as four resistors with a node capacitance at `xp` and `xn`, the CM loop as an integrator on C_cmp driven by the common mode of `xp` and `xn` against the trip point, and the output current as I_up(out) d_up - I_dn(out) d_dn. Each duty is (xp - xn) / V_eff, less half the dead zone, clipped smoothly to 0 and 1, and it is taken after a first-order all-pass of T/4 + t_d. I_up and I_dn are interpolated through their five measured levels. The `model` bench fits every parameter at the corner it runs at and prints the `.model` line in its deck `thd.sp`, which you can copy into your own deck after `osdi build/model/gf_buffer.osdi`.
@@ -75,7 +101,7 @@ The model's parameters at each corner come from the same run:
 
 ![gf_buffer layout](doc/layout.png)
 
-`layout/gf_buffer.tcl` draws the whole buffer as one cell of 160.2 um x 183.0 um (29,312 um2) with the PDK's device generators. The kit's KLayout DRC deck finds no error and LVS matches the schematic, both through `signoff run signoff/gf_buffer.toml`. The project's own check of LU.b and the wide-metal spacing rules (`make kit-rules`) also passes. The largest items are C_out (25,600 um2 of MIM in five plates), the summing network (about 6,600 um2, under the MIM), C_cmp (2,500 um2) and the tri-state and logic rows. The MIM covers the circuit, which is wired on Metal1 to Metal4, and its Metal5 plate is on `vss`. The pull-up gate of the first output unit carries the label `xout_xu1_upb`, which the `delay` bench probes. `layout/README.md` describes the floorplan.
+`layout/gf_buffer.tcl` draws the whole buffer, with the trim delays of the calibration, as one cell of 160.2 um x 200.8 um (32,162 um2) with the PDK's device generators. The trim delays add 2,850 um2, nearly all of it the strip of bank plates along the bottom edge. The kit's KLayout DRC deck finds no error and LVS matches the schematic, both through `signoff run signoff/gf_buffer.toml`. The project's own check of LU.b and the wide-metal spacing rules (`make kit-rules`) also passes. The largest items are C_out (25,600 um2 of MIM in five plates), the summing network (about 6,600 um2, under the MIM), C_cmp (2,500 um2) and the tri-state and logic rows. The MIM covers the circuit, which is wired on Metal1 to Metal4, and its Metal5 plate is on `vss`. The pull-up gate of the first output unit carries the label `xout_xu1_upb`, which the `delay` bench probes. `layout/README.md` describes the floorplan.
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 70 C, bcs). Open items are listed in `signoff/pending`, which CI prints.
 
@@ -94,6 +120,8 @@ The project needs these tools on the machine:
 | Netgen | LVS inside `signoff` |
 | KLayout with its Python module (`$PYTHON_EXE`) | adds the rhigh marker layers to the GDS, DRC inside `signoff`, and the layout plot |
 | OpenVAF | compiles the averaged Verilog-A model into `build/model/gf_buffer.osdi` |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | runs gf_cal's testbenches, and gf_cal inside ngspice through d_cosim |
+| Yosys with `read_slang` | `make logic-synth`, a generic synthesis of gf_cal |
 
 `make test` builds a venv in `build/venv` with the PyPI packages of the project: numpy, pytest, klayout (for the kit-rule check and its tests) and matplotlib (for `make plots`).
 
@@ -113,6 +141,8 @@ The project needs these tools on the machine:
 | `make startup-ramps` | runs start-up after 1 us, 10 us and 1 ms supply ramps at slow_cold and writes `doc/startup.md`, outside CI |
 | `make linearity` | fits the model at each corner and runs its THD against the peak (50 to 300 mV) and the frequency (0.5 to 250 Hz), and writes `doc/linearity.md`, outside CI |
 | `make model` | compiles `model/gf_buffer.va` with OpenVAF |
+| `make logic` | compiles `rtl/gf_cal.sv` into `build/logic/gf_cal.vvp` for d_cosim |
+| `make logic-synth` | synthesises gf_cal with Yosys and prints its cell count |
 | `make kit-rules` | runs the project's own check of LU.b and the wide-metal spacing rules on the drawn buffer into `build/kit_rules/report.txt`; `make test` runs it too |
 | `make plots` | draws the datasheet's curves into `doc/plots/` from a sign-off run (`RUN`, default `build/signoff/follower`) and the mismatch run (`MISMATCH`) |
 
@@ -124,14 +154,15 @@ Each of the four runs outside CI keeps its runs in `build/signoff/NAME/` and the
 
 | folder | contents |
 |---|---|
-| `cells/` | xschem leaf cells: `gf_inv_in`, `gf_inv2`, `gf_inv`, `gf_nor2`, `gf_tristate` |
-| `spice/` | hand-written levels: `gf_sum_network`, `gf_chain`, `gf_output_stage`, `gf_cm_extractor`, `gf_buffer` |
+| `cells/` | xschem leaf cells: `gf_inv_in`, `gf_inv2`, `gf_inv`, `gf_nor2`, `gf_tristate`, and for the calibration `gf_starve`, `gf_mux2`, `gf_cal_switch`, `gf_cal_sense_in` |
+| `spice/` | hand-written levels: `gf_sum_network`, `gf_chain`, `gf_trim_delay`, `gf_output_stage`, `gf_cm_extractor`, `gf_buffer`, `gf_cal_sense`, `gf_follower`, and `gf_cal`, the d_cosim wrapper of the logic |
+| `rtl/` | `gf_cal.sv`, the calibration sequencer |
 | `layout/` | the Magic script that draws `gf_buffer`, the GDS layer step, the kit-rule check and the plot script |
 | `model/` | the averaged Verilog-A model of `gf_buffer` |
 | `benches/` | ngspice decks, post scripts and the command benches; `benches/blocks/` holds the block benches, `benches/extra/` the runs outside CI |
 | `python/glowmeasure/` | measurement package (cycle averaging, tone gain and phase, two-level loop gain, ripple, settling) |
 | `signoff/` | sign-off configurations (`follower.toml` and `crossings_ci.toml` of kind models, `gf_buffer.toml` of kind analog), the locked limits and the pending list; `signoff/extra/` holds the configurations run outside CI |
-| `tests/` | measurement tests, `tests/cases/` for inputs written here, `tests/faults/` for planted faults |
+| `tests/` | measurement tests, the Icarus testbenches of gf_cal in `tests/gf_cal/`, `tests/cases/` for inputs written here, `tests/faults/` for planted faults |
 | `doc/` | datasheet, design review table, design notes, the tables of the runs outside CI, the curves and the layout plot |
 
 ## References

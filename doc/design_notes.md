@@ -503,7 +503,7 @@ At commit c50bf75 the trim bench at tt (1.2 V) stopped at 26.43 us with "timeste
 
 ### Figures
 
-All figures are from `signoff sim` on the schematic (`--schematic`), because the drawn layout has not got the new ports. The trim bench reads the offset (out against the source, over whole limit cycles) at codes -63, 0, +1 with `half` high, +1, +32, +31 and +63, relative to code 0. A positive code moves `out` down against the source at every run below. The runs at commit 494a7fd used a 2 ns step ceiling, the one at e610b4f 1.5 ns.
+All figures are from `signoff sim` on the schematic (`--schematic`), because the drawn layout did not have the new ports yet when they ran. The trim bench reads the offset (out against the source, over whole limit cycles) at codes -63, 0, +1 with `half` high, +1, +32, +31 and +63, relative to code 0. A positive code moves `out` down against the source at every run below. The runs at commit 494a7fd used a 2 ns step ceiling, the one at e610b4f 1.5 ns.
 
 | run | commit | LSB (mV) | range + (mV) | range - (mV) | smallest step (mV a code) | largest step (mV a code) | first step (mV) | half step (mV) | CPU |
 |---|---|---|---|---|---|---|---|---|---|

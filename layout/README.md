@@ -61,7 +61,7 @@ The script labels the ports `inp`, `inn`, `out`, `cmp`, `clk`, `trim6` to `trim0
 
 ## Area and extraction
 
-The network's 170 um segments set the block's height, and the MIM plates set its width once they need more than the circuit's 120 um. The Metal5 enclosures, the MIM and TopMetal1 spaces and the islands add about 1,200 um2 to the plate area. The trim strip adds 18.19 um to the height, and the cell grew from 160.20 um x 182.97 um (29,312 um2) to 160.20 um x 201.16 um (32,226 um2).
+The network's 170 um segments set the block's height, and the MIM plates set its width once they need more than the circuit's 120 um. The Metal5 enclosures, the MIM and TopMetal1 spaces and the islands add about 1,200 um2 to the plate area. The trim strip adds 17.79 um to the height, and the cell grew from 160.20 um x 182.97 um (29,312 um2) to 160.20 um x 200.76 um (32,162 um2).
 
 Magic extracts every rhigh body as a node of its own, with about 20 fF to `vss` for a 169 um segment and small couplings to its neighbours, and no device connects it. These nodes float in the extracted netlist. Note that ngspice stopped with "Timestep too small" at node `inp` in some follower runs on that netlist, and that removing a single small coupling capacitor on `inp` let the same run finish.
 
