@@ -2,7 +2,7 @@
 from postlib import gm, load, report, settled
 
 # codes in the order of the deck (half high is +0.5) and the end of each window
-CODES = [(0, 34e-6), (0.5, 41e-6), (1, 48e-6), (31, 68e-6), (32, 75e-6), (63, 95e-6), (-63, 120e-6)]
+CODES = [(0, 50e-6), (0.5, 57e-6), (1, 64e-6), (31, 84e-6), (32, 91e-6), (63, 111e-6), (-63, 136e-6)]
 WINDOW = 5e-6
 
 wave = load("trim.txt", ["time", "v(src)", "v(out)", "v(xdut.xbuf.xp)"])
