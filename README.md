@@ -89,9 +89,22 @@ The second release adds a pulse-width offset calibration under a new top, `gf_fo
 | trim6..trim0 | output | the code in use |
 | vdd, vss | supply | as the buffer |
 
-Results on gf_follower with the drawn buffer extracted are below; the runs named there are `signoff sim` runs of this commit's benches.
+The figures below come from `signoff sim` runs of the benches on gf_follower (or on the buffer alone for the trim bench), named in `doc/design_notes.md`, with the drawn buffer extracted unless the row says schematic. The clean-clone CI run of each landing judges every row at every corner.
 
-CALRESULTS
+| item | limit | figure |
+|---|---|---|
+| trim LSB (mV) | at most 0.25 at every corner and at tt 1.08 V and 1.32 V | 0.230 tt, 0.222 and 0.240 at tt 1.08 V and 1.32 V, 0.244 slow_cold, 0.232 fast_hot |
+| trim range (mV) | at least 12 each way, at the same points | 13.39 (tt 1.08 V, positive codes) at the least |
+| trim steps (mV a code) | none below 0 | 0.20 to 0.59, largest at the +31 to +32 carry |
+| residual after calibration (mV) | at most 0.3 at tt, every sample | -0.079 (code -10) and -0.324 (code 0) on two samples, missed by one and pending; -0.149 and -0.189 on the schematic |
+| calibration time (us) | at most 1000 | 330.3 and 330.4 |
+| ripple at VDD/2 and at full scale, code +63 (mVpp) | at most 3 | 0.251 and 1.247 (tt, schematic, plates before the resize) |
+| power, `cal` low (uW) | | 7.904 for gf_follower against 7.892 for the buffer alone (tt, schematic) |
+| start-up, `cal` low (us) | at most 200 | 14.07 (slow_cold, schematic) |
+| chain delay t_d at code 0 (ns) | at most 100 | 68.8 tt, 117.6 slow_cold, 38.4 fast_hot: missed at slow_cold, pending |
+| added area (um2) | at most 6,000 with the logic | 2,850 for the trim delays; the logic is not through the kit's flow yet |
+
+gf_cal reads cleanly in Yosys (`make logic-synth`: 144 generic cells, 27 flip-flops, the clock gate's latch the only one). Its reset test (160 cases over every combination of `cal`, `trim_load` and `sense`, five values of `trim_in` and four clock modes) and its sequence test (14 offsets at zero, one LSB, across and beyond the range) run as the rows `cal_reset` and `cal_sequence` of the bench `cal_logic`, and the planted fault `gf_cal_code_sync_reset` (the code register left out of the asynchronous reset) fails `cal_reset`. The drawing of the switches, the leg copy and the sense, the logic's flow, the model's trim, the calibration at slow_cold and fast_hot, the mismatch run of the calibrated follower and the drift are on the pending list.
 
 ## Model
 

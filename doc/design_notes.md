@@ -581,3 +581,37 @@ The LSB is 0.0056 mV under its 0.25 mV row. The first step and the half step rea
 `follow` and `ripple` at tt on the extracted netlist of commit f51164f (before the stretched taps) meet their rows: the follow error is 4.88 mV at the low level, -4.654 mV at the high level and -0.6981 mV at VDD/2, with 36.01 dB of two-level loop gain, and the ripple is 0.2583 mVpp at VDD/2 and 1.323 mVpp at full scale. The schematic gave 4.059 mV, 38.13 dB, 0.1437 mVpp and 1.039 mVpp (commit e610b4f).
 
 The layout was tightened as far as the floorplan allows: the rows stand next to the strip, the small plates lie nearest the switches, the switches stand under their lines on the lowest tracks, and the slow nodes' rows have 1.2 um track pitch. That took the extracted t_d at tt from 71.78 ns (commit 668927b) to 67.65 ns (commit aa6922d), and the stretched taps then gave 68.80 ns. Meeting 100 ns at slow_cold needs a change to the trim delay's design, for example fewer fixed plates (the layout now gives more than the few fF that they were added for) or more current in the starved stages. That was not tried here.
+
+## Trim plates and windows on the extracted buffer
+
+The first trim runs on the drawn buffer (trim bench, extracted, plates of 1.935 um and 5.575 um) read an LSB of 0.2577 mV at slow_cold and 0.2555 mV at tt and 1.32 V, over the 0.25 mV row, and 0.246 mV at fast_hot. The LSB and eight-LSB plates are now 1.88 um and 5.41 um (5.60 fF and 44.8 fF with the kit's edge term, a ratio of 7.99), about 5.5 % less capacitance. The half plate stays at 1.355 um, because at 1.31 um it lost its TopVia1 (MIM.h) and LVS found the plate open. It is now 0.53 LSB, which moves the search's rounding point by 0.03 LSB.
+
+The same runs read the first step from code 0 at 0.9 to 1.7 mV, several LSB. The bench held code -63 through start-up and read code 0 6 us after a jump of 15 mV, about three loop time constants at tt, and a first reordering read code 0 at 34 us, while the output still creeps after start-up at slow_cold. The bench now reads code 0 from 45 us, after the creep, and gives every jump of 30 codes or more 20 us and the jump across the range 25 us. The transient is 136 us.
+
+Trim bench on the extracted buffer with the final plates and windows (commit e13c07a, `signoff sim` runs `v_trim_tt`, `v_trim_sc` and `v_trim_fh`):
+
+| point | LSB (mV) | range + (mV) | range - (mV) | smallest step (mV a code) | largest step (mV a code) | first step (mV) | half step (mV) |
+|---|---|---|---|---|---|---|---|
+| tt, 1.08 V | 0.2215 | 13.39 | 14.53 | 0.2017 | 0.5428 | 0.4333 | 0.2627 |
+| tt, 1.2 V | 0.2301 | 13.93 | 15.07 | 0.2122 | 0.5481 | 0.3744 | 0.2264 |
+| tt, 1.32 V | 0.2403 | 14.58 | 15.69 | 0.2198 | 0.5754 | 0.3687 | 0.2255 |
+| slow_cold | 0.2439 | 14.82 | 15.90 | 0.2208 | 0.5931 | 0.4438 | 0.2580 |
+| fast_hot | 0.2323 | 14.27 | 15.00 | 0.2193 | 0.4646 | 0.3979 | 0.2309 |
+
+Every trim row is met. The largest step is the carry from +31 to +32, 2.0 to 2.4 LSB, and the first step is 1.6 to 1.9 LSB, so the transfer is monotonic but its steps near code 0 and at the carry are coarse. The first step is larger than an LSB at every point, by about 0.15 mV, even with code 0 read after the creep. It was not traced further. It widens the rounding interval of the search near code 0 by about 0.6 LSB.
+
+## First runs of gf_follower
+
+Every follower bench now runs `gf_follower` with `cal` low, `rst_n` low through the supply ramp and the code at 0, and gf_cal runs in ngspice through d_cosim. The first runs were on the schematic (`--schematic`) at commit d5cac05, before the trim delays were drawn. The calibration ran then with `cal` at 60 us and a 560 us transient.
+
+| bench | point | figure |
+|---|---|---|
+| follow | tt | 4.009 mV (-0.281 mV at VDD/2) |
+| ripple_trim, code +63 | tt | 0.251 mVpp at VDD/2, 1.247 mVpp at full scale |
+| power | tt | 7.904 uW, against 7.892 uW for the buffer alone (`power` of `signoff/gf_buffer.toml`) |
+| startup | slow_cold | 14.07 us |
+| calibrate, two samples | tt | residual -0.149 and -0.189 mV, codes -15 and -9, calibration 290.6 and 288.9 us |
+
+The follow run took 11.5 CPU-minutes for 127 us against 5.7 for the buffer with the trim delay alone. A 30 us cut of the same deck took 108 s with gf_cal through d_cosim, 84 s with its outputs held by sources and 75 s with the bank plates as plain capacitors (ngspice alone, tt). The trim delay roughly doubles the time of every follower run and d_cosim adds about a quarter, so the `calibrate` and `model` benches have 90 and 80 minutes.
+
+On the extracted buffer (commit 565ae4d, `cal` at 30 us, 420 us of transient, run `x_cal`) the calibration took 330.3 and 330.4 us and left -0.079 mV at code -10 and -0.324 mV at code 0, so one of the two samples misses the 0.3 mV row. Every residual on either netlist is negative. About 0.1 to 0.2 mV of it is the drop across the 10 kOhm source, which carries the current of both input legs during a decision and which the decision cannot see. The rest comes from the trim's coarse steps near code 0: the first step is 0.37 mV at tt, 1.6 LSB, so a part whose offset lies between code 0 and code -1 can be left about 0.2 mV from the nearest code. The row stays on the pending list with these figures. The levers are a first step of one LSB (the code-0 load of the slow nodes) and a search that allows for the source drop.
