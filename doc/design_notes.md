@@ -615,3 +615,20 @@ Every follower bench now runs `gf_follower` with `cal` low, `rst_n` low through 
 The follow run took 11.5 CPU-minutes for 127 us against 5.7 for the buffer with the trim delay alone. A 30 us cut of the same deck took 108 s with gf_cal through d_cosim, 84 s with its outputs held by sources and 75 s with the bank plates as plain capacitors (ngspice alone, tt). The trim delay roughly doubles the time of every follower run and d_cosim adds about a quarter, so the `calibrate` and `model` benches have 90 and 80 minutes.
 
 On the extracted buffer (commit 565ae4d, `cal` at 30 us, 420 us of transient, run `x_cal`) the calibration took 330.3 and 330.4 us and left -0.079 mV at code -10 and -0.324 mV at code 0, so one of the two samples misses the 0.3 mV row. Every residual on either netlist is negative. About 0.1 to 0.2 mV of it is the drop across the 10 kOhm source, which carries the current of both input legs during a decision and which the decision cannot see. The rest comes from the trim's coarse steps near code 0: the first step is 0.37 mV at tt, 1.6 LSB, so a part whose offset lies between code 0 and code -1 can be left about 0.2 mV from the nearest code. The row stays on the pending list with these figures. The levers are a first step of one LSB (the code-0 load of the slow nodes) and a search that allows for the source drop.
+
+## Command benches without the follower's leaf cells
+
+The clean-clone CI run of commit 8cc45a5 failed `loop`, `loop_unloaded` and `model` at every corner with "unknown subckt: gf_inv" inside gf_follower. A command bench gets in `$SIGNOFF_NETLIST` only the cells that its `cell` list names, and these listed only gf_buffer, while their decks now hold gf_follower with its gf_inv, gf_inv_in, gf_cal_switch and gf_cal_sense_in. The lists now name those cells too, as do the start-up ramp benches outside CI. `loop_unloaded` at tt then read 69.85 deg of phase margin and 114.9 kHz (extracted buffer, leaf cells from their schematics).
+
+The same run measured the other follower rows on gf_follower with the drawn buffer. Every one of them is met, but the trim delay has cost DC loop gain:
+
+| row | tt | slow_cold | fast_hot | before the trim (CI run of 9618614) |
+|---|---|---|---|---|
+| two-level DC loop gain (dB) | 33.95 | 34.74 | 32.41 | 37.49, 37.26, 37.82 |
+| follow error (mV) | 4.846 | 4.491 | 6.207 | 4.57, 4.28, 5.47 |
+| ripple at VDD/2 (mVpp) | 0.210 | 0.246 | 0.590 | 0.296, 0.255, 0.474 |
+| full-scale ripple (mVpp) | 1.320 | 1.268 | 1.715 | 1.255, 1.262, 1.57 |
+| start-up (us) | 10.21 | 14.45 | 6.572 | 9.71, 14.39, 7.0 |
+| chain delay t_d (ns) | 68.56 | 117.2 | 38.24 | 54.95, 93.35, 28.33 |
+
+At the crossing ss, 1.08 V, 70 C with rhigh and MIM at bcs the two-level gain is 30.99 dB against 30 (32.43 before), and the full-scale ripple 1.984 mVpp. Power at tt is 9.012 uW. The rise and fall delays of the trim path differ by 11 ns at tt (57.79 and 68.56 ns), which shifts the two pulses of a limit cycle against each other and is the likely cause of the lost gain. It was not traced further.
