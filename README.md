@@ -96,8 +96,8 @@ The figures below come from `signoff sim` runs of the benches on gf_follower (or
 | trim LSB (mV) | at most 0.25 at every corner and at tt 1.08 V and 1.32 V | 0.230 tt, 0.222 and 0.240 at tt 1.08 V and 1.32 V, 0.244 slow_cold, 0.232 fast_hot |
 | trim range (mV) | at least 12 each way, at the same points | 13.39 (tt 1.08 V, positive codes) at the least |
 | trim steps (mV a code) | none below 0 | 0.20 to 0.59, largest at the +31 to +32 carry |
-| residual after calibration (mV) | at most 0.3 at tt, every sample | -0.079 (code -10) and -0.324 (code 0) on two samples, missed by one and pending; -0.149 and -0.189 on the schematic |
-| calibration time (us) | at most 1000 | 330.3 and 330.4 |
+| residual after calibration (mV) | at most 0.3 at tt, every sample | -0.079 (code -10), -0.324 (code 0) and -0.229 (code +11) on three samples, missed by one and pending; -0.149 and -0.189 on the schematic |
+| calibration time (us) | at most 1000 | 330.0 to 330.4 |
 | ripple at VDD/2 and at full scale, code +63 (mVpp) | at most 3 | 0.251 and 1.247 (tt, schematic, plates before the resize) |
 | power, `cal` low (uW) | | 7.904 for gf_follower against 7.892 for the buffer alone (tt, schematic) |
 | start-up, `cal` low (us) | at most 200 | 14.07 (slow_cold, schematic) |
