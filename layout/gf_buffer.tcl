@@ -329,6 +329,21 @@ proc track_y {row net} {
     return [expr {[dict get $rows $row n_top] + 1.0 + [dict get $rows $row track $net] * [dict get $rows $row pitch]}]
 }
 
+# Join stubs of one net, each {net x y}, by a vertical wire from each to y and
+# one horizontal wire along y.
+proc join_stubs {layer stubs y stub_width line_width} {
+    foreach net [lsort -unique [lmap stub $stubs { lindex $stub 0 }]] {
+        set xs {}
+        foreach stub $stubs {
+            lassign $stub name cx cy
+            if {$name ne $net} { continue }
+            vwire $layer $cx $cy $y $stub_width
+            lappend xs $cx
+        }
+        hwire $layer $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $line_width
+    }
+}
+
 proc row_draw {row} {
     global rows
     foreach key {y0 n_bottom n_top p_bottom vdd_y x_min x_max} { set $key [dict get $rows $row $key] }
@@ -468,31 +483,9 @@ proc row_draw {row} {
         }
     }
 
-    # join the wires above the vdd rail
-    set uy [expr {$vdd_y + 1.2}]
-    foreach net [lsort -unique [lmap up $ups { lindex $up 0 }]] {
-        set xs {}
-        foreach up $ups {
-            lassign $up name cx cy
-            if {$name ne $net} { continue }
-            vwire metal2 $cx $cy $uy 0.2
-            lappend xs $cx
-        }
-        hwire metal2 $uy [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-    }
-
-    # join the straps under the nMOS
-    set dy [expr {$n_bottom - 0.35}]
-    foreach net [lsort -unique [lmap down $downs { lindex $down 0 }]] {
-        set xs {}
-        foreach down $downs {
-            lassign $down name cx cy
-            if {$name ne $net} { continue }
-            vwire metal1 $cx $cy $dy 0.26
-            lappend xs $cx
-        }
-        hwire metal1 $dy [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 0.26
-    }
+    # join the wires above the vdd rail and the straps under the nMOS
+    join_stubs metal2 $ups [expr {$vdd_y + 1.2}] 0.2 0.3
+    join_stubs metal1 $downs [expr {$n_bottom - 0.35}] 0.26 0.26
 
     # tie rail-named tracks down to the vss rail
     foreach {net x} [expr {[dict exists $rows $row ties] ? [dict get $rows $row ties] : {}}] {
