@@ -33,17 +33,19 @@ SCHEMATIC_STAGES = [("xdut.p", True), ("xdut.xout.up", True), (f"xdut.{SCHEMATIC
 
 
 def fixture():
+    """The block fixture and the stages to probe in it."""
     # Refuse a netlist without the drawn buffer or its gate label, because the deck would then run another circuit
     if "gf_buffer" not in netlist_cells():
         raise gm.MeasureError("the sign-off netlist holds no drawn gf_buffer, list it in the bench's cell")
     # Probe the hierarchical nets when the run is on the schematic (--schematic)
     text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    stages = STAGES
     if not re.search(rf"\b{GATE}\b", text):
         if not re.search(r"^\s*\.subckt\s+gf_output_stage\b", text, re.IGNORECASE | re.MULTILINE):
             raise gm.MeasureError(f"the extracted gf_buffer has no net {GATE}, run make layout")
         print("schematic netlist: probing the hierarchical nets", flush=True)
-        STAGES[:] = SCHEMATIC_STAGES
-    return include_fixture(FIXTURE)
+        stages = SCHEMATIC_STAGES
+    return include_fixture(FIXTURE), stages
 
 
 def pwl(points):
@@ -129,7 +131,7 @@ def step_body(vdd, trip):
     ])
 
 
-def stage_delays(t, wave, trip, vdd, start, stop, direction):
+def stage_delays(t, wave, stages, trip, vdd, start, stop, direction):
     # Time each stage from xp passing the trip point to the stage passing mid-supply
     xp = wave["v(xdut.xp)"]
     passes = gm.crossings(t, xp, trip, direction)
@@ -139,22 +141,22 @@ def stage_delays(t, wave, trip, vdd, start, stop, direction):
               flush=True)
     opposite = "fall" if direction == "rise" else "rise"
     times = []
-    for label, sense in STAGES:
+    for label, sense in stages:
         edges = (direction, direction if sense else opposite)
         times.append(gm.step_delay(t, xp, wave[f"v({label})"], (trip, vdd / 2), edges, start, stop))
-    stages = ", ".join(f"{label.split('.')[-1]} {time * 1e9:.2f} ns" for (label, _), time in zip(STAGES, times))
-    print(f"xp {direction}: {stages}", flush=True)
+    summary = ", ".join(f"{label.split('.')[-1]} {time * 1e9:.2f} ns" for (label, _), time in zip(stages, times))
+    print(f"xp {direction}: {summary}", flush=True)
     return times[-1]
 
 
 def main():
     vdd = supply()
-    text = fixture()
+    text, stages = fixture()
     trip = trip_point(vdd, text)
     print(f"trip point {trip:.5f} V", flush=True)
 
     # Step xp to the trip point plus and minus the overdrive
-    vectors = ["v(xdut.xp)", "v(xdut.n)", *(f"v({label})" for label, _ in STAGES)]
+    vectors = ["v(xdut.xp)", "v(xdut.n)", *(f"v({label})" for label, _ in stages)]
     wave = simulate("delay_step", step_body(vdd, trip), vectors, STOP, 2e-9, fixture_text=text)
     t = wave["time"]
 
@@ -163,8 +165,8 @@ def main():
     if n_high > vdd / 2:
         raise gm.MeasureError(f"chain n rises to {n_high:.3f} V, the decoder leaves the up/off pair")
 
-    rise = stage_delays(t, wave, trip, vdd, FIRST, SECOND, "rise")
-    fall = stage_delays(t, wave, trip, vdd, SECOND, STOP, "fall")
+    rise = stage_delays(t, wave, stages, trip, vdd, FIRST, SECOND, "rise")
+    fall = stage_delays(t, wave, stages, trip, vdd, SECOND, STOP, "fall")
     report("v_trip_v", trip, digits=5)
     report("t_d_rise_ns", rise * 1e9)
     report("t_d_fall_ns", fall * 1e9)
