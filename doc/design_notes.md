@@ -616,6 +616,14 @@ The follow run took 11.5 CPU-minutes for 127 us against 5.7 for the buffer with 
 
 On the extracted buffer (commit 565ae4d, `cal` at 30 us, 420 us of transient, run `x_cal`) the calibration took 330.3 and 330.4 us and left -0.079 mV at code -10 and -0.324 mV at code 0, so one of the two samples misses the 0.3 mV row. Every residual on either netlist is negative. About 0.1 to 0.2 mV of it is the drop across the 10 kOhm source, which carries the current of both input legs during a decision and which the decision cannot see. The rest comes from the trim's coarse steps near code 0: the first step is 0.37 mV at tt, 1.6 LSB, so a part whose offset lies between code 0 and code -1 can be left about 0.2 mV from the nearest code. The row stays on the pending list with these figures. The levers are a first step of one LSB (the code-0 load of the slow nodes) and a search that allows for the source drop.
 
+## Dead zone from the pb and nb lines
+
+The CI run of d1a8da4, the first in which the `model` bench ran on the buffer with the trim delays drawn, read a dead zone of 1.303 mV at slow_cold against the 0.3 mV row, from 0.088 mV before the trim. The model bench's CM-loop deck, run alone at slow_cold on the extracted buffer of that commit, gave the same 1.303 mV. At vD of 2 to 10 mV each edge of the limit cycle carried a fixed charge of the wrong sign, about a fifth of the charge of a 2 mV pulse, so both branch lines moved away from zero by the same amount.
+
+The same deck gave 0.146 mV on the schematic. It also gave 1.38 mV with every coupling capacitance of the trim lines' nets turned into capacitance to ground, and 1.36 mV with every coupling between a net of chain p (p, pb, the delayed pair and line p) and one of chain n turned the same way. So the cause is not the coupling between the two lines. It is not traced beyond this.
+
+The layout had pb and nb on neighbouring metal4 lines 0.8 um apart, on either side of the axis, all the way from the logic row to the trim rows. That gave 14.8 fF between them and 44 to 46 fF on each. The layout script now puts pb at -3.2 um and nb at +4.0 um from the axis. These are the nearest places clear of line p's slow-node tap at +1.31 um and of the tri-state resistor drops at -4.11 and +2.83 um. The coupling between them falls to 1.2 fF, and the load of each to 36 to 38 fF. The same deck then reads 0.002 mV at slow_cold on the new extraction, with DRC and LVS clean and the area unchanged at 32,162 um2. The figures at the other corners and of the other rows come from the next whole CI run.
+
 ## Command benches without the follower's leaf cells
 
 The clean-clone CI run of commit 8cc45a5 failed `loop`, `loop_unloaded` and `model` at every corner with "unknown subckt: gf_inv" inside gf_follower. A command bench gets in `$SIGNOFF_NETLIST` only the cells that its `cell` list names, and these listed only gf_buffer, while their decks now hold gf_follower with its gf_inv, gf_inv_in, gf_cal_switch and gf_cal_sense_in. The lists now name those cells too, as do the start-up ramp benches outside CI. `loop_unloaded` at tt then read 69.85 deg of phase margin and 114.9 kHz (extracted buffer, leaf cells from their schematics).
