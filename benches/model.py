@@ -37,6 +37,9 @@ CM_START = 4e-6
 CM_HOLD = 18e-6
 CM_EDGE = 0.5e-6
 CM_SETTLE = 3e-6
+# At a 2 ns step ceiling the staircase stopped with "timestep too small" at node xp at tt on the extracted
+# buffer, at 94.7 us with one setting and 113.1 us with another, at the +-10 mV levels (design notes)
+CM_STEP = 1e-9
 CM_MIN_CYCLES = 3
 CM_HYSTERESIS = 1e-3
 FIT_MV = (2, 10)
@@ -264,7 +267,7 @@ def pulse_delays(wave, rows, level, i_up, i_down):
 def cm_loop_figures(vdd, i_up_mid, i_dn_mid, trip):
     vectors = ["v(inp)", "v(inn)", "v(xdut.xp)", "v(xdut.xn)", "v(cmp)", "i(vout)"]
     stop = CM_START + len(CM_LEVELS_MV) * CM_HOLD
-    wave = simulate("cm_loop", cm_loop_body(), vectors, stop, 2e-9, fixture_text=block_fixture())
+    wave = simulate("cm_loop", cm_loop_body(), vectors, stop, CM_STEP, fixture_text=block_fixture())
     t = wave["time"]
 
     # Clock the cycles at the mean common mode of xp and xn at vD = 0, which the CM loop holds at V_T

@@ -624,6 +624,10 @@ The same deck gave 0.146 mV on the schematic. It also gave 1.38 mV with every co
 
 The layout had pb and nb on neighbouring metal4 lines 0.8 um apart, on either side of the axis, all the way from the logic row to the trim rows. That gave 14.8 fF between them and 44 to 46 fF on each. The layout script now puts pb at -3.2 um and nb at +4.0 um from the axis. These are the nearest places clear of line p's slow-node tap at +1.31 um and of the tri-state resistor drops at -4.11 and +2.83 um. The coupling between them falls to 1.2 fF, and the load of each to 36 to 38 fF. The same deck then reads 0.002 mV at slow_cold on the new extraction, with DRC and LVS clean and the area unchanged at 32,162 um2. The figures at the other corners and of the other rows come from the next whole CI run.
 
+## CM-loop staircase stopped at tt
+
+After the pb and nb lines moved, the model bench's CM-loop deck stopped at tt with "timestep too small" at node `xdut.xp`, at 113.1 us (the -10 mV level) at the 2 ns step ceiling, and at 94.7 us (the +10 mV level) with `rshunt = 1e12` added. At those levels the top of each cycle of `xp` or `xn` passes the input held on its own leg. The same deck at slow_cold had run through on the same extraction. At a 1 ns ceiling it runs through at tt, reading a dead zone of -0.091 mV and a branch Gm of about 31 uS, and it also runs through at slow_cold (-0.002 mV, as at 2 ns) and fast_hot (-0.258 mV). The model bench now takes its CM-loop run at 1 ns. At slow_cold that run took 10 minutes against 8 at 2 ns, on a machine with other runs going.
+
 ## Command benches without the follower's leaf cells
 
 The clean-clone CI run of commit 8cc45a5 failed `loop`, `loop_unloaded` and `model` at every corner with "unknown subckt: gf_inv" inside gf_follower. A command bench gets in `$SIGNOFF_NETLIST` only the cells that its `cell` list names, and these listed only gf_buffer, while their decks now hold gf_follower with its gf_inv, gf_inv_in, gf_cal_switch and gf_cal_sense_in. The lists now name those cells too, as do the start-up ramp benches outside CI. `loop_unloaded` at tt then read 69.85 deg of phase margin and 114.9 kHz (extracted buffer, leaf cells from their schematics).
