@@ -37,8 +37,8 @@ CM_START = 4e-6
 CM_HOLD = 18e-6
 CM_EDGE = 0.5e-6
 CM_SETTLE = 3e-6
-# At a 2 ns step ceiling the staircase stopped with "timestep too small" at node xp at tt on the extracted
-# buffer, at 94.7 us with one setting and 113.1 us with another, at the +-10 mV levels (design notes)
+# At a 2 ns step ceiling the staircase stopped with "timestep too small" at node xp at tt, on an extraction
+# with the pb and nb lines near the tri-state resistor drops; at 1 ns it ran through at every corner (design notes)
 CM_STEP = 1e-9
 CM_MIN_CYCLES = 3
 CM_HYSTERESIS = 1e-3

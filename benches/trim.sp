@@ -19,10 +19,12 @@ vtrim1 trim1 0 pwl(0 0 64u 0 64.01u {vdd} 84u {vdd} 84.01u 0 91u 0 91.01u {vdd})
 vtrim0 trim0 0 pwl(0 0 50u 0 50.01u {vdd} 84u {vdd} 84.01u 0 91u 0 91.01u {vdd})
 vhalf half 0 pwl(0 0 50u 0 50.01u {vdd} 57u {vdd} 57.01u 0)
 
+* 1 ns step ceiling: at 1.5 ns the run stopped with "timestep too small" at tt
+* 1.32 V on the extracted buffer (doc/design_notes.md)
 .control
 set num_threads=1
 save v(src) v(out) v(xdut.xbuf.xp)
-tran 5n 136u 0 1.5n uic
+tran 5n 136u 0 1n uic
 set wr_singlescale
 set wr_vecnames
 wrdata trim.txt v(src) v(out) v(xdut.xbuf.xp)

@@ -242,8 +242,8 @@ The plan of the pulse-width calibration was read against the extracted design po
    * - CR2
      - With ``inn`` on ``inp`` during a decision, the ``inn`` leg no longer loads ``out``, so the search nulls the open OTA and leaves every part at -(inp - V_T)/(R Gm) plus the source drop, -0.53 mV at tt.
      - serious
-     - A copy of one network leg is switched from ``out`` to ``cmp`` during decisions, and the sense inverter is a copy of gf_inv_in, so ``out`` rests at V_T. At VDD/2 the decision's null lies within 0.02 mV of the closed-loop offset with the copy and 0.21 mV from it without (design notes, Null point at full scale, which also records the 1 mV left at the full-scale levels).
-     - ``cal_residual`` (bench ``calibrate``, three samples at tt), missed by one extracted sample at -0.324 mV and pending; the decision at slow_cold and fast_hot is pending (``cal_corners``)
+     - A copy of one network leg is switched from ``out`` to ``cmp`` during decisions, and the sense inverter is a copy of gf_inv_in, so ``out`` rests at V_T. At VDD/2 a full copy put the decision's null within 0.02 mV of the closed-loop offset, against 0.21 mV without it (design notes, Null point at full scale, which also records the 1 mV left at the full-scale levels). The copy is four fifths of the leg, so that the search also leaves ``out`` above ``inp`` by the source's drop where Gm is 25 uS (design notes, Source drop in the search).
+     - ``cal_residual`` (bench ``calibrate``, three samples at tt on the extracted buffer): +0.126, +0.099 and -0.118 mV in the ``signoff sim`` run recorded in the design notes; the decision at slow_cold and fast_hot is pending (``cal_corners``)
    * - CR3
      - A calibration at power-up keeps ``out`` at the sense trip point or integrating for 0.27 to 0.53 ms, against the 200 us start-up row.
      - serious

@@ -828,12 +828,13 @@ foreach net {xp xn} {
 
 # Chain outputs drop to the decoder row and on to the trim delay rows on
 # metal4 lines about the axis, and the delayed outputs come back up beside
-# them. p, n and the delayed pairs stand symmetrically. pb and nb stand 7.2 um
-# apart, -3.2 and +4.0 from the axis, the nearest places clear of line p's
-# slow-node tap (+1.31) and the tri-state resistor drops (-4.11, +2.83):
-# side by side at 0.8 um they gave a dead zone of 1.3 mV at slow_cold
+# them. p, n and the delayed pairs stand symmetrically. pb and nb stand at
+# -2.0 and +4.6 from the axis, 6.6 um apart, at least 1.7 um from the tri-state
+# resistor drops (-4.11, +2.83) and 3.3 um from line p's slow-node tap (+1.31).
+# Side by side at 0.8 um they gave a dead zone of 1.3 mV at slow_cold, and
+# 0.9 um from the drops they coupled into the degeneration nodes below them
 # (doc/design_notes.md, Dead zone from the pb and nb lines).
-foreach net {pb p nb n pbd pd nbd nd} offset {-3.2 -6.0 4.0 6.0 -6.8 -7.6 6.8 7.6} {
+foreach net {pb p nb n pbd pd nbd nd} offset {-2.0 -6.0 4.6 6.0 -6.8 -7.6 6.8 7.6} {
     dict set bus_x $net [expr {$axis + $offset}]
 }
 foreach net {pb p nb n} { row_exit logic $net [dict get $bus_x $net] }

@@ -20,11 +20,13 @@ xshort inp inn short_en short_en_b vdd vss gf_cal_switch
 * network leg copy, out to cmp
 * Switch it at the cmp end, so the leg's body capacitance stays on out (under 0.1 pF
 * against 38.4 pF) and C_cmp, which sets the slope of xp, is unchanged outside decisions.
+* Four of the leg's five segments, 4R/5: the search then leaves out above inp by
+* (inp - V_T)/(4 R Gm), which is the 10 kOhm source's drop Rs (inp - V_T)/R where
+* Gm = 1/(4 Rs) = 25 uS (branch Gm 22, 31 and 42 uS at slow_cold, tt and fast_hot).
 xl1 out l1 vss rhigh w=0.5u l=169.16u
 xl2 l1 l2 vss rhigh w=0.5u l=169.16u
 xl3 l2 l3 vss rhigh w=0.5u l=169.16u
-xl4 l3 l4 vss rhigh w=0.5u l=169.16u
-xl5 l4 leg vss rhigh w=0.5u l=169.16u
+xl4 l3 leg vss rhigh w=0.5u l=169.16u
 xleg leg cmp short_en short_en_b vdd vss gf_cal_switch
 
 * sense

@@ -75,7 +75,7 @@ The model's parameters at each corner come from the same run:
 
 ## Offset calibration
 
-The second release adds a pulse-width offset calibration under a new top, `gf_follower`. It nulls the follower's input offset once, when you ask for it, and then holds a 7-bit sign-magnitude code with every clock stopped. The trim acts in time: `gf_trim_delay` delays, at the output decoder's inputs only, the rising edge of `p` and the falling edge of `n` for a positive code (the other two edges for a negative one), so both pulses of a limit cycle vanish together at an input offset of s_x d. The delay is a starved stage of the `gf_tristate` kind discharging a binary-weighted cap_cmim bank, so it follows C_code / C_cmp. During a decision the loop is opened, `inn` is switched onto `inp`, a copy of one network leg is switched from `out` to `cmp`, and `out` integrates the residual on C_out. A power-gated, auto-zeroed copy of gf_inv_in reads it. The sequencer `gf_cal` (`rtl/gf_cal.sv`) is clocked by a buffered copy of chain P's output and decides the sign at code 0, then six magnitude bits MSB first, each with 16 clock cycles of auto-zero and 32 of integration, with half an LSB taken off during magnitude decisions so that the search rounds.
+The second release adds a pulse-width offset calibration under a new top, `gf_follower`. It nulls the follower's input offset once, when you ask for it, and then holds a 7-bit sign-magnitude code with every clock stopped. The trim acts in time: `gf_trim_delay` delays, at the output decoder's inputs only, the rising edge of `p` and the falling edge of `n` for a positive code (the other two edges for a negative one), so both pulses of a limit cycle vanish together at an input offset of s_x d. The delay is a starved stage of the `gf_tristate` kind discharging a binary-weighted cap_cmim bank, so it follows C_code / C_cmp. During a decision the loop is opened, `inn` is switched onto `inp`, a copy of four fifths of one network leg is switched from `out` to `cmp` (so that the search also allows for the 10 kOhm source's drop), and `out` integrates the residual on C_out. A power-gated, auto-zeroed copy of gf_inv_in reads it. The sequencer `gf_cal` (`rtl/gf_cal.sv`) is clocked by a buffered copy of chain P's output and decides the sign at code 0, then six magnitude bits MSB first, each with 16 clock cycles of auto-zero and 32 of integration, with half an LSB taken off during magnitude decisions so that the search rounds.
 
 | port | direction | function |
 |---|---|---|
@@ -93,15 +93,15 @@ The figures below come from `signoff sim` runs of the benches on gf_follower (or
 
 | item | limit | figure |
 |---|---|---|
-| trim LSB (mV) | at most 0.25 at every corner and at tt 1.08 V and 1.32 V | 0.230 tt, 0.222 and 0.240 at tt 1.08 V and 1.32 V, 0.244 slow_cold, 0.232 fast_hot |
-| trim range (mV) | at least 12 each way, at the same points | 13.39 (tt 1.08 V, positive codes) at the least |
-| trim steps (mV a code) | none below 0 | 0.20 to 0.59, largest at the +31 to +32 carry |
-| residual after calibration (mV) | at most 0.3 at tt, every sample | -0.079 (code -10), -0.324 (code 0) and -0.229 (code +11) on three samples, missed by one and pending; -0.149 and -0.189 on the schematic |
-| calibration time (us) | at most 1000 | 330.0 to 330.4 |
+| trim LSB (mV) | at most 0.25 at every corner and at tt 1.08 V and 1.32 V | 0.223 tt, 0.215 and 0.233 at tt 1.08 V and 1.32 V, 0.237 slow_cold, 0.227 fast_hot |
+| trim range (mV) | at least 12 each way, at the same points | 13.54 (tt 1.08 V, both ways) at the least |
+| trim steps (mV a code) | none below 0 | 0.20 to 0.57, largest at the +31 to +32 carry; the first step from code 0 is 0.26 to 0.31 |
+| residual after calibration (mV) | at most 0.3 at tt, every sample | +0.126 (code -30), +0.099 (code -12) and -0.118 (code +6) on three samples, with pb and nb at their first placement |
+| calibration time (us) | at most 1000 | 329.6 to 332.0 |
 | ripple at VDD/2 and at full scale, code +63 (mVpp) | at most 3 | 0.251 and 1.247 (tt, schematic, plates before the resize) |
 | power, `cal` low (uW) | | 7.904 for gf_follower against 7.892 for the buffer alone (tt, schematic) |
 | start-up, `cal` low (us) | at most 200 | 14.07 (slow_cold, schematic) |
-| chain delay t_d at code 0 (ns) | at most 100 | 68.8 tt, 117.6 slow_cold, 38.4 fast_hot: missed at slow_cold, pending |
+| chain delay t_d at code 0 (ns) | at most 100 | 68.3 tt, 116.3 slow_cold, 36.9 fast_hot: missed at slow_cold, pending |
 | added area (um2) | at most 6,000 with the logic | 2,850 for the trim delays; the logic is not through the kit's flow yet |
 
 gf_cal reads cleanly in Yosys (`make logic-synth`: 144 generic cells, 27 flip-flops, the clock gate's latch the only one). Its reset test (160 cases over every combination of `cal`, `trim_load` and `sense`, five values of `trim_in` and four clock modes) and its sequence test (14 offsets at zero, one LSB, across and beyond the range) run as the rows `cal_reset` and `cal_sequence` of the bench `cal_logic`, and the planted fault `gf_cal_code_sync_reset` (the code register left out of the asynchronous reset) fails `cal_reset`. The drawing of the switches, the leg copy and the sense, the logic's flow, the model's trim, the calibration at slow_cold and fast_hot, the mismatch run of the calibrated follower and the drift are on the pending list.

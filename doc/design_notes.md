@@ -616,18 +616,6 @@ The follow run took 11.5 CPU-minutes for 127 us against 5.7 for the buffer with 
 
 On the extracted buffer (commit 565ae4d, `cal` at 30 us, 420 us of transient, run `x_cal`) the calibration took 330.3 and 330.4 us and left -0.079 mV at code -10 and -0.324 mV at code 0, so one of the two samples misses the 0.3 mV row. Every residual on either netlist is negative. About 0.1 to 0.2 mV of it is the drop across the 10 kOhm source, which carries the current of both input legs during a decision and which the decision cannot see. The rest comes from the trim's coarse steps near code 0: the first step is 0.37 mV at tt, 1.6 LSB, so a part whose offset lies between code 0 and code -1 can be left about 0.2 mV from the nearest code. The row stays on the pending list with these figures. The levers are a first step of one LSB (the code-0 load of the slow nodes) and a search that allows for the source drop.
 
-## Dead zone from the pb and nb lines
-
-The CI run of d1a8da4, the first in which the `model` bench ran on the buffer with the trim delays drawn, read a dead zone of 1.303 mV at slow_cold against the 0.3 mV row, from 0.088 mV before the trim. The model bench's CM-loop deck, run alone at slow_cold on the extracted buffer of that commit, gave the same 1.303 mV. At vD of 2 to 10 mV each edge of the limit cycle carried a fixed charge of the wrong sign, about a fifth of the charge of a 2 mV pulse, so both branch lines moved away from zero by the same amount.
-
-The same deck gave 0.146 mV on the schematic. It also gave 1.38 mV with every coupling capacitance of the trim lines' nets turned into capacitance to ground, and 1.36 mV with every coupling between a net of chain p (p, pb, the delayed pair and line p) and one of chain n turned the same way. So the cause is not the coupling between the two lines. It is not traced beyond this.
-
-The layout had pb and nb on neighbouring metal4 lines 0.8 um apart, on either side of the axis, all the way from the logic row to the trim rows. That gave 14.8 fF between them and 44 to 46 fF on each. The layout script now puts pb at -3.2 um and nb at +4.0 um from the axis. These are the nearest places clear of line p's slow-node tap at +1.31 um and of the tri-state resistor drops at -4.11 and +2.83 um. The coupling between them falls to 1.2 fF, and the load of each to 36 to 38 fF. The same deck then reads 0.002 mV at slow_cold on the new extraction, with DRC and LVS clean and the area unchanged at 32,162 um2. The figures at the other corners and of the other rows come from the next whole CI run.
-
-## CM-loop staircase stopped at tt
-
-After the pb and nb lines moved, the model bench's CM-loop deck stopped at tt with "timestep too small" at node `xdut.xp`, at 113.1 us (the -10 mV level) at the 2 ns step ceiling, and at 94.7 us (the +10 mV level) with `rshunt = 1e12` added. At those levels the top of each cycle of `xp` or `xn` passes the input held on its own leg. The same deck at slow_cold had run through on the same extraction. At a 1 ns ceiling it runs through at tt, reading a dead zone of -0.091 mV and a branch Gm of about 31 uS, and it also runs through at slow_cold (-0.002 mV, as at 2 ns) and fast_hot (-0.258 mV). The model bench now takes its CM-loop run at 1 ns. At slow_cold that run took 10 minutes against 8 at 2 ns, on a machine with other runs going.
-
 ## Command benches without the follower's leaf cells
 
 The clean-clone CI run of commit 8cc45a5 failed `loop`, `loop_unloaded` and `model` at every corner with "unknown subckt: gf_inv" inside gf_follower. A command bench gets in `$SIGNOFF_NETLIST` only the cells that its `cell` list names, and these listed only gf_buffer, while their decks now hold gf_follower with its gf_inv, gf_inv_in, gf_cal_switch and gf_cal_sense_in. The lists now name those cells too, as do the start-up ramp benches outside CI. `loop_unloaded` at tt then read 69.85 deg of phase margin and 114.9 kHz (extracted buffer, leaf cells from their schematics).
@@ -644,3 +632,23 @@ The same run measured the other follower rows on gf_follower with the drawn buff
 | chain delay t_d (ns) | 68.56 | 117.2 | 38.24 | 54.95, 93.35, 28.33 |
 
 At the crossing ss, 1.08 V, 70 C with rhigh and MIM at bcs the two-level gain is 30.99 dB against 30 (32.43 before), and the full-scale ripple 1.984 mVpp. Power at tt is 9.012 uW. The rise and fall delays of the trim path differ by 11 ns at tt (57.79 and 68.56 ns), which shifts the two pulses of a limit cycle against each other and is the likely cause of the lost gain. It was not traced further.
+
+## Dead zone from the pb and nb lines
+
+The CI run of d1a8da4, the first in which the `model` bench ran on the buffer with the trim delays drawn, read a dead zone of 1.303 mV at slow_cold against the 0.3 mV row, from 0.088 mV before the trim. The model bench's CM-loop deck, run alone at slow_cold on the extracted buffer of that commit, gave the same 1.303 mV. At vD of 2 to 10 mV each edge of the limit cycle carried a fixed charge of the wrong sign, about a fifth of the charge of a 2 mV pulse, so both branch lines moved away from zero by the same amount.
+
+The same deck gave 0.146 mV on the schematic. It also gave 1.38 mV with every coupling capacitance of the trim lines' nets turned into capacitance to ground, and 1.36 mV with every coupling between a net of chain p (p, pb, the delayed pair and line p) and one of chain n turned the same way. So the cause is not the coupling between the two lines. It is not traced beyond this.
+
+The layout had pb and nb on neighbouring metal4 lines 0.8 um apart, on either side of the axis, all the way from the logic row to the trim rows. That gave 14.8 fF between them and 44 to 46 fF on each. The layout script first put pb at -3.2 um and nb at +4.0 um from the axis, the nearest places clear of line p's slow-node tap at +1.31 um and of the tri-state resistor drops at -4.11 and +2.83 um. The coupling between them fell to 1.2 fF, and the same deck read 0.002 mV at slow_cold. That placement made two decks stop (next section). pb and nb now stand at -2.0 and +4.6 um. There the same deck reads 0.028 mV at slow_cold and -0.063 mV at tt, with DRC and LVS clean and the area unchanged at 32,162 um2. With that placement the `model` bench (`signoff sim`, runs `Ymodel_tt` and `Ymodel_slow_cold`) reads a dead zone of -0.076 mV at tt and 0.027 mV at slow_cold, and the trim bench at its 1 ns ceiling (runs `Ztrim_*`) reads an LSB of 0.223 mV at tt (0.215 and 0.233 mV at 1.08 V and 1.32 V), 0.237 mV at slow_cold and 0.227 mV at fast_hot. Its first step from code 0 is 0.267 mV at tt and 0.311 mV at slow_cold and fast_hot, against 0.374 and 0.444 mV with the lines side by side. The chain delay reads 68.3, 116.3 and 36.9 ns at tt, slow_cold and fast_hot (runs `Ydelay_*`).
+
+## Decks stopped with pb and nb near the resistor drops
+
+With pb at -3.2 um and nb at +4.0 um, two decks stopped with "timestep too small". The model bench's CM-loop deck stopped at tt at the 2 ns step ceiling, at node `xdut.xp` at 113.1 us (the -10 mV level), and at 94.7 us (the +10 mV level) with `rshunt = 1e12` added. The trim deck stopped at fast_hot at its 1.5 ns ceiling, at node `inp` at 49.8 us. Each ran through with a 1 ns ceiling. The trim deck also ran through with 20 fF added on `inp`, and with trapezoidal integration. So the stop is numerical and moves with any change. Both nodes hang on rhigh legs.
+
+pb ran 0.91 um from the resistor drop at -4.11 um, and coupled 1.27 fF into each of two pull-up degeneration nodes of the output stage (0.23 fF before the move). nb ran 1.17 um from the drop at +2.83 um. At -2.0 and +4.6 um those couplings fall to 0.43 fF, and both decks run through at their own ceilings: the CM-loop deck at tt at 2 ns, and the trim deck at fast_hot. The trim deck then stopped at tt 1.32 V instead, at node `inp` at 72.4 us. At that moment the floating bottom plates of the off bits followed their slow node between ground and the supply, with nothing out of the ordinary on the nodes saved. The trim deck now runs at a 1 ns ceiling. The model bench takes its CM-loop run at 1 ns all the same. At that step it ran through at all three corners with the first placement, and it took 10 minutes at slow_cold against 8 at 2 ns, on a machine with other runs going.
+
+## Source drop in the search
+
+In the follower the 10 kOhm source carries the current of the `inp` leg, (inp - V_T)/R, so `inp` sits Rs (inp - V_T)/R below the source. With `inn` on `inp` during a decision both inputs move together, and a full copy of the leg leaves `out` at `inp`, so the search leaves every part that far below the source. The model bench's CM-loop runs on the extracted buffer put V_T at 0.577 V at tt (0.500 V at slow_cold, 0.666 V at fast_hot) and the branch Gm at about 31 uS (22 uS and 42 uS), so the drop is 0.084 mV at tt, and about 0.15 mV at slow_cold if R stays at its typical 2.74 MOhm.
+
+The copy is now four of the leg's five segments, 4R/5. The search then leaves `out` above `inp` by (inp - V_T)/(4 R Gm), which equals the drop where Gm = 1/(4 Rs) = 25 uS. By the same figures, the drop left is under 0.02 mV at tt and at slow_cold. This is the second attempt at `cal_residual`. The `calibrate` bench (`signoff sim`, run `leg_cal`, tt, three samples, extracted buffer with pb and nb at -3.2 and +4.0 um) read +0.126 mV at code -30, +0.099 mV at code -12 and -0.118 mV at code +6, with calibration times of 332.0, 329.6 and 329.7 us. The codes differ from those of the first attempt because the mismatch draws follow the devices in the netlist, and the leg lost one. That extraction also moved the trim's first step from 0.374 mV (1.6 LSB) to 0.248 mV (1.09 LSB) and the half step from 0.226 mV to 0.140 mV at tt (trim bench, run `trim_new`). So the coarse first step came with the dead zone, and the run does not separate the share of the two changes in the residual.

@@ -21,7 +21,7 @@ Each row has nMOS over a `vss` rail with a substrate tie, a gap of metal3 tracks
 | LP | trim delay line p and the clock buffer |
 | SW | the sign inverter and the 28 bank switches, each under its plate's line |
 
-In the logic row, `xp` and `xn` run between `vss` shield tracks, and both tracks span the same length. The chain outputs drop to the decoder row on metal4 wires placed symmetrically about the axis.
+In the logic row, `xp` and `xn` run between `vss` shield tracks, and both tracks span the same length. The chain outputs drop to the decoder row on metal4 wires about the axis: `p` and `n` stand symmetrically, while `pb` and `nb`, which switch together, stand 6.6 um apart at -2.0 and +4.6 um, clear of the tri-state resistor drops.
 
 C_cmp is one MIM over the network, and C_out is cut into columns of the block height, because one MIM may not exceed 5625 um2 (MIM.g). LVS compares the total plate area of each net, so the columns need not match the schematic's units. The plates of C_out share one TopMetal1 sheet. Each net reaches the circuit through a Metal5 island at the top edge, over the one column that ends below it. The islands sit at the top, so that the bottom edge stays free for the lines down to the trim strip.
 
