@@ -1,6 +1,6 @@
 * follower controls at rest
 * Reset holds through the supply ramp, so the loop is closed and the code is 0
-vrst rst_n 0 pwl(0 0 10u 0 10.1u {vdd})
+vrst rst_n 0 pwl(0 0 {supply_ramp} 0 {supply_ramp + 1e-7} {vdd})
 vcal cal 0 0
 vtrim_load trim_load 0 0
 vtrim_in6 trim_in6 0 0

@@ -1,6 +1,7 @@
 * calibrate: the whole sequence with gf_cal in the loop, one mismatch sample a run
 .include benches/follower.inc
 
+.param supply_ramp=10u
 vsrc src 0 pwl(0 0 10u {vdd/2})
 
 * reset through the supply ramp, then one request after start-up

@@ -5,7 +5,7 @@ wave = load("dc_gain.txt", ["time", "v(inp)", "v(out)", "v(xdut.xbuf.xp)"])
 
 # average the last 10 us of both levels over whole limit cycles
 levels = {}
-for name, (start, stop) in {"low": (50e-6, 60e-6), "high": (86e-6, 96e-6)}.items():
+for name, (start, stop) in {"low": (40e-6, 50e-6), "high": (76e-6, 86e-6)}.items():
     out, cycles = settled(wave, "v(out)", start, stop)
     pin, _ = settled(wave, "v(inp)", start, stop)
     levels[name] = (out, pin - out)

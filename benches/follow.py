@@ -4,7 +4,7 @@ from postlib import gm, load, report, settled
 wave = load("follow.txt", ["time", "v(src)", "v(inp)", "v(out)", "v(xdut.xbuf.xp)"])
 
 # settle windows, last 10 us of each level
-levels = {"mid": (40e-6, 50e-6), "high": (76e-6, 86e-6), "low": (117e-6, 127e-6)}
+levels = {"mid": (30e-6, 40e-6), "high": (66e-6, 76e-6), "low": (107e-6, 117e-6)}
 errors, outs, diffs = {}, {}, {}
 for name, (start, stop) in levels.items():
     out, cycles = settled(wave, "v(out)", start, stop)

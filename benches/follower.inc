@@ -9,8 +9,8 @@
 .include spice/gf_cal.spice
 .include spice/gf_follower.spice
 
-* supply ramp
-vdd vdd 0 pwl(0 0 10u {vdd})
+* supply ramp, its length set by the bench
+vdd vdd 0 pwl(0 0 {supply_ramp} {vdd})
 vss vss 0 0
 
 * source impedance and load

@@ -13,7 +13,7 @@ xbuf inp out out cmp clk trim6 trim5 trim4 trim3 trim2 trim1 trim0 half vdd vss 
 .ends
 
 * supply ramp
-vdd vdd 0 pwl(0 0 10u {vdd})
+vdd vdd 0 pwl(0 0 {supply_ramp} {vdd})
 vss vss 0 0
 
 * source impedance and load

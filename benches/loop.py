@@ -7,8 +7,15 @@ from ngspice_run import MAX_STEP, simulate
 from postlib import gm, report
 
 TARGET_VD = 15e-3
-SETTLE = 30e-6
 FIRST_GUESS = 100e3
+
+# First tone 15 us into the warm start, then one settle period and one measured period a tone.
+# Against three measured periods, GBW moved by at most 0.1 % and the phase margin by at most 0.3 deg
+# (design notes).
+SETTLE = 15e-6
+SETTLE_PERIODS = 1
+MEASURE_PERIODS = 1
+
 FACTORS = (0.7, 1.0, 1.4)
 VECTORS = ["v(inp)", "v(out)"]
 
@@ -46,7 +53,8 @@ def tone_source(schedule):
     return "\n".join(lines)
 
 
-def tone_sequence(name, tones, loaded, periods_settle=1, periods_measure=3, fixture_text=None, max_step=None):
+def tone_sequence(name, tones, loaded, periods_settle=SETTLE_PERIODS, periods_measure=MEASURE_PERIODS,
+                  fixture_text=None, max_step=None):
     """Sines of (label, freq, source amplitude) on VDD/2, one after the other in one run.
 
     Each tone keeps its own settle and measured periods. Returns, per tone, the loop gain L = out / vD
@@ -55,8 +63,8 @@ def tone_sequence(name, tones, loaded, periods_settle=1, periods_measure=3, fixt
     """
     schedule = tone_schedule(tones, periods_settle, periods_measure)
     body = "\n".join([
-        "* DC ramp then sine",
-        "vdc mid 0 pwl(0 0 10u {vdd/2})",
+        "* VDD/2 then sine",
+        "vdc mid 0 {vdd/2}",
         tone_source(schedule),
     ])
     step = 1 / (max(freq for _, freq, _ in tones) * 400)
@@ -77,8 +85,8 @@ def tone_sequence(name, tones, loaded, periods_settle=1, periods_measure=3, fixt
     return results
 
 
-def tone_run(name, freq, amplitude, loaded, periods_settle=1, periods_measure=3, fixture_text=None,
-             max_step=None):
+def tone_run(name, freq, amplitude, loaded, periods_settle=SETTLE_PERIODS, periods_measure=MEASURE_PERIODS,
+             fixture_text=None, max_step=None):
     """One sine of the given source amplitude on VDD/2; return (|L|, phase, |vD|) at freq."""
     return tone_sequence(name, [(name, freq, amplitude)], loaded, periods_settle, periods_measure,
                          fixture_text, max_step)[0]
@@ -90,14 +98,20 @@ def source_for(freq, ref_freq, ref_mag, ref_phase):
     return TARGET_VD * abs(1 + loop)
 
 
-def crossing_points(loaded, prefix="", half=False):
+def crossing_points(loaded, prefix="", half=False, first_pass=None):
     """First pass, then three tones about the crossing at |vD| near 15 mV, in one run after the first pass.
 
     With half, a tone at the middle frequency and half its source amplitude closes the run.
+    first_pass, as (magnitude, phase) at FIRST_GUESS from another follower, takes the place of the first pass.
     Returns the first pass as (magnitude, phase), for each factor (freq, magnitude, phase, |vD|, source),
     and the half tone as (magnitude, phase, |vD|) or None.
     """
-    mag0, phase0, _ = tone_run(f"{prefix}pass0", FIRST_GUESS, 20e-3, loaded)
+    if first_pass is None:
+        mag0, phase0, _ = tone_run(f"{prefix}pass0", FIRST_GUESS, 20e-3, loaded)
+    else:
+        mag0, phase0 = first_pass
+        print(f"{prefix}pass0 taken from another run: |L| {mag0:.4f}, phase {phase0:.2f} deg at "
+              f"{FIRST_GUESS / 1e3:.0f} kHz", flush=True)
     crossing = FIRST_GUESS * mag0
     tones = []
     for factor in FACTORS:

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from blocks.blocklib import crossing_slope, line_fit, staircase, supply
-from loop import crossing_points, tone_run
+from loop import FIRST_GUESS, crossing_points, tone_run
 from ngspice_run import ROOT, include_fixture, run_deck, simulate, write_spiceinit
 from postlib import gm, report
 
@@ -331,7 +331,9 @@ def model_fixture(vdd, p, loaded=True):
     return "\n".join([
         "* averaged model in the follower",
         model_card(vdd, p),
-        "vdd vdd 0 pwl(0 0 10u {vdd})",
+        "* warm start, as in the transistor fixture",
+        "vdd vdd 0 pwl(0 0 {supply_ramp} {vdd})",
+        include_fixture(ROOT / "benches" / "warm_start.inc"),
         "vss vss 0 0",
         "rsrc src inp 10k",
         "nbuf inp out out vdd vss gfm",
@@ -344,7 +346,7 @@ def model_thd(vdd, p, peak=THD_PEAK, freq=THD_FREQ, name="thd"):
     start = THD_START + THD_SETTLE_PERIODS / freq
     stop = start + THD_PERIODS / freq
     body = "\n".join([
-        "vdc mid 0 pwl(0 0 10u {vdd/2})",
+        "vdc mid 0 {vdd/2}",
         f"vsig src mid sin(0 {peak:.6g} {freq:.6g} {THD_START:.6g})",
     ])
     step = 1 / (freq * 1000)
@@ -469,8 +471,11 @@ def main():
         report("thd_pct", thd)
         return 0
 
-    # Run the transistors' crossing, then the model's at the same |vD|
-    _, points, _ = crossing_points(True, prefix="transistor_")
+    # Run the transistors' crossing about the model's, then the model's at the same |vD|
+    # The model's first pass takes seconds, where the transistors' takes a sixth of this bench.
+    model_pass = tone_run("model_pass0", FIRST_GUESS, 20e-3, True, fixture_text=model_fixture(vdd, p),
+                          max_step=1 / (FIRST_GUESS * 400))
+    _, points, _ = crossing_points(True, prefix="transistor_", first_pass=model_pass[:2])
     freqs = [points[k][0] for k in sorted(points)]
     gbw_transistor, phase_transistor = gm.unity_crossing(freqs, [points[k][1] for k in sorted(points)],
                                                          [points[k][2] for k in sorted(points)])

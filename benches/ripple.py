@@ -6,7 +6,7 @@ t = wave["time"]
 
 # peak-to-peak over whole cycles, last 10 us of each level
 ripple = {}
-for name, (start, stop) in {"mid": (42e-6, 52e-6), "high": (78e-6, 88e-6), "low": (121e-6, 131e-6)}.items():
+for name, (start, stop) in {"mid": (32e-6, 42e-6), "high": (68e-6, 78e-6), "low": (111e-6, 121e-6)}.items():
     t0, t1, count = limit_cycles(wave, start, stop)
     ripple[name] = gm.ripple_pp(t, wave["v(out)"], t0, t1) * 1e3
     print(f"level {name}: {count} cycles, ripple {ripple[name]:.3f} mVpp", flush=True)

@@ -2,6 +2,9 @@
 .include benches/follower.inc
 .include benches/at_rest.inc
 
+* cold start, the row's own supply ramp
+.param supply_ramp=10u
+
 vsrc src 0 pwl(0 0 10u {vdd/2})
 
 .control

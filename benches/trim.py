@@ -2,7 +2,7 @@
 from postlib import gm, load, report, settled
 
 # codes in the order of the deck (half high is +0.5) and the end of each window
-CODES = [(0, 50e-6), (0.5, 57e-6), (1, 64e-6), (31, 84e-6), (32, 91e-6), (63, 111e-6), (-63, 136e-6)]
+CODES = [(0, 40e-6), (0.5, 47e-6), (1, 54e-6), (31, 74e-6), (32, 81e-6), (63, 101e-6), (-63, 126e-6)]
 WINDOW = 5e-6
 
 wave = load("trim.txt", ["time", "v(src)", "v(out)", "v(xdut.xbuf.xp)"])

@@ -1,7 +1,7 @@
 * follower controls for a code loaded at reset
 * The code is the parameter code (-63 to 63) that the rows set, loaded through
 * trim_load while reset holds through the supply ramp.
-vrst rst_n 0 pwl(0 0 10u 0 10.1u {vdd})
+vrst rst_n 0 pwl(0 0 {supply_ramp} 0 {supply_ramp + 1e-7} {vdd})
 vcal cal 0 0
 vtrim_load trim_load 0 {vdd}
 vtrim_in6 trim_in6 0 {code < 0 ? vdd : 0}

@@ -237,13 +237,13 @@ The plan of the pulse-width calibration was read against the extracted design po
    * - CR1
      - A delay on the rising edge of ``p`` alone leaves a pull-down of d/2 at one crossing and a pull-up of d/2 at the other. A 12 mV trim at tt (d = 114 ns) gives 3.4 mV of ripple at VDD/2 and 4.8 mV at full scale.
      - serious
-     - A positive code delays the rising edge of ``p`` and the falling edge of ``n`` by d/2 each, a negative code the other two, so both pulses vanish together. One delay line a chain gives the signal and its complement from its last two inverters, so each complement moves with its signal, and both starved stages of a line carry the same fixed load at code 0.
+     - A positive code delays the rising edge of ``p`` and the falling edge of ``n`` by d/2 each, a negative code the other two, so both pulses vanish together. One delay line a chain gives the signal and its complement from its last two inverters, so each complement moves with its signal, and both starved stages of a line carry the same load at code 0.
      - ``ripple_trim_ends`` and ``ripple_full_scale_trim_ends`` (bench ``ripple_trim`` on gf_follower, code -63 and +63 loaded through ``trim_load``) at every corner
    * - CR2
      - With ``inn`` on ``inp`` during a decision, the ``inn`` leg no longer loads ``out``, so the search nulls the open OTA and leaves every part at -(inp - V_T)/(R Gm) plus the source drop, -0.53 mV at tt.
      - serious
      - A copy of one network leg is switched from ``out`` to ``cmp`` during decisions, and the sense inverter is a copy of gf_inv_in, so ``out`` rests at V_T. At VDD/2 a full copy put the decision's null within 0.02 mV of the closed-loop offset, against 0.21 mV without it (design notes, Null point at full scale, which also records the 1 mV left at the full-scale levels). The copy is four fifths of the leg, so that the search also leaves ``out`` above ``inp`` by the source's drop where Gm is 25 uS (design notes, Source drop in the search).
-     - ``cal_residual`` (bench ``calibrate``, three samples at tt on the extracted buffer): +0.126, +0.099 and -0.118 mV in the ``signoff sim`` run recorded in the design notes; the decision at slow_cold and fast_hot is pending (``cal_corners``)
+     - ``cal_residual_decision`` (bench ``decision``, one decision from a loaded code on the extracted follower) at every corner in CI; ``cal_residual`` of ``make calibration`` (bench ``calibrate``, three samples at tt): +0.204, +0.005 and -0.232 mV in the CI run of c522e59, and -0.065 and +0.026 mV on samples 1 and 3 after the chain-delay change (design notes, Chain delay with the trim delay)
    * - CR3
      - A calibration at power-up keeps ``out`` at the sense trip point or integrating for 0.27 to 0.53 ms, against the 200 us start-up row.
      - serious
@@ -253,9 +253,9 @@ The plan of the pulse-width calibration was read against the extracted design po
      - A binary search truncates, leaving up to one LSB of residual with the offset's sign.
      - serious
      - Each magnitude decision applies the trial code less half an LSB through the half-size capacitor on the edges of the other sign, so the search rounds to the nearest code.
-     - ``cal_sequence`` (bench ``cal_logic``, rounding checked over 14 offsets); ``cal_residual``; the model's calibration bench at every corner is pending (``cal_model_trim``)
+     - ``cal_sequence`` (bench ``cal_logic``, rounding checked over 15 offsets of a full search and 9 refreshes from a loaded code); ``cal_residual_decision`` at every corner; the model's calibration bench at every corner is pending (``cal_model_trim``)
    * - CR5
      - The whole calibration on transistors needs about 430 us of transient, over 4 minutes on one core.
      - minor
-     - CI runs the whole sequence on transistors at tt only, on three samples. One decision from a loaded code at every corner, the model's calibration at every corner and the mismatch run of the calibrated follower are pending.
-     - ``cal_residual`` and ``cal_time``; pending ``cal_corners``, ``cal_model_trim`` and ``cal_mismatch``
+     - CI runs one decision from a loaded code at every corner, through a refresh mode of gf_cal (``trim_load`` high at the request). The whole sequence on transistors at tt, on three samples, is ``make calibration``. The model's calibration at every corner and the mismatch run of the calibrated follower are pending.
+     - ``cal_residual_decision`` and ``cal_time_corners`` at every corner; ``cal_residual`` and ``cal_time`` of ``make calibration``; pending ``cal_model_trim`` and ``cal_mismatch``

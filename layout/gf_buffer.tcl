@@ -42,7 +42,6 @@ set switch_n {0.5 0.13}
 set plate_half 1.355
 set plate_lsb 1.88
 set plate_big 5.41
-set fixed_plates 2
 
 # set drawing rules
 set mim_max_area 5625.0
@@ -833,8 +832,11 @@ foreach net {xp xn} {
 # resistor drops (-4.11, +2.83) and 3.3 um from line p's slow-node tap (+1.31).
 # Side by side at 0.8 um they gave a dead zone of 1.3 mV at slow_cold, and
 # 0.9 um from the drops they coupled into the degeneration nodes below them
-# (doc/design_notes.md, Dead zone from the pb and nb lines).
-foreach net {pb p nb n pbd pd nbd nd} offset {-2.0 -6.0 4.6 6.0 -6.8 -7.6 6.8 7.6} {
+# (doc/design_notes.md, Dead zone from the pb and nb lines). The delayed
+# outputs keep 2.4 and 1.6 um between p, pbd and pd (n, nbd and nd), because
+# at 0.8 um pd and pbd coupled 15 fF, which slowed the edges that the
+# decoder sees (doc/design_notes.md, Chain delay with the trim delay).
+foreach net {pb p nb n pbd pd nbd nd} offset {-2.0 -6.0 4.6 6.0 -8.4 -10.0 8.4 10.0} {
     dict set bus_x $net [expr {$axis + $offset}]
 }
 foreach net {pb p nb n} { row_exit logic $net [dict get $bus_x $net] }
@@ -878,7 +880,7 @@ set per_row 3
 fill_tri_rows $per_row
 
 # lay out one plate group of the trim strip
-# A group holds one bank and the fixed plates of one slow node in three rows:
+# A group holds the bank of one slow node in three rows:
 # the small plates next to the block, so that their bottom plates, which the
 # switch sees in series with the plate, have the shortest lines, then two
 # rows of large plates. Each island is one bit's bottom plate on Metal5, and
@@ -902,7 +904,7 @@ set island_space 0.25
 set wide_space 0.62
 
 set group_rows [list \
-    [list {b1 lsb 2 2} {b0 lsb 1 1} {bh half 1 1} [list fixed lsb $fixed_plates $fixed_plates]] \
+    [list {b1 lsb 2 2} {b0 lsb 1 1} {bh half 1 1}] \
     [list {b4 big 2 2} {b3 big 1 1} {b2 lsb 4 2}] \
     [list {b5 big 4 4}]]
 set tap_w 1.5
@@ -943,7 +945,7 @@ set first_row [lsearch -all -inline -index 5 $group_items 0]
 set row_end [tcl::mathfunc::max {*}[lmap item $first_row { expr {[lindex $item 4] + [lindex $item 6]} }]]
 if {$row_end + $island_space > $tap_x} { error "plate group: no room for the tap in the row of small plates" }
 lappend group_items [list tap - 0 0 $tap_x 0.72 $tap_w $tap_h [expr {$tap_x + $tap_w / 2.0}]]
-set drops [lsort -real [lmap item $group_items { if {[lindex $item 0] eq "fixed"} continue; lindex $item end }]]
+set drops [lsort -real [lmap item $group_items { lindex $item end }]]
 foreach a [lrange $drops 0 end-1] b [lrange $drops 1 end] {
     if {$b - $a < 0.75} { error "plate group: two island vias fall [format %.2f [expr {$b - $a}]] um apart" }
 }
@@ -983,7 +985,6 @@ dict for {name group} $groups {
     lassign $group gx mirror node
     foreach item $group_items {
         lassign $item bit - - - - - - - drop
-        if {$bit eq "fixed"} { continue }
         set net [expr {$bit eq "tap" ? $node : "${name}_$bit"}]
         dict set bus_x $net [group_x $name $drop]
     }
@@ -1027,7 +1028,8 @@ proc trim_line {row line in in_b out out_b clock} {
     inverter $row $inv_n $inv_p ${line}_a1 ${line}_a2
     starve $row ${line}_a2 ${line}_b ${line}_2
     inverter $row $inv_n $inv_p ${line}_b ${line}_bb
-    mux2 $row ${line}_b ${line}_bb trim6 sb ${line}_y
+    inverter $row $inv_n $inv_p ${line}_bb ${line}_bs
+    mux2 $row ${line}_bs ${line}_bb trim6 sb ${line}_y
     inverter $row $inv_n $inv_p ${line}_y $out_b
     inverter $row $inv_n $inv_p $out_b $out
 }
@@ -1332,8 +1334,7 @@ foreach net {cmp out} {
 }
 
 # draw the trim strip under the block
-# Each bit's island takes its switch's line at its via; the fixed plates'
-# island joins the vss sheet at the block's edge.
+# Each bit's island takes its switch's line at its via.
 dict for {name group} $groups {
     lassign $group gx mirror node
     foreach item $group_items {
@@ -1349,7 +1350,7 @@ dict for {name group} $groups {
             bus_reach $node $vy
             continue
         }
-        rect metal5 $x1 $y_bottom [expr {$x1 + $w}] [expr {$bit eq "fixed" ? 0 : $y_top}]
+        rect metal5 $x1 $y_bottom [expr {$x1 + $w}] $y_top
         set plate [set plate_$size]
         set pitch [expr {[drawn $plate] + 0.62}]
         for {set i 0} {$i < $count} {incr i} {
@@ -1358,10 +1359,8 @@ dict for {name group} $groups {
             mim [expr {$x1 + 0.6 + [drawn $plate] / 2.0 + $column * $pitch}] \
                 [expr {$y_top - 0.6 - [drawn $plate] / 2.0 - $line * $pitch}] $plate $plate
         }
-        if {$bit ne "fixed"} {
-            via 4 $vx $vy
-            bus_reach ${name}_$bit $vy
-        }
+        via 4 $vx $vy
+        bus_reach ${name}_$bit $vy
     }
     rect metal6 [expr {$gx + 0.6}] [expr {$strip_bottom + 0.6}] [expr {$gx + $group_w - 0.6}] [expr {$strip_top - 0.6}]
 }

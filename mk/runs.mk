@@ -14,7 +14,7 @@ define run_logged
 	$(1) 2>&1 | tee -a $(2)
 endef
 
-.PHONY: mismatch startup-ramps crossings linearity
+.PHONY: mismatch startup-ramps crossings linearity calibration
 
 # offset under fixed-seed mismatch at tt
 SAMPLES ?= 300
@@ -53,3 +53,14 @@ LINEARITY_DOC ?= doc/linearity.md
 linearity: cells layout model
 	$(call run_logged,$(LINEARITY_RUN),$(RUNS_DIR)/linearity.log)
 	python3 benches/extra/linearity_summary.py $(RUNS_DIR)/linearity --corners $(subst $(comma), ,$(LINEARITY_CORNERS)) --output $(LINEARITY_DOC)
+
+# the whole calibration on transistors at tt, with mismatch
+CAL_SAMPLES ?= 3
+CALIBRATION_RUN = signoff sim signoff/extra/calibration.toml calibrate --corner tt --samples $(CAL_SAMPLES) -j $(JOBS) --out $(RUNS_DIR)/calibration
+
+calibration: cells layout model logic
+	$(call run_logged,$(CALIBRATION_RUN),$(RUNS_DIR)/calibration.log)
+	@for sample in $$(seq 1 $(CAL_SAMPLES)); do \
+		grep -q '^residual_mv = ' $(RUNS_DIR)/calibration/spec/calibrate/tt_sample_$$sample/post.log 2>/dev/null || \
+			{ echo "calibration: sample $$sample printed no residual" >&2; exit 1; }; \
+	done

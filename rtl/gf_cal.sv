@@ -36,6 +36,7 @@ module gf_cal #(
     logic [2:0] step;
     logic [6:0] code;
     logic loop_open;
+    logic refresh;
     logic busy;
 
     logic cal_low_meta, cal_low, armed;
@@ -85,6 +86,7 @@ module gf_cal #(
             count <= '0;
             step <= '0;
             loop_open <= 1'b0;
+            refresh <= 1'b0;
             short_en <= 1'b0;
             az <= 1'b0;
             sense_en <= 1'b0;
@@ -98,17 +100,20 @@ module gf_cal #(
                 IDLE: begin
                     if (start) begin
                         loop_open <= 1'b1;
+                        refresh <= trim_load;
                         sense_en <= 1'b1;
                         cal_done <= 1'b0;
                         state <= OPEN;
                     end
                 end
 
+                // Skip to the LSB decision on a refresh
                 OPEN: begin
                     short_en <= 1'b1;
                     az <= 1'b1;
+                    half <= refresh;
                     count <= '0;
-                    step <= '0;
+                    step <= refresh ? 3'(LAST_STEP) : '0;
                     state <= DECIDE;
                 end
 
@@ -154,7 +159,12 @@ module gf_cal #(
         if (!rst_n) begin
             code <= '0;
         end else if (state == IDLE && start) begin
-            code <= '0;
+            // Refresh a stored code at power-up with the LSB decision alone
+            // (A + K + 3 cycles). The sign is kept, so only bit 0 can change.
+            if (trim_load)
+                code <= {trim_in[6:1], 1'b1};
+            else
+                code <= '0;
         end else if (state == DECIDE && count == COUNT_BITS'(A + K - 1)) begin
             if (step == 3'd0) begin
                 code[6] <= ~sense;

@@ -48,9 +48,11 @@ xc5_3 top b5 cap_cmim w=5.41u l=5.41u
 * One delay line. The selector feeds s1 with the true input (select low) or its
 * complement (select high), so that s1 delays the rising edge of the input at a
 * positive code and the falling edge at a negative one, and s2 the other edge.
-* The second selector restores the polarity, and the last two inverters give
-* the complement and the output. Banks c (on s1) and h (on s2) have the same
-* plates and switches, so both slow nodes carry the same load at code 0.
+* Each slow node drives one inverter alone, so that no selector loads it and
+* the selector sees sharp edges. The second selector restores the polarity, and
+* the last two inverters give the complement and the output. Banks c (on s1)
+* and h (on s2) have the same plates and switches, so both slow nodes carry the
+* same load at code 0.
 .subckt gf_trim_line in in_b out out_b sel sel_b c0 c1 c2 c3 c4 c5 ch h0 h1 h2 h3 h4 h5 hh vdd vss
 xm1 in in_b sel sel_b x vdd vss gf_mux2
 
@@ -64,19 +66,16 @@ xi2 a1 a2 vdd vss gf_inv
 xs2 a2 b vdd vss gf_starve
 xbh b h0 h1 h2 h3 h4 h5 hh vss gf_trim_bank
 xi3 b b_b vdd vss gf_inv
+xi6 b_b b_s vdd vss gf_inv
 
 * polarity back and the outputs
-xm2 b b_b sel sel_b y vdd vss gf_mux2
+xm2 b_s b_b sel sel_b y vdd vss gf_mux2
 xi4 y out_b vdd vss gf_inv
 xi5 out_b out vdd vss gf_inv
 
-* 2 LSB fixed on each slow node. The first few fF of a slow edge
-* charge the stack's channel, so without them the first code steps and the
-* half step come out at a third of an LSB.
-xfa0 a vss cap_cmim w=1.88u l=1.88u
-xfa1 a vss cap_cmim w=1.88u l=1.88u
-xfb0 b vss cap_cmim w=1.88u l=1.88u
-xfb1 b vss cap_cmim w=1.88u l=1.88u
+* No fixed plates: the extracted wiring of each slow node, about 30 fF, already
+* dilutes the first charge that the stack's channel takes (design notes, Chain
+* delay with the trim delay).
 
 * wire loads
 cwx x vss 1f
@@ -85,6 +84,7 @@ cwb b vss 3f
 cwa1 a1 vss 1f
 cwa2 a2 vss 1f
 cwbb b_b vss 1f
+cwbs b_s vss 1f
 cwy y vss 1f
 .ends
 

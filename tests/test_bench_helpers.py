@@ -77,8 +77,8 @@ def test_tones_follow_each_other_in_whole_periods():
 
 
 def test_one_tone_keeps_its_sine_source():
-    schedule = loop.tone_schedule([("pass0", 100e3, 0.02)], 1, 3)
-    assert loop.tone_source(schedule) == "vsig src mid sin(0 0.02 100000 3e-05)"
+    schedule = loop.tone_schedule([("pass0", 100e3, 0.02)], 1, 1)
+    assert loop.tone_source(schedule) == f"vsig src mid sin(0 0.02 100000 {loop.SETTLE:g})"
 
 
 def test_tone_source_is_zero_at_every_switch():

@@ -13,6 +13,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
 
 import postlib  # noqa: E402
+from loop import MEASURE_PERIODS as PERIODS_MEASURE, SETTLE_PERIODS as PERIODS_SETTLE  # noqa: E402
 from offset_summary import samples as offset_samples  # noqa: E402
 from postlib import gm  # noqa: E402
 from runlib import RunError, bench_netlist, figures  # noqa: E402
@@ -24,9 +25,7 @@ WIDTH, HEIGHT, DPI = 800, 500, 100
 SIZE_LIMIT = 100_000
 PALETTE = 64
 
-# tone window and sequence run of benches/loop.py
-PERIODS_SETTLE = 1
-PERIODS_MEASURE = 3
+# sequence run of benches/loop.py
 POINTS_RUN = "points"
 
 # final value and band of benches/startup.py

@@ -57,6 +57,10 @@ module tb_sequence;
 
     always @* residual = offset - code_value(trim, half);
 
+    function automatic int trim_number(logic [6:0] code);
+        return code[6] ? -int'(code[5:0]) : int'(code[5:0]);
+    endfunction
+
     always @(posedge clk) begin
         if (!short_en || az) begin
             out_level <= 0.0;
@@ -80,6 +84,7 @@ module tb_sequence;
     int integration_cycles = 0;
     int gated_edges = 0;
     int both_open_edges = 0;
+    logic loaded_run = 1'b0;
     logic [6:0] held_trim;
     logic held_half;
 
@@ -107,7 +112,7 @@ module tb_sequence;
             integration_cycles++;
             if (integration_cycles == K) begin
                 decisions++;
-                if (half !== (decisions > 1))
+                if (half !== (decisions > 1 || loaded_run))
                     fail($sformatf("half=%b in decision %0d", half, decisions));
                 integration_cycles = 0;
             end
@@ -121,6 +126,27 @@ module tb_sequence;
         if (fb_en === 1'b1 && short_en === 1'b1)
             fail("feedback and short switches closed together");
     end
+
+    // Check the end of a run, then that the clock stays gated and the code holds
+    task automatic check_end(string label, int edges, int expected_edges);
+        logic [6:0] held;
+        int edges_before;
+
+        if (edges != expected_edges)
+            fail($sformatf("%s: %0d gated clock edges, expected %0d", label, edges, expected_edges));
+        if (both_open_edges != 2)
+            fail($sformatf("%s: %0d clock edges with both switches open, expected 2", label, both_open_edges));
+        if (fb_en !== 1'b1 || short_en !== 1'b0 || az !== 1'b0 || sense_en !== 1'b0 || half !== 1'b0)
+            fail($sformatf("%s: loop not closed after the run", label));
+
+        edges_before = gated_edges;
+        held = trim;
+        repeat (40) @(posedge clk);
+        if (gated_edges != edges_before)
+            fail($sformatf("%s: %0d gated clock edges after cal_done", label, gated_edges - edges_before));
+        if (trim !== held || cal_done !== 1'b1)
+            fail($sformatf("%s: code or cal_done moved after the run", label));
+    endtask
 
     // Run one calibration
     task automatic calibrate(real value, string label, bit disturb = 1'b0);
@@ -164,7 +190,7 @@ module tb_sequence;
             expected = -63;
         else
             expected = $rtoi(value + (value >= 0.0 ? 0.5 : -0.5));
-        result = trim[6] ? -int'(trim[5:0]) : int'(trim[5:0]);
+        result = trim_number(trim);
         remaining = value - real'(result);
 
         $display("sequence test: %s, offset %0.2f LSB, code %0d, residual %0.2f LSB, %0d decisions, %0d gated edges, about %0d cycles from cal",
@@ -180,24 +206,73 @@ module tb_sequence;
         end
         if (decisions != DECISIONS)
             fail($sformatf("%s: %0d decisions", label, decisions));
-        if (gated_edges - edges_before != GATED_EDGES)
-            fail($sformatf("%s: %0d gated clock edges, expected %0d", label, gated_edges - edges_before, GATED_EDGES));
-        if (both_open_edges != 2)
-            fail($sformatf("%s: %0d clock edges with both switches open, expected 2", label, both_open_edges));
-        if (fb_en !== 1'b1 || short_en !== 1'b0 || az !== 1'b0 || sense_en !== 1'b0 || half !== 1'b0)
-            fail($sformatf("%s: loop not closed after the calibration", label));
-
-        // Check that the clock stays gated and the code holds
-        if (disturb) begin
+        if (disturb)
             $display("sequence test: %s, cal raised during the run and high across its end, trim_load high during the run", label);
-        end
+        check_end(label, gated_edges - edges_before, GATED_EDGES);
+    endtask
+
+    // Run one decision from a loaded code
+    // A tie leaves sense low, so bit 0 takes the sign bit and the code moves
+    // to the more negative of the two neighbours, as in the full search.
+    task automatic decide_loaded(logic [6:0] loaded, real value, string label);
+        logic [6:0] trial, cleared, expected;
+        int result, edges_before, cycles;
+        real remaining, error_trial, error_cleared;
+
+        offset = value;
+        decisions = 0;
+        both_open_edges = 0;
+        loaded_run = 1'b1;
         edges_before = gated_edges;
-        result = trim;
-        repeat (40) @(posedge clk);
-        if (gated_edges != edges_before)
-            fail($sformatf("%s: %0d gated clock edges after cal_done", label, gated_edges - edges_before));
-        if (trim !== 7'(result) || cal_done !== 1'b1)
-            fail($sformatf("%s: code or cal_done moved after the calibration", label));
+        trial = {loaded[6:1], 1'b1};
+        cleared = {loaded[6:1], 1'b0};
+
+        // Pick the nearer neighbour
+        error_trial = value - real'(trim_number(trial));
+        error_cleared = value - real'(trim_number(cleared));
+        if (error_trial * error_trial < error_cleared * error_cleared)
+            expected = trial;
+        else if (error_cleared * error_cleared < error_trial * error_trial)
+            expected = cleared;
+        else
+            expected = trim_number(trial) < trim_number(cleared) ? trial : cleared;
+
+        // Load the code and start the request between clock edges
+        #(PERIOD * 0.37);
+        trim_in = loaded;
+        trim_load = 1'b1;
+        #(PERIOD * 0.5);
+        cal = 1'b1;
+        cycles = 0;
+        #(PERIOD * 4);
+        cal = 1'b0;
+        cycles = 4;
+
+        // Drop trim_load once the run has started
+        repeat (2) @(posedge clk);
+        cycles += 2;
+        #(PERIOD * 0.3) trim_load = 1'b0;
+        while (!cal_done && cycles < 2 * (3 + A + K)) begin
+            @(posedge clk);
+            cycles++;
+        end
+        @(negedge clk);
+        loaded_run = 1'b0;
+
+        result = trim_number(trim);
+        remaining = value - real'(result);
+        $display("sequence test: %s, loaded code %0d (trim_in %h), offset %0.2f LSB, code %0d, residual %0.2f LSB, %0d decisions, %0d gated edges, about %0d cycles from cal",
+                 label, trim_number(loaded), loaded, value, result, remaining, decisions, gated_edges - edges_before, cycles);
+
+        if (!cal_done)
+            fail($sformatf("%s: cal_done not high after %0d cycles", label, cycles));
+        if (decisions != 1)
+            fail($sformatf("%s: %0d decisions, expected 1", label, decisions));
+        if (held_trim !== trial || held_half !== 1'b1)
+            fail($sformatf("%s: decision at trim=%h half=%b, expected trim=%h half=1", label, held_trim, held_half, trial));
+        if (trim !== expected)
+            fail($sformatf("%s: code %h, expected %h", label, trim, expected));
+        check_end(label, gated_edges - edges_before, 3 + A + K);
     endtask
 
     initial begin
@@ -235,6 +310,18 @@ module tb_sequence;
         calibrate(-45.49, "negative mid-range");
         calibrate(63.4, "positive end");
         calibrate(-63.4, "negative end");
+
+        // Refresh loaded codes with one decision
+        decide_loaded(7'h0c, 12.2, "loaded positive, rounds down");
+        decide_loaded(7'h0c, 12.8, "loaded positive, rounds up");
+        decide_loaded(7'h0c, 12.5, "loaded positive, tie");
+        decide_loaded(7'h54, -20.3, "loaded negative, rounds towards zero");
+        decide_loaded(7'h54, -20.9, "loaded negative, rounds away from zero");
+        decide_loaded(7'h54, -20.5, "loaded negative, tie");
+        decide_loaded(7'h00, 0.8, "loaded zero");
+        decide_loaded(7'h0d, 12.2, "loaded with bit 0 set, cleared");
+        decide_loaded(7'h0d, 13.3, "loaded with bit 0 set, kept");
+        calibrate(-29.6, "full search after the loaded decisions");
 
         // Go beyond each end after a fresh reset
         #(PERIOD * 0.6) rst_n = 1'b0;

@@ -75,7 +75,7 @@ The model's parameters at each corner come from the same run:
 
 ## Offset calibration
 
-The second release adds a pulse-width offset calibration under a new top, `gf_follower`. It nulls the follower's input offset once, when you ask for it, and then holds a 7-bit sign-magnitude code with every clock stopped. The trim acts in time: `gf_trim_delay` delays, at the output decoder's inputs only, the rising edge of `p` and the falling edge of `n` for a positive code (the other two edges for a negative one), so both pulses of a limit cycle vanish together at an input offset of s_x d. The delay is a starved stage of the `gf_tristate` kind discharging a binary-weighted cap_cmim bank, so it follows C_code / C_cmp. During a decision the loop is opened, `inn` is switched onto `inp`, a copy of four fifths of one network leg is switched from `out` to `cmp` (so that the search also allows for the 10 kOhm source's drop), and `out` integrates the residual on C_out. A power-gated, auto-zeroed copy of gf_inv_in reads it. The sequencer `gf_cal` (`rtl/gf_cal.sv`) is clocked by a buffered copy of chain P's output and decides the sign at code 0, then six magnitude bits MSB first, each with 16 clock cycles of auto-zero and 32 of integration, with half an LSB taken off during magnitude decisions so that the search rounds.
+The second release adds a pulse-width offset calibration under a new top, `gf_follower`. It nulls the follower's input offset once, when you ask for it, and then holds a 7-bit sign-magnitude code with every clock stopped. The trim acts in time: `gf_trim_delay` delays, at the output decoder's inputs only, the rising edge of `p` and the falling edge of `n` for a positive code (the other two edges for a negative one), so both pulses of a limit cycle vanish together at an input offset of s_x d. The delay is a starved stage of the `gf_tristate` kind discharging a binary-weighted cap_cmim bank, so it follows C_code / C_cmp. During a decision the loop is opened, `inn` is switched onto `inp`, a copy of four fifths of one network leg is switched from `out` to `cmp` (so that the search also allows for the 10 kOhm source's drop), and `out` integrates the residual on C_out. A power-gated, auto-zeroed copy of gf_inv_in reads it. The sequencer `gf_cal` (`rtl/gf_cal.sv`) is clocked by a buffered copy of chain P's output and decides the sign at code 0, then six magnitude bits MSB first, each with 16 clock cycles of auto-zero and 32 of integration, with half an LSB taken off during magnitude decisions so that the search rounds. With `trim_load` high at the request, gf_cal refreshes a stored code instead. It keeps the sign and the upper five magnitude bits of `trim_in` and decides bit 0 alone, in 51 clock cycles against 339 for the whole search.
 
 | port | direction | function |
 |---|---|---|
@@ -83,7 +83,7 @@ The second release adds a pulse-width offset calibration under a new top, `gf_fo
 | out | output | follower output (`inn` is inside, switched to `out` at rest) |
 | rst_n | input | asynchronous reset, low through the supply ramp: loop closed, code 0 or `trim_in` |
 | cal | input | a rise after reset starts one calibration; hold it for at least 3 limit cycles each way |
-| trim_load | input | while high and no calibration runs, the code is `trim_in` |
+| trim_load | input | while high and no calibration runs, the code is `trim_in`; high at the rise of `cal`, it makes the calibration one decision from `trim_in` |
 | trim_in6..trim_in0 | input | code to load, `trim_in6` high is a negative code |
 | cal_done | output | high once the calibration has ended and the loop is closed again |
 | trim6..trim0 | output | the code in use |
@@ -93,18 +93,19 @@ The figures below come from `signoff sim` runs of the benches on gf_follower (or
 
 | item | limit | figure |
 |---|---|---|
-| trim LSB (mV) | at most 0.25 at every corner and at tt 1.08 V and 1.32 V | 0.223 tt, 0.215 and 0.233 at tt 1.08 V and 1.32 V, 0.237 slow_cold, 0.227 fast_hot |
-| trim range (mV) | at least 12 each way, at the same points | 13.54 (tt 1.08 V, both ways) at the least |
-| trim steps (mV a code) | none below 0 | 0.20 to 0.57, largest at the +31 to +32 carry; the first step from code 0 is 0.26 to 0.31 |
-| residual after calibration (mV) | at most 0.3 at tt, every sample | +0.126 (code -30), +0.099 (code -12) and -0.118 (code +6) on three samples, with pb and nb at their first placement |
-| calibration time (us) | at most 1000 | 329.6 to 332.0 |
-| ripple at VDD/2 and at full scale, code +63 (mVpp) | at most 3 | 0.251 and 1.247 (tt, schematic, plates before the resize) |
-| power, `cal` low (uW) | | 7.904 for gf_follower against 7.892 for the buffer alone (tt, schematic) |
-| start-up, `cal` low (us) | at most 200 | 14.07 (slow_cold, schematic) |
-| chain delay t_d at code 0 (ns) | at most 100 | 68.3 tt, 116.3 slow_cold, 36.9 fast_hot: missed at slow_cold, pending |
+| trim LSB (mV) | at most 0.25 at every corner and at tt 1.08 V and 1.32 V | 0.223 tt, 0.214 and 0.232 at tt 1.08 V and 1.32 V, 0.237 slow_cold, 0.226 fast_hot |
+| trim range (mV) | at least 12 each way, at the same points | 13.33 (tt 1.08 V, positive codes) at the least |
+| trim steps (mV a code) | none below 0 | 0.21 to 0.43, largest at the +31 to +32 carry; the first step from code 0 is 0.22 to 0.25 |
+| residual after one decision from a loaded code (mV) | at most 0.3 at every corner | -0.041 tt (code -1), -0.044 slow_cold (code -1), +0.140 fast_hot (code 0), each from the pair that the bench's survey picks (runs `dec_final`) |
+| residual after a whole calibration (mV), `make calibration` | at most 0.3 at tt, every sample | -0.065 (code -5) and +0.026 (code -3) on samples 1 and 3; sample 2 ran out of time in a crowded run (+0.204, +0.005 and -0.232 in the CI run of c522e59, before the chain-delay change) |
+| calibration time (us) | at most 1000 at every corner | 327.5 and 327.9 for the whole search at tt; 327.8 tt, 455.2 slow_cold and 224.7 fast_hot from one decision and the clock period (runs `dec_final`) |
+| ripple at VDD/2 and at full scale, code -63 and +63 (mVpp) | at most 3 | 0.559 and 1.783 at the worst, both at fast_hot (CI run of c522e59) |
+| power, `cal` low (uW) | | 9.125 for gf_follower against 9.122 for the buffer alone (tt, CI run of c522e59) |
+| start-up, `cal` low (us) | at most 200 | 14.45 (slow_cold, CI run of c522e59) |
+| chain delay t_d at code 0 (ns) | at most 100 | 61.2 tt, 104.2 slow_cold, 34.0 fast_hot: missed at slow_cold after three attempts, pending |
 | added area (um2) | at most 6,000 with the logic | 2,850 for the trim delays; the logic is not through the kit's flow yet |
 
-gf_cal reads cleanly in Yosys (`make logic-synth`: 144 generic cells, 27 flip-flops, the clock gate's latch the only one). Its reset test (160 cases over every combination of `cal`, `trim_load` and `sense`, five values of `trim_in` and four clock modes) and its sequence test (14 offsets at zero, one LSB, across and beyond the range) run as the rows `cal_reset` and `cal_sequence` of the bench `cal_logic`, and the planted fault `gf_cal_code_sync_reset` (the code register left out of the asynchronous reset) fails `cal_reset`. The drawing of the switches, the leg copy and the sense, the logic's flow, the model's trim, the calibration at slow_cold and fast_hot, the mismatch run of the calibrated follower and the drift are on the pending list.
+gf_cal reads cleanly in Yosys (`make logic-synth`: 153 generic cells, 28 flip-flops, the clock gate's latch the only one). Its reset test (160 cases over every combination of `cal`, `trim_load` and `sense`, five values of `trim_in` and four clock modes) and its sequence test (15 offsets at zero, one LSB, across and beyond the range, and 9 refreshes from a loaded code) run as the rows `cal_reset` and `cal_sequence` of the bench `cal_logic`, and the planted fault `gf_cal_code_sync_reset` (the code register left out of the asynchronous reset) fails `cal_reset`. The drawing of the switches, the leg copy and the sense, the logic's flow, the model's trim with the whole calibration on the model at every corner, the mismatch run of the calibrated follower and the drift are on the pending list.
 
 ## Model
 
@@ -152,6 +153,7 @@ The project needs these tools on the machine:
 | `make crossings` | runs dc_gain, loop, ripple and the block benches at the corners of `signoff/extra/crossings.toml` and writes `doc/crossings.md`, outside CI |
 | `make mismatch` | runs the offset bench at tt with 300 fixed-seed mismatch samples (`SAMPLES`, on `JOBS` cores, default 4) and writes `doc/mismatch.md`, outside CI |
 | `make startup-ramps` | runs start-up after 1 us, 10 us and 1 ms supply ramps at slow_cold and writes `doc/startup.md`, outside CI |
+| `make calibration` | runs the whole calibration on transistors at tt with gf_cal in the loop, on 3 fixed-seed mismatch samples (`CAL_SAMPLES`, on `JOBS` cores), through `signoff/extra/calibration.toml`, outside CI |
 | `make linearity` | fits the model at each corner and runs its THD against the peak (50 to 300 mV) and the frequency (0.5 to 250 Hz), and writes `doc/linearity.md`, outside CI |
 | `make model` | compiles `model/gf_buffer.va` with OpenVAF |
 | `make logic` | compiles `rtl/gf_cal.sv` into `build/logic/gf_cal.vvp` for d_cosim |
@@ -159,7 +161,7 @@ The project needs these tools on the machine:
 | `make kit-rules` | runs the project's own check of LU.b and the wide-metal spacing rules on the drawn buffer into `build/kit_rules/report.txt`; `make test` runs it too |
 | `make plots` | draws the datasheet's curves into `doc/plots/` from a sign-off run (`RUN`, default `build/signoff/follower`) and the mismatch run (`MISMATCH`) |
 
-Each of the four runs outside CI keeps its runs in `build/signoff/NAME/` and the output of `signoff sim` in `build/signoff/NAME.log`. It fails when a figure is missing, and its table still records the failures.
+Each of the five runs outside CI keeps its runs in `build/signoff/NAME/` and the output of `signoff sim` in `build/signoff/NAME.log`. It fails when a figure is missing, and its table still records the failures.
 
 `.ci/run` installs what the build needs and calls `make test`.
 

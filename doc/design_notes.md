@@ -474,16 +474,16 @@ The selectors pick the true input at a positive code and the complement at a neg
 | bank plates (cap_cmim, square) | half LSB 1.355 um (2.97 fF), LSB 1.935 um (5.93 fF), eight LSB 5.575 um (47.5 fF) |
 | bank, bits 0 to 5 and half | 1, 2, 4 LSB plates, then 1, 2, 4 eight-LSB plates, and one half plate |
 | bank switch | sg13_lv_nmos 0.5/0.13 at the bottom plate, one a bit |
-| fixed load on each slow node | two LSB plates |
+| fixed load on each slow node | two LSB plates at first, removed since (Chain delay with the trim delay) |
 | bank capacitance | 377 fF, of which 374 fF is the code at +63 or -63 |
-| added devices | 94 MOS (84 in the two lines, of which 28 are bank switches, 2 in the sign inverter, 8 in the clock buffer and its dummy), 12 rhigh, 68 cap_cmim |
-| MIM plate area | 1,012 um2 (4 banks of 245.6 um2 and 8 fixed plates of 3.74 um2), without spacing |
+| added devices | 98 MOS (88 in the two lines, of which 28 are bank switches, 2 in the sign inverter, 8 in the clock buffer and its dummy), 12 rhigh, 60 cap_cmim, with the inverter added to each line and the fixed plates removed since |
+| MIM plate area | 926 um2 (4 banks of 231.5 um2 with the plates of the final sides), without spacing |
 
 `gf_buffer` brings out `cmp` and a calibration clock `clk`, two `gf_inv` from `p`, with the same two inverters on `n` as a dummy load.
 
 ### Small codes lost in the stack
 
-With the switch at the top of the stack, the stack's channel sits at `vss` between edges and takes the first charge of every slow edge. In a run of the line alone (tt, no load on the outputs) the first code step came out at a third of the mean step and the half capacitor at a sixth. Two LSB plates fixed on each slow node raise the first step to 0.72 of the mean at tt 1.08 V (trim bench, commit c50bf75), and with the final sizing it is 0.55 of the mean at tt and 0.41 at fast_hot (commit 494a7fd). The step stays above zero, so the transfer is monotonic, but the half step is smaller than half an LSB, so the rounding of the search is not exact near code 0.
+With the switch at the top of the stack, the stack's channel sits at `vss` between edges and takes the first charge of every slow edge. In a run of the line alone (tt, no load on the outputs) the first code step came out at a third of the mean step and the half capacitor at a sixth. Two LSB plates fixed on each slow node raise the first step to 0.72 of the mean at tt 1.08 V (trim bench, commit c50bf75), and with the final sizing it is 0.55 of the mean at tt and 0.41 at fast_hot (commit 494a7fd). The step stays above zero, so the transfer is monotonic, but the half step is smaller than half an LSB, so the rounding of the search is not exact near code 0. On the drawn buffer the extracted wiring of each slow node, about 30 fF, does the fixed plates' work, and they were removed to shorten the chain delay (Chain delay with the trim delay).
 
 ### Decoding by series switches
 
@@ -580,7 +580,7 @@ The LSB is 0.0056 mV under its 0.25 mV row. The first step and the half step rea
 
 `follow` and `ripple` at tt on the extracted netlist of commit f51164f (before the stretched taps) meet their rows: the follow error is 4.88 mV at the low level, -4.654 mV at the high level and -0.6981 mV at VDD/2, with 36.01 dB of two-level loop gain, and the ripple is 0.2583 mVpp at VDD/2 and 1.323 mVpp at full scale. The schematic gave 4.059 mV, 38.13 dB, 0.1437 mVpp and 1.039 mVpp (commit e610b4f).
 
-The layout was tightened as far as the floorplan allows: the rows stand next to the strip, the small plates lie nearest the switches, the switches stand under their lines on the lowest tracks, and the slow nodes' rows have 1.2 um track pitch. That took the extracted t_d at tt from 71.78 ns (commit 668927b) to 67.65 ns (commit aa6922d), and the stretched taps then gave 68.80 ns. Meeting 100 ns at slow_cold needs a change to the trim delay's design, for example fewer fixed plates (the layout now gives more than the few fF that they were added for) or more current in the starved stages. That was not tried here.
+The layout was tightened as far as the floorplan allows: the rows stand next to the strip, the small plates lie nearest the switches, the switches stand under their lines on the lowest tracks, and the slow nodes' rows have 1.2 um track pitch. That took the extracted t_d at tt from 71.78 ns (commit 668927b) to 67.65 ns (commit aa6922d), and the stretched taps then gave 68.80 ns. Meeting 100 ns at slow_cold needs a change to the trim delay's design, for example fewer fixed plates (the layout now gives more than the few fF that they were added for) or more current in the starved stages. Both were tried later (Chain delay with the trim delay).
 
 ## Trim plates and windows on the extracted buffer
 
@@ -651,4 +651,142 @@ pb ran 0.91 um from the resistor drop at -4.11 um, and coupled 1.27 fF into each
 
 In the follower the 10 kOhm source carries the current of the `inp` leg, (inp - V_T)/R, so `inp` sits Rs (inp - V_T)/R below the source. With `inn` on `inp` during a decision both inputs move together, and a full copy of the leg leaves `out` at `inp`, so the search leaves every part that far below the source. The model bench's CM-loop runs on the extracted buffer put V_T at 0.577 V at tt (0.500 V at slow_cold, 0.666 V at fast_hot) and the branch Gm at about 31 uS (22 uS and 42 uS), so the drop is 0.084 mV at tt, and about 0.15 mV at slow_cold if R stays at its typical 2.74 MOhm.
 
-The copy is now four of the leg's five segments, 4R/5. The search then leaves `out` above `inp` by (inp - V_T)/(4 R Gm), which equals the drop where Gm = 1/(4 Rs) = 25 uS. By the same figures, the drop left is under 0.02 mV at tt and at slow_cold. This is the second attempt at `cal_residual`. The `calibrate` bench (`signoff sim`, run `leg_cal`, tt, three samples, extracted buffer with pb and nb at -3.2 and +4.0 um) read +0.126 mV at code -30, +0.099 mV at code -12 and -0.118 mV at code +6, with calibration times of 332.0, 329.6 and 329.7 us. The codes differ from those of the first attempt because the mismatch draws follow the devices in the netlist, and the leg lost one. That extraction also moved the trim's first step from 0.374 mV (1.6 LSB) to 0.248 mV (1.09 LSB) and the half step from 0.226 mV to 0.140 mV at tt (trim bench, run `trim_new`). So the coarse first step came with the dead zone, and the run does not separate the share of the two changes in the residual.
+The copy is now four of the leg's five segments, 4R/5. The search then leaves `out` above `inp` by (inp - V_T)/(4 R Gm), which equals the drop where Gm = 1/(4 Rs) = 25 uS. By the same figures, the drop left is under 0.02 mV at tt and at slow_cold. This is the second attempt at `cal_residual`. The `calibrate` bench (`signoff sim`, run `leg_cal`, tt, three samples, extracted buffer with pb and nb at -3.2 and +4.0 um) read +0.126 mV at code -30, +0.099 mV at code -12 and -0.118 mV at code +6, with calibration times of 332.0, 329.6 and 329.7 us. The codes differ from those of the first attempt because the mismatch draws follow the devices in the netlist, and the leg lost one. That extraction also moved the trim's first step from 0.374 mV (1.6 LSB) to 0.248 mV (1.09 LSB) and the half step from 0.226 mV to 0.140 mV at tt (trim bench, run `trim_new`). So the coarse first step came with the dead zone, and the run does not separate the share of the two changes in the residual. The CI run of c522e59, with pb and nb at their final places, read +0.204 mV at code -25, +0.005 mV at code -14 and -0.232 mV at code +9, with calibration times of 332.4, 329.7 and 329.4 us.
+
+## Chain delay with the trim delay
+
+The trim delay put `chain_delay` out again: 116.3 ns at slow_cold in the CI run of c522e59, against 93.35 ns before the trim and 100 ns allowed. The step deck of the `delay` bench at slow_cold, run with the trim line's nodes saved, showed where the 23 ns after `p` went on the falling edge. The slow node `b` took 10.5 ns. The output selector's node `y` took 4.3 ns more, because the selector's transmission gate took `b` itself. `pd` took 6.4 ns more, because its inverters saw that slow edge of `y`. `pd` and `pbd` also ran side by side at 0.8 um on metal4 down to the decoder, with 15.2 fF between them.
+
+Three attempts were made, recorded in `doc/attempts/chain_delay_3.md` to `_5.md`:
+
+| attempt | change | t_d, slow_cold (ns) | result |
+|---|---|---|---|
+| 3 | each slow node read by one inverter alone, the selector fed from a second inverter, no fixed plates, `pd` and `pbd` 1.6 um apart | 104.2 (bench, extracted) | short by 4.2 ns, kept |
+| 4 | attempt 3 with twice the current units and the plates 1.96 times larger | 99.10 (patched netlist) | met by 0.3 ns before the wiring of the larger plates; the block grows to 43,023 um2, not kept |
+| 5 | attempt 3 with a faster chain tail and readers that trip higher | 101.18 (patched netlist) | short by about 1.8 ns, not kept |
+
+Attempt 3 is in the circuit and the layout. DRC and LVS pass, and the area stays 32,162 um2. `signoff sim signoff/follower.toml delay` on its extracted buffer reads:
+
+| corner | t_d rising (ns) | t_d falling (ns) | before (CI run of c522e59) |
+|---|---|---|---|
+| tt | 54.82 | 61.16 | 68.32 |
+| slow_cold | 97.71 | 104.2 | 116.3 |
+| fast_hot | 34.02 | 31.50 | 36.9 |
+
+The trim rows stay met. The slow nodes lost 11 fF of fixed plates each, so the first step from code 0 came closer to an LSB and the carry step fell:
+
+| point | LSB (mV) | range + / - (mV) | smallest step (mV a code) | largest step, +31 to +32 (mV a code) | first step (mV) | half step (mV) | before (CI run of c522e59): LSB, smallest, largest, first |
+|---|---|---|---|---|---|---|---|
+| tt 1.08 V | 0.2137 | 13.33 / 13.60 | 0.2056 | 0.3998 | 0.2231 | 0.1171 | 0.2149, 0.2038, 0.4939, 0.2633 |
+| tt | 0.2226 | 13.91 / 14.14 | 0.2117 | 0.4326 | 0.2326 | 0.1267 | 0.2232, 0.2147, 0.5406, 0.2672 |
+| tt 1.32 V | 0.2316 | 14.42 / 14.76 | 0.2134 | 0.4293 | 0.2347 | 0.1280 | 0.2328, 0.2226, 0.5626, 0.2725 |
+| slow_cold | 0.2369 | 14.75 / 15.11 | 0.2250 | 0.4186 | | | 0.2368, 0.2219, 0.5650, 0.3108 |
+| fast_hot | 0.2262 | 14.04 / 14.46 | 0.2116 | 0.3808 | 0.2240 | 0.1182 | 0.2268, 0.2228, 0.3828, 0.3105 |
+
+The runs are `signoff sim signoff/follower.toml trim` at tt (its three supply points), slow_cold and fast_hot on the extracted buffer of this change. The slow_cold run was made before the session's run folders were lost, and its first and half steps were not kept. The first step is now 1.04 LSB at tt and the half step 0.57 LSB, against 1.20 and 0.68 before, so the search's rounding near code 0 is closer to exact. The range at tt and 1.08 V, the point nearest its row, fell from 13.54 mV to 13.33 mV.
+
+The other rows that the change could move were run on its extracted buffer. `loop_unloaded` at ff, 1.32 V, 0 C with rhigh and MIM at wcs (`signoff sim signoff/crossings_ci.toml`) reads 62.51 deg of phase margin at 123.3 kHz, against 62.01 deg in the CI run of c522e59. The `model` bench at slow_cold ran out of its 80 minutes in its last deck, with ten runs on the eight cores. Its CM-loop lines were printed before that: the branch currents at vD of 2, 5 and 10 mV, fitted as the bench fits them, put the dead zone at -0.004 mV against 0.027 mV before and the 0.3 mV row. The `calibrate` bench at tt read a residual of -0.065 mV at code -5 and +0.026 mV at code -3 on samples 1 and 3, with calibration times of 327.5 and 327.9 us. Sample 2 ran out of its 90 minutes in the same crowded run, so it has no figure here. The codes differ from those of the CI run of c522e59 (-25, -14 and +9), because the mismatch draws follow the devices in the netlist, which gained an inverter in each line and lost the fixed plates.
+
+The row is out of reach in this floorplan. At code 0 the slow node still takes about 6 ns at slow_cold, on about 30 fF of extracted wiring and the bottom plates' wiring in series with their plates, and the gates of the line about 5 ns, against the 6.6 ns of slack that the chain leaves (Share of the budget for the trim delay). The slow node's time is C V_trip / I_unit. Halving C is not possible, since the wiring is the load, so the current must double, and then the plates must double to keep the LSB (attempt 4). That adds about 1,000 um2 of MIM, and the block grows by a third because the wider stack columns and plate groups no longer fit the rows and the strip. The trim delay (2,850 um2) and gf_cal's cells (2,467 um2 from Yosys with the kit's typical library, before placement) already take 5,317 um2 of the calibration's 6,000 um2. Faster gates after the slow node (attempt 5) gain at most 2.4 ns, and higher trip points also shorten the slow node's swing and so the LSB, which the range at tt and 1.08 V needs. What is left is the chain before `p`, which takes 93.35 ns of the budget at slow_cold: more current in gf_inv_in, the third attempt of the earlier chain-delay work that was not needed then. That moves the input pair's design point, the power (9.1 uW at tt, against 30 uW and the stretch goal of 10 uW) and the loop figures at every corner and crossing, so it belongs with the whole specification and not with the calibration. The row stays on the pending list with 104.2 ns.
+
+## Time-outs with every core busy
+
+With ten `signoff sim` runs on the eight cores, one `calibrate` sample at tt ran past its 90 minutes and the `model` bench at slow_cold past its 80, in its last deck at 252 of 262.5 us. A run takes about twice as long with every core busy as alone: the `delay` bench at tt took 193 s beside seven other runs and 101 s alone, and the trim bench at tt on the buffers before and after the chain-delay change took 1,079 s and 1,117 s side by side. The circuit change costs about 4 %, and the load the rest. CI starts all three sign-off runs at once, so `follower.toml` and `crossings_ci.toml` now set `patience = 2`, which doubles every time-out. No limit changes with it.
+
+## CI past its two hours
+
+The CI run of 9e7ba0d stopped at CI's limit of 7,200 s with the follower still running. `crossings_ci` had ended after 3,648 s and `gf_buffer` after 660 s. The run before it, of c522e59, had passed in 7,125 s. In a clean-clone run of 9e7ba0d here, the follower's runs started in the order of the rows, the locked rows first. The three `calibrate` samples (420 us of transient each) therefore started 94 minutes in, and the `model` runs 86 minutes in (first file of each run folder), so the longest runs came last.
+
+The changes below keep every row, corner, sample and fault of CI.
+
+| change | what it saves |
+|---|---|
+| the whole calibration leaves CI for `make calibration`, and CI makes one decision from a loaded code at every corner instead (next section) | 3 runs of 420 us at tt become 3 runs of about 210 us, one at each corner, each in two decks |
+| the offset bench stops at 35 us and reads 25 to 35 us, where it read 40 to 50 us | 15 us of 50 in each of the 30 samples |
+| the model bench aims the transistors' tones at the model's own crossing, from a model tone at 100 kHz, instead of a first transistor pass | about 70 us of transient on gf_follower at each corner |
+| the rows of `follower.toml` stand with the longest benches first (`loop_unloaded`, `trim`, `decision`) | the order in which the runs start after the locked rows |
+
+In the clean-clone run of de160d1 the model bench, with the tones aimed at the model's crossing, reads a transistor GBW of 81.50, 56.62 and 115.4 kHz at tt, slow_cold and fast_hot, against 81.13, 56.39 and 115.3 kHz from the `loop` bench of the same run, and a model GBW error of 2.45, 1.78 and 1.53 %. Its THD (0.1006, 0.0922 and 0.1287 %) does not depend on the tones. The transistor tone deck at tt that stopped at 88.9 us with xtrtol=7 (below) ran through there with trtol at 1.
+
+The 30 offset samples of the clean-clone run of 9e7ba0d, read again over 25 to 35 us, move by 0.016 mV at most. Their sigma reads 3.2418 mV against 3.2417 mV, and their mean -1.1749 mV against -1.1734 mV.
+
+Simulator settings were tried on one offset sample of the extracted buffer (seed 1, tt, 50 us, ngspice run by hand, four runs side by side) and left out. Each read an offset of -1.271 mV, except the 5 ns ceiling with -1.266 mV.
+
+| settings | CPU time (s) | why they are left out |
+|---|---|---|
+| as in CI | 330 | |
+| `set xtrtol=7`, which keeps trtol at 7 where the A devices of gf_cal would cut it to 1 | 273 | with it two decks on gf_follower stopped with "timestep too small": the model bench's transistor tones at tt at 88.9 us, and a `calibrate` sample at 109.8 us |
+| the KLU solver | 314 | 5 %, and the PDK's own ngspice set-up notes that KLU does not yet work for every simulation |
+| xtrtol and KLU | 248 | as xtrtol |
+| xtrtol, KLU and a 5 ns step ceiling | 179 | as xtrtol, and 4 of 50 samples stopped at 5 ns before the 2 ns ceiling (Timestep too small on the extracted netlist) |
+| xtrtol, KLU and `reltol=1e-3` | | stopped with "timestep too small" at 49.5 us |
+
+A clean-clone `.ci/run` of de160d1, which holds the changes above, started the `model` runs 87 to 93 minutes in, as the run of 9e7ba0d did, and was still in them after two hours. Three `decision` runs of `signoff sim` went beside it for 65 of those minutes. An offset run on gf_follower costs about 6.6 s of CPU a simulated microsecond (the deck above, four runs side by side), and CI holds about 70 follower runs, each with 25 to 45 us of start-up before it measures. The lever left is to start every bench but `startup` from the operating point with initial conditions. It moves every window, so each must be shown again to move its figure by no more than 2 %.
+
+## Tone periods and a warm start
+
+The clean-clone run of de160d1 took 12,788 s for its sign-off runs, against CI's 7,200 s. The first and last file of each run folder of that run give the time of each run, with eight runs side by side. The tone runs of `loop`, `loop_unloaded` and `model` took about a third of the follower's run time, the 30 offset samples an eighth, and the ripple runs at the code ends, `trim` and `decision` about a fifth together. Two changes cut the simulated time, and every row, corner, sample and fault stays in CI.
+
+| change | simulated time |
+|---|---|
+| each tone runs one settle period and one measured period, where it ran one and three | the tone runs of `loop`, `loop_unloaded` and `model` at each corner roughly halve |
+| every bench but `startup` and `decision` ramps the supply in 1 us instead of 10 us and starts `out` and `inp` at VDD/2 (`benches/warm_start.inc`), and each first level ends 10 us sooner | 10 us of every such run, 13 us of each offset sample (it reads 16 to 22 us and stops at 22 us) and 15 us before the first tone |
+
+The tone runs of the clean-clone run of de160d1 were read again over the first of their three measured periods. In `loop`, `loop_unloaded` and `model` at tt, slow_cold and fast_hot, GBW moved by at most 0.03 % and the phase margin by at most 0.2 deg. With the warm start as well, the largest move in the runs below is 0.29 deg of unloaded margin at fast_hot. The spread of GBW at half amplitude read 1.83, 1.09 and 2.02 % against 1.92, 1.03 and 2.11 %.
+
+The warm start does not start the limit cycle at once. With `out` at VDD/2, `out` still dips by 200 to 300 mV while the loop starts, and no whole limit cycle is found before about 10 us, also with the supply up from time zero or with `cmp` set too. It has still settled about 10 us sooner than after the 10 us ramp. Averaged over 17 to 22 us it lies within 1 uV of its final value at tt, and over 21 to 26 us within 30 uV at slow_cold (the `follow` deck cut to 26 us, ngspice by hand on the extracted buffer). The model's own tone runs start the same way, so that its tones and the transistors' see the same start. `startup` keeps the 10 us ramp, because its row is the start-up itself. `decision` keeps it, because its survey holds code 0 until its windows, and `make calibration` keeps it.
+
+The figures below compare the clean-clone run of de160d1 with `signoff sim` runs of the cut benches on the extracted buffer (runs `cut2`).
+
+| bench | corner | figure | before | after |
+|---|---|---|---|---|
+| `follow` | slow_cold | error_mv, error_mid_mv | 3.800, -0.3448 | 3.801, -0.3447 |
+| `dc_gain` | slow_cold | loop_gain_db | 38.91 | 38.91 |
+| `ripple` | slow_cold | ripple_mvpp, ripple_full_scale_mvpp | 0.2264, 1.261 | 0.2263, 1.261 |
+| `ripple_trim` | slow_cold, code -63 / +63 | ripple_mvpp | 0.4927 / 0.1858 | 0.4926 / 0.1855 |
+| `ripple_trim` | slow_cold, code -63 / +63 | ripple_full_scale_mvpp | 1.333 / 1.403 | 1.333 / 1.403 |
+| `loop` | slow_cold | gbw_khz, phase_margin_deg, spread (%) | 56.39, 77.14, 1.03 | 56.39, 77.17, 0.85 |
+| `offset` | tt, seeds 1, 2, 3 | offset_mv | -1.275, -5.270, -0.8872 | -1.274, -5.270, -0.8877 |
+| `trim` | slow_cold | range +/- (mV), LSB (mV), smallest step | 14.75 / 15.11, 0.2369, 0.2250 | 14.75 / 15.12, 0.2370, 0.2242 |
+| `trim` | tt, 1.32 V | range +/- (mV), LSB (mV), smallest step | 14.42 / 14.76, 0.2316, 0.2134 | 14.42 / 14.76, 0.2316, 0.2183 |
+| `loop_unloaded` | fast_hot | gbw_khz, phase_margin_deg, spread (%) | 175.6, 68.39, 1.74 | 175.7, 68.10, 1.87 |
+| `model` | tt | transistor_gbw_khz, gbw_error_pct, thd_pct, dead_zone_mv | 81.5, 2.446, 0.1006, -0.08284 | 81.5, 2.448, 0.1006, -0.08284 |
+
+The trim steps that no row judges move more. At slow_cold the first step reads 0.2568 mV against 0.2488 mV and the step from +31 to +32 0.4441 mV against 0.4186 mV, because each code is read over 5 us, about three limit cycles there.
+
+Two more levers were tried and left out. gf_cal replaced by its reset levels, as fixed resistors to the rails, cut a 30 us `follow` run at tt from 137 s to 100 s of CPU, but all of that came from trtol. Without the A devices of gf_cal, ngspice keeps trtol at 7, and with trtol set to 1 the same run took 127 s against 130 s. So it is the xtrtol case of the previous section, left out for the same reason. A coarser step ceiling was not tried again.
+
+The rows of `follower.toml` now stand with `decision`, `model_fit`, `loop_unloaded`, `ripple_trim` and `trim` first, in the order of their run times. A schedule of eight slots, with the run times of the clean-clone run of de160d1 scaled by the simulated time, gives 143 minutes for the spec runs against the 197 that the same schedule gives for that run, which took 198.
+
+## Decision from a loaded code
+
+A request made while `trim_load` is high now runs one decision from `trim_in`. gf_cal keeps the sign bit and magnitude bits 5 to 1 of `trim_in`, sets bit 0 as the trial, and makes the LSB decision of the full search with `half` high, with 16 cycles of auto-zero and 32 of integration. It then closes the loop and raises `cal_done` as after a full search. A code stored from an earlier calibration can so be refreshed at power-up in 51 clock cycles instead of 339. The sign is kept, so the code can only move to its neighbour with bit 0 decided. The sequence test in Icarus covers the refresh at loaded codes 12, -20, 0 and 13 (bit 0 already set), with offsets on either side of the trial and at the tie.
+
+The `decision` bench runs the refresh on the extracted follower at every corner, in two decks. The first holds codes 0, +1, +2, -1 and -2 through `trim_load` and reads `out` against the source at each. The second loads the pair of codes that holds the best of them (extrapolated past +-2 at the last step), requests the decision at 40 us, and reads the residual over the last 10 us, 15 us after `cal_done`. The whole calibration time is the decision's own time plus six more decisions of 48 cycles at the clock period measured during it. The sequence test counts the 3 + 7 x 48 gated clock edges of a full search against 3 + 48 for a refresh.
+
+The first version of the bench loaded the pair from the offset at code 0 alone, read over 25 to 35 us, and an LSB of 0.225 mV. It failed in two ways (`signoff sim`, extracted, runs `dec3`).
+
+| corner | what happened | cause |
+|---|---|---|
+| slow_cold | loaded +2, residual -0.902 mV | at 35 us `out` still creeps at slow_cold: code 0 read +0.342 mV there, but code +1 read +0.095 mV over 25 to 35 us and -0.603 mV over 35 to 40 us, so the part needed a negative code |
+| tt | loaded -2, residual +0.271 mV | the steps next to code 0 are not equal: -0.359, -0.045 and +0.270 mV at codes 0, -1 and -2, against -0.591 and -0.864 mV at +1 and +2, so code -1 was the nearest, not -2 |
+
+The survey of five codes replaced the estimate, and code 0 now holds to 45 us. In the runs `dec_final` (`signoff sim`, extracted, the bench as committed) the survey reads as below, in mV of `out` against the source.
+
+| corner | -2 | -1 | 0 | +1 | +2 | loaded pair |
+|---|---|---|---|---|---|---|
+| tt | +0.269 | -0.057 | -0.362 | -0.593 | -0.869 | -0 and -1 |
+| slow_cold | +0.325 | -0.102 | -0.343 | -0.597 | -0.898 | -0 and -1 |
+| fast_hot | +0.789 | +0.490 | +0.140 | -0.096 | -0.377 | +0 and +1 |
+
+The decision then leaves the residuals below (the same runs). At tt the whole calibration time from the decision, 327.8 us, matches the 327.5 and 327.9 us of the whole search on two mismatch samples.
+
+| corner | code after the decision | residual (mV) | decision (us) | whole calibration (us) |
+|---|---|---|---|---|
+| tt | -1 | -0.041 | 50.31 | 327.8 |
+| slow_cold | -1 | -0.044 | 70.73 | 455.2 |
+| fast_hot | 0 | +0.140 | 34.40 | 224.7 |
+
+At fast_hot the decision keeps code 0 (+0.140 mV) against +1 (-0.096 mV), because the search aims `out` above the source by the source's drop (Source drop in the search).
+
+The steps next to code 0 are uneven, 0.23 to 0.43 mV against an LSB of 0.22 to 0.24 mV over the whole range. Each code is read 3 us after the step, so part of this may be settling. The trim bench measures only the positive side next to code 0, so its first-step figure does not show it. The LSB row, over the whole range, is not affected.

@@ -31,9 +31,9 @@ The three trim rows stand on the block's floor, under the tri-state rows, and th
 
 A starved stage is one column for its pMOS and switch nMOS, then nine turned fingers of the long stack. The stack's inner nodes `t` and `t2` are joined by Metal1 straps under the fingers, so only `t1` and `sn` need tracks. The stack's gates run up to the `vdd` rail in the column gaps. The three resistors from `sn` to `vss` stand above the `vdd` rail like those of the tri-state units, in columns that keep clear of every metal4 line passing the row. Each mux device has a column of its own, because both its contacts carry signals.
 
-The strip holds four groups of plates, one for each slow node, in the order `lp_a lp_b ln_a ln_b` from the left. Line n's groups are mirrored. A group has three rows of Metal5 islands, one island for each bit's bottom plate: the small plates next to the block, then two rows of large plates. The fixed plates' island joins the `vss` sheet. Each group's top plates share one TopMetal1 sheet, which reaches its slow node through a tap island and a metal4 line. Each bit's island takes a metal4 line straight up to its switch, whose drain stands under the line where the row leaves room, and the bottom plates take the switch row's lowest tracks.
+The strip holds four groups of plates, one for each slow node, in the order `lp_a lp_b ln_a ln_b` from the left. Line n's groups are mirrored. A group has three rows of Metal5 islands, one island for each bit's bottom plate: the small plates next to the block, then two rows of large plates. Each group's top plates share one TopMetal1 sheet, which reaches its slow node through a tap island and a metal4 line. Each bit's island takes a metal4 line straight up to its switch, whose drain stands under the line where the row leaves room, and the bottom plates take the switch row's lowest tracks.
 
-The chain outputs `p pb n nb` continue on their metal4 lines from the decoder row down to the trim rows, and the delayed outputs `pd pbd nd nbd` come back beside them. The lines of chain p reach down to row LP, and those of chain n are stretched to the same length. In the same way, line p's taps reach up as far as line n's. The offsets of these lines from the axis keep clear of the tri-state resistors and of the taps, and the script stops with an error when one of them would meet a resistor's drop or a tap.
+The chain outputs `p pb n nb` continue on their metal4 lines from the decoder row down to the trim rows, and the delayed outputs `pd pbd nd nbd` come back beside them, 2.4 um from `p` (`n`) and 1.6 um from each other, since at 0.8 um `pd` and `pbd` coupled 15 fF and slowed the edges that the decoder sees. The lines of chain p reach down to row LP, and those of chain n are stretched to the same length. In the same way, line p's taps reach up as far as line n's. The offsets of these lines from the axis keep clear of the tri-state resistors and of the taps, and the script stops with an error when one of them would meet a resistor's drop or a tap.
 
 ## Building
 
