@@ -1,5 +1,6 @@
 * calibrate: the whole sequence with gf_cal in the loop, one mismatch sample a run
 .include benches/follower.inc
+.include benches/logic.inc
 
 .param supply_ramp=10u
 vsrc src 0 pwl(0 0 10u {vdd/2})

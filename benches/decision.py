@@ -26,6 +26,10 @@ WINDOW = 10e-6
 MARGIN_CYCLES = 8
 
 
+def follower_with_logic():
+    return "\n".join(include_fixture(ROOT / "benches" / name) for name in ("follower.inc", "logic.inc"))
+
+
 def survey_windows():
     """(code, start, stop) of each read window of the survey run."""
     windows = []
@@ -101,7 +105,7 @@ def survey():
     ]
     lines += [f"vtrim_in{bit} trim_in{bit} 0 {level(bit)}" for bit in range(6, -1, -1)]
     wave = simulate("survey", "\n".join(lines), ["v(src)", "v(out)", "v(xdut.xbuf.xp)", *CODE_BITS], SURVEY_STOP,
-                    5e-9, fixture_text=include_fixture(ROOT / "benches" / "follower.inc"))
+                    5e-9, fixture_text=follower_with_logic())
     wave["error"] = wave["v(out)"] - wave["v(src)"]
     vdd = float(wave["v(src)"][-1]) * 2
     offsets, cycle = {}, None
@@ -149,7 +153,7 @@ def main():
     stop = CAL_FALL + (A + K + MARGIN_CYCLES) * cycle + SETTLE + WINDOW
     vectors = ["v(src)", "v(out)", "v(cal)", "v(cal_done)", "v(xdut.xbuf.xp)", *CODE_BITS]
     wave = simulate("decision", decision_body(sign, magnitude), vectors, stop, 5e-9,
-                    fixture_text=include_fixture(ROOT / "benches" / "follower.inc"))
+                    fixture_text=follower_with_logic())
     t = wave["time"]
     vdd = float(wave["v(cal)"].max())
 

@@ -6,7 +6,6 @@
 .include spice/gf_cm_extractor.spice
 .include spice/gf_buffer.spice
 .include spice/gf_cal_sense.spice
-.include spice/gf_cal.spice
 .include spice/gf_follower.spice
 
 * supply ramp, its length set by the bench

@@ -17,6 +17,7 @@ SETTLE_PERIODS = 1
 MEASURE_PERIODS = 1
 
 FACTORS = (0.7, 1.0, 1.4)
+MAX_SPREAD_PCT = 5
 VECTORS = ["v(inp)", "v(out)"]
 
 
@@ -127,6 +128,27 @@ def crossing_points(loaded, prefix="", half=False, first_pass=None):
     return (mag0, phase0), points, results[len(FACTORS)] if half else None
 
 
+def crossing_figures(points, half):
+    """GBW and phase at the crossing of the three points, and GBW with the middle one at half amplitude."""
+    freqs = [points[k][0] for k in sorted(points)]
+    gbw, phase = gm.unity_crossing(freqs, [points[k][1] for k in sorted(points)], [points[k][2] for k in sorted(points)])
+    gbw_half, _ = gm.unity_crossing(freqs, [points[0.7][1], half[0], points[1.4][1]],
+                                    [points[0.7][2], half[1], points[1.4][2]])
+    return gbw, phase, gbw_half
+
+
+def amplitude_spread_ok(name, gbw, gbw_half):
+    """Report the half-amplitude GBW and its spread; False where the spread is over the 5 % allowed."""
+    spread = abs(gbw_half / gbw - 1) * 100
+    report("gbw_half_amplitude_khz", gbw_half / 1e3)
+    report("gbw_amplitude_spread_pct", spread)
+    if spread > MAX_SPREAD_PCT:
+        print(f"{name}: GBW moves {spread:.1f} % between the two amplitudes, over the {MAX_SPREAD_PCT} % allowed",
+              flush=True)
+        return False
+    return True
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--unloaded", action="store_true", help="leave the 20 pF load off")
@@ -134,23 +156,12 @@ def main():
 
     # first pass, then three points about the crossing and the half tone in one run
     _, points, half = crossing_points(loaded, half=True)
-    freqs = [points[k][0] for k in sorted(points)]
-    gbw, phase = gm.unity_crossing(freqs, [points[k][1] for k in sorted(points)], [points[k][2] for k in sorted(points)])
-
-    # crossing again at half the amplitude
-    gbw_half, _ = gm.unity_crossing(freqs, [points[0.7][1], half[0], points[1.4][1]],
-                                    [points[0.7][2], half[1], points[1.4][2]])
-    spread = abs(gbw_half / gbw - 1) * 100
+    gbw, phase, gbw_half = crossing_figures(points, half)
 
     report("gbw_khz", gbw / 1e3)
     report("phase_margin_deg", gm.phase_margin(phase))
-    report("gbw_half_amplitude_khz", gbw_half / 1e3)
-    report("gbw_amplitude_spread_pct", spread)
     report("vd_min_mv", min(p[3] for p in points.values()) * 1e3)
-    if spread > 5:
-        print(f"loop: GBW moves {spread:.1f} % between the two amplitudes, over the 5 % allowed", flush=True)
-        return 1
-    return 0
+    return 0 if amplitude_spread_ok("loop", gbw, gbw_half) else 1
 
 
 if __name__ == "__main__":

@@ -3,12 +3,13 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from blocks.blocklib import crossing_slope, line_fit, staircase, supply
-from loop import FIRST_GUESS, crossing_points, tone_run
+from loop import amplitude_spread_ok, crossing_figures, crossing_points, tone_run
 from ngspice_run import ROOT, include_fixture, run_deck, simulate, write_spiceinit
 from postlib import gm, report
 
@@ -264,10 +265,13 @@ def pulse_delays(wave, rows, level, i_up, i_down):
     return (figures["on"] + figures["off"]) / 2, figures
 
 
-def cm_loop_figures(vdd, i_up_mid, i_dn_mid, trip):
+def cm_loop_wave():
     vectors = ["v(inp)", "v(inn)", "v(xdut.xp)", "v(xdut.xn)", "v(cmp)", "i(vout)"]
     stop = CM_START + len(CM_LEVELS_MV) * CM_HOLD
-    wave = simulate("cm_loop", cm_loop_body(), vectors, stop, CM_STEP, fixture_text=block_fixture())
+    return simulate("cm_loop", cm_loop_body(), vectors, stop, CM_STEP, fixture_text=block_fixture())
+
+
+def cm_loop_figures(wave, i_up_mid, i_dn_mid, trip):
     t = wave["time"]
 
     # Clock the cycles at the mean common mode of xp and xn at vD = 0, which the CM loop holds at V_T
@@ -420,13 +424,16 @@ def model_loop(vdd, p, points):
 
 def block_fit(vdd):
     """Block runs on the drawn buffer at this corner, and the model parameters fitted from them."""
-    write_spiceinit([OSDI_FILE])
     r, c_out = passive_figures()
     c_cmp, plates = cmp_capacitance()
     print(f"R {r / 1e6:.4f} MOhm, C at out {c_out * 1e12:.3f} pF, C_cmp {c_cmp * 1e12:.4f} pF from {plates} "
           "MIM device(s)", flush=True)
-    up, down, trip = drive_currents(vdd)
-    cm = cm_loop_figures(vdd, up["mid"], down["mid"], trip)
+
+    # Run the CM loop beside the drive run, whose currents and trip point only its edges need
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        cm_wave = pool.submit(cm_loop_wave)
+        up, down, trip = drive_currents(vdd)
+        cm = cm_loop_figures(cm_wave.result(), up["mid"], down["mid"], trip)
     return fit(vdd, r, c_out, c_cmp, up, down, cm), cm
 
 
@@ -456,29 +463,34 @@ def report_blocks(p, cm):
     report("t_allpass_us", p["t_allpass"] * 1e6)
 
 
+def transistor_crossing():
+    """The transistors' first pass, three tones about the crossing and the half-amplitude tone."""
+    _, points, half = crossing_points(True, prefix="transistor_", half=True)
+    return points, crossing_figures(points, half)
+
+
 def main():
     vdd = supply()
-    p, cm = block_fit(vdd)
+    write_spiceinit([OSDI_FILE])
+    fit_only = "--fit-only" in sys.argv[1:]
 
-    # Run the model in the follower
-    thd, start, stop = model_thd(vdd, p)
+    # Run the transistor tones beside the block runs, because neither needs the other and the
+    # two together are the longest chain of runs in the sign-off
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        tones = None if fit_only else pool.submit(transistor_crossing)
+        p, cm = block_fit(vdd)
+        thd, start, stop = model_thd(vdd, p)
+        points, (gbw_transistor, phase_transistor, gbw_half) = (None, (None,) * 3) if fit_only else tones.result()
     print(f"thd_window_start_s = {start:.9g}", flush=True)
     print(f"thd_window_stop_s = {stop:.9g}", flush=True)
 
     # Stop after the fit and the THD when the loop tones are not asked for
-    if "--fit-only" in sys.argv[1:]:
+    if fit_only:
         report_blocks(p, cm)
         report("thd_pct", thd)
         return 0
 
-    # Run the transistors' crossing about the model's, then the model's at the same |vD|
-    # The model's first pass takes seconds, where the transistors' takes a sixth of this bench.
-    model_pass = tone_run("model_pass0", FIRST_GUESS, 20e-3, True, fixture_text=model_fixture(vdd, p),
-                          max_step=1 / (FIRST_GUESS * 400))
-    _, points, _ = crossing_points(True, prefix="transistor_", first_pass=model_pass[:2])
-    freqs = [points[k][0] for k in sorted(points)]
-    gbw_transistor, phase_transistor = gm.unity_crossing(freqs, [points[k][1] for k in sorted(points)],
-                                                         [points[k][2] for k in sorted(points)])
+    # The model's crossing at the transistors' frequencies and |vD|
     gbw_model, phase_model = model_loop(vdd, p, points)
 
     report_blocks(p, cm)
@@ -488,7 +500,7 @@ def main():
     report("model_gbw_khz", gbw_model / 1e3)
     report("model_phase_margin_deg", gm.phase_margin(phase_model))
     report("gbw_error_pct", abs(gbw_model / gbw_transistor - 1) * 100)
-    return 0
+    return 0 if amplitude_spread_ok("model", gbw_transistor, gbw_half) else 1
 
 
 if __name__ == "__main__":

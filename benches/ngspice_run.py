@@ -77,9 +77,10 @@ def include_fixture(path, leave_out=()):
 
 
 def fixture(loaded=True):
-    """The follower fixture from a warm start; with loaded False the 20 pF load is left off, as while the
-    converter holds its sample."""
+    """The follower fixture from a warm start, with gf_cal idle; with loaded False the 20 pF load is left off,
+    as while the converter holds its sample."""
     return "\n".join([include_fixture(ROOT / "benches" / "follower.inc", () if loaded else ("cload ",)),
+                      include_fixture(ROOT / "benches" / "logic_idle.inc"),
                       include_fixture(ROOT / "benches" / "at_rest.inc"),
                       include_fixture(ROOT / "benches" / "warm_start.inc")])
 

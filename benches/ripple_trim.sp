@@ -1,5 +1,6 @@
 * ripple_trim: output peak-to-peak with a code loaded at reset
 .include benches/follower.inc
+.include benches/logic.inc
 .include benches/trim_code.inc
 .include benches/warm_start.inc
 

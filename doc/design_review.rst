@@ -19,12 +19,12 @@ Plan findings
      - The input inverter at 4 um2 per device has 100 to 120 fF at ``xp`` once the Miller term of its overlap capacitance is counted, twice the first estimate. At R = 3 MOhm tau_x reaches 0.31 us and A0 at slow_cold falls to about 30 dB.
      - serious
      - C_in budgeted at about 100 fF, input devices at minimum overlap width (0.4 um nMOS, 1 um pMOS), R set to 2.5 MOhm, PM aimed at 63 to 66 deg. Measured: C_in 120 fF, R 2.74 MOhm and tau_x 0.28 us at tt.
-     - ``node`` bench (``tau_x_us``, ``c_in_ff``), ``dc_gain`` at every corner
+     - ``node`` bench (``tau_x_us``, ``c_in_ff``), ``follow`` (``loop_gain_db``) at every corner
    * - DR2
      - The budget asked for A0 of 35 dB and tau_x of 0.2 us at the same time, which needs R both above and below 2.9 MOhm. A GBW floor of 40 kHz at slow_cold leaves A0 at 22 to 28 dB.
      - serious
      - tau_x is derived from R and C_in. GBW has a floor of 35 / (2 pi C_L R) at each corner and a typical target of 150 to 250 kHz.
-     - ``loop`` and ``dc_gain`` at every corner
+     - the transistor tones of the ``model`` bench and ``follow`` (``loop_gain_db``) at every corner
    * - DR3
      - Gm taken from the peak-to-peak of a triangle at ``xp`` overestimates GBW by 58 %, because the lag-dominated limit cycle gives a rounded wave whose slope at V_T is 1.5 to 1.65 times the triangle's.
      - serious
@@ -39,12 +39,12 @@ Plan findings
      - Taking ``pb`` one stage before ``p`` shortens one pulse per crossing by a gate delay and opens a dead zone. The two-level method then reads 28.2 dB at slow_cold for a true 31 dB with w = 2 mV.
      - serious
      - The complement is taken from the stage before, where edges are sharp (a gate delay of tens of ps against a limit cycle of about 1 us). The dead zone is measured and must stay under 0.3 mV at slow_cold. The first cut measured 0.41 mV there. After the chain and decoder were resized it measures 0.10 mV at slow_cold on the drawn buffer.
-     - ``model`` bench on the drawn buffer (``dead_zone_mv``), ``dc_gain``
+     - ``model`` bench on the drawn buffer (``dead_zone_mv``), ``follow`` (``loop_gain_db``)
    * - DR6
      - A fixed source amplitude gives vD of about 5 mV below the crossing, where a dead zone's describing function reads GBW 21 % low and PM 6 deg high.
      - serious
      - Each source amplitude is scaled from a first pass to \|vD\| of about 15 mV, the points are taken at 0.7, 1 and 1.4 times the crossing, and the crossing is repeated at half amplitude. The bench fails when the two GBW values differ by more than 5 %.
-     - ``loop`` (``gbw_amplitude_spread_pct``), and the ``model`` bench, which drives the model at the transistors' \|vD\|
+     - the transistor tones of the ``model`` bench (``gbw_amplitude_spread_pct``, which fails the bench over 5 %), and the model driven at the transistors' \|vD\|
    * - DR7
      - GBW x t_eff follows I_drive C_cmp / (2 pi C_L I_cm). Drivers of different construction move this ratio when the resistor and MOS corners move apart, and MIM at wcs alone costs 2.7 deg.
      - minor
@@ -77,7 +77,7 @@ Second reading of the plan
      - Ripple is held only at VDD/2, where the network draws almost no current from ``out``. At VDD/2 +- 250 mV the network draws about 100 nA, the crossings split the period unevenly, and ``out`` droops between pulses by more than 3 mV.
      - serious
      - The ripple bench also measures both full-scale levels, held to 3 mV in the project row ``ripple_full_scale``. C_out divides the droop.
-     - ``ripple`` (``ripple_full_scale_mvpp``) at every corner
+     - ``follow`` (``ripple_full_scale_mvpp``) at every corner
    * - R3
      - The rows that the specification gives on extracted transistors are judged on the schematic in a configuration of kind models. 30 fF of layout capacitance at ``xp`` beyond the estimate would cost about 0.8 dB of A0 with every check still passing.
      - serious
@@ -149,7 +149,7 @@ Review of the release candidate
    * - RC2
      - The binding crossings ran only outside CI, so a change that lost them would land unseen.
      - serious
-     - ``signoff/crossings_ci.toml`` runs ``dc_gain``, ``ripple`` and ``loop_unloaded`` on the extracted buffer at the two crossings that bind, with the specification's limits.
+     - ``signoff/crossings_ci.toml`` runs ``follow`` and ``loop_unloaded`` on the extracted buffer at the two crossings that bind, with the specification's limits.
      - ``signoff run signoff/crossings_ci.toml`` in ``make test``
    * - RC3
      - ``loop_unloaded`` at ff, 1.32 V, 0 C with rhigh and MIM at wcs gave 58.69 deg against 60, a crossing that the table left out. The converter disconnects its load at every conversion.
@@ -238,12 +238,12 @@ The plan of the pulse-width calibration was read against the extracted design po
      - A delay on the rising edge of ``p`` alone leaves a pull-down of d/2 at one crossing and a pull-up of d/2 at the other. A 12 mV trim at tt (d = 114 ns) gives 3.4 mV of ripple at VDD/2 and 4.8 mV at full scale.
      - serious
      - A positive code delays the rising edge of ``p`` and the falling edge of ``n`` by d/2 each, a negative code the other two, so both pulses vanish together. One delay line a chain gives the signal and its complement from its last two inverters, so each complement moves with its signal, and both starved stages of a line carry the same load at code 0.
-     - ``ripple_trim_ends`` and ``ripple_full_scale_trim_ends`` (bench ``ripple_trim`` on gf_follower, code -63 and +63 loaded through ``trim_load``) at every corner
+     - ``ripple_trim_ends`` and ``ripple_full_scale_trim_ends`` (bench ``ripple_trim`` on gf_follower, code -63 and +63 loaded through ``trim_load``) at every corner in ``make calibration-rows``, outside CI
    * - CR2
      - With ``inn`` on ``inp`` during a decision, the ``inn`` leg no longer loads ``out``, so the search nulls the open OTA and leaves every part at -(inp - V_T)/(R Gm) plus the source drop, -0.53 mV at tt.
      - serious
      - A copy of one network leg is switched from ``out`` to ``cmp`` during decisions, and the sense inverter is a copy of gf_inv_in, so ``out`` rests at V_T. At VDD/2 a full copy put the decision's null within 0.02 mV of the closed-loop offset, against 0.21 mV without it (design notes, Null point at full scale, which also records the 1 mV left at the full-scale levels). The copy is four fifths of the leg, so that the search also leaves ``out`` above ``inp`` by the source's drop where Gm is 25 uS (design notes, Source drop in the search).
-     - ``cal_residual_decision`` (bench ``decision``, one decision from a loaded code on the extracted follower) at every corner in CI; ``cal_residual`` of ``make calibration`` (bench ``calibrate``, three samples at tt): +0.204, +0.005 and -0.232 mV in the CI run of c522e59, and -0.065 and +0.026 mV on samples 1 and 3 after the chain-delay change (design notes, Chain delay with the trim delay)
+     - ``cal_residual_decision`` (bench ``decision``, one decision from a loaded code on the extracted follower) at every corner in ``make calibration-rows``, outside CI; ``cal_residual`` of ``make calibration`` (bench ``calibrate``, three samples at tt): +0.204, +0.005 and -0.232 mV in the CI run of c522e59, and -0.065 and +0.026 mV on samples 1 and 3 after the chain-delay change (design notes, Chain delay with the trim delay)
    * - CR3
      - A calibration at power-up keeps ``out`` at the sense trip point or integrating for 0.27 to 0.53 ms, against the 200 us start-up row.
      - serious
@@ -253,9 +253,9 @@ The plan of the pulse-width calibration was read against the extracted design po
      - A binary search truncates, leaving up to one LSB of residual with the offset's sign.
      - serious
      - Each magnitude decision applies the trial code less half an LSB through the half-size capacitor on the edges of the other sign, so the search rounds to the nearest code.
-     - ``cal_sequence`` (bench ``cal_logic``, rounding checked over 15 offsets of a full search and 9 refreshes from a loaded code); ``cal_residual_decision`` at every corner; the model's calibration bench at every corner is pending (``cal_model_trim``)
+     - ``cal_sequence`` (bench ``cal_logic``, rounding checked over 15 offsets of a full search and 9 refreshes from a loaded code); ``cal_residual_decision`` at every corner in ``make calibration-rows``; the model's calibration bench at every corner is pending (``cal_model_trim``)
    * - CR5
      - The whole calibration on transistors needs about 430 us of transient, over 4 minutes on one core.
      - minor
-     - CI runs one decision from a loaded code at every corner, through a refresh mode of gf_cal (``trim_load`` high at the request). The whole sequence on transistors at tt, on three samples, is ``make calibration``. The model's calibration at every corner and the mismatch run of the calibrated follower are pending.
-     - ``cal_residual_decision`` and ``cal_time_corners`` at every corner; ``cal_residual`` and ``cal_time`` of ``make calibration``; pending ``cal_model_trim`` and ``cal_mismatch``
+     - One decision from a loaded code runs at every corner, through a refresh mode of gf_cal (``trim_load`` high at the request), in ``make calibration-rows``. The whole sequence on transistors at tt, on three samples, is ``make calibration``. Both are outside CI. The model's calibration at every corner and the mismatch run of the calibrated follower are pending.
+     - ``cal_residual_decision`` and ``cal_time_corners`` at every corner (``make calibration-rows``); ``cal_residual`` and ``cal_time`` of ``make calibration``; pending ``cal_model_trim`` and ``cal_mismatch``

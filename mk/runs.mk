@@ -14,7 +14,7 @@ define run_logged
 	$(1) 2>&1 | tee -a $(2)
 endef
 
-.PHONY: mismatch startup-ramps crossings linearity calibration
+.PHONY: mismatch startup-ramps crossings linearity calibration calibration-rows
 
 # offset under fixed-seed mismatch at tt
 SAMPLES ?= 300
@@ -26,7 +26,7 @@ mismatch: cells layout model
 	python3 benches/extra/offset_summary.py $(RUNS_DIR)/mismatch --samples $(SAMPLES) --output $(MISMATCH_DOC)
 
 # start-up after 1 us, 10 us and 1 ms supply ramps at slow_cold
-STARTUP_RUN = signoff sim signoff/extra/ramps.toml startup_1us startup startup_1ms --corner slow_cold -j $(JOBS) --out $(RUNS_DIR)/startup_ramps
+STARTUP_RUN = signoff sim signoff/extra/ramps.toml startup_1us follow startup_1ms --corner slow_cold -j $(JOBS) --out $(RUNS_DIR)/startup_ramps
 STARTUP_DOC ?= doc/startup.md
 
 startup-ramps: cells layout model
@@ -36,7 +36,7 @@ startup-ramps: cells layout model
 # loop and block benches at the crossings of the ranges
 CROSSINGS_CONFIG := signoff/extra/crossings.toml
 CROSSINGS = $(shell python3 benches/extra/crossings_summary.py --list-corners $(CROSSINGS_CONFIG))
-CROSSING_BENCHES ?= dc_gain loop loop_unloaded ripple $(BLOCKS)
+CROSSING_BENCHES ?= follow loop loop_unloaded $(BLOCKS)
 CROSSINGS_RUN = signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out $(RUNS_DIR)/crossings
 CROSSINGS_DOC ?= doc/crossings.md
 
@@ -64,3 +64,13 @@ calibration: cells layout model logic
 		grep -q '^residual_mv = ' $(RUNS_DIR)/calibration/spec/calibrate/tt_sample_$$sample/post.log 2>/dev/null || \
 			{ echo "calibration: sample $$sample printed no residual" >&2; exit 1; }; \
 	done
+
+# trim transfer, ripple at the code ends and one decision from a loaded code, at every corner
+# signoff sim exits 1 on a missed row, so the target fails then too, after its table is printed.
+CAL_ROWS_RUN = signoff sim signoff/extra/calibration.toml trim ripple_trim decision -j $(JOBS) --out $(RUNS_DIR)/calibration_rows
+
+calibration-rows: cells layout model logic
+	@mkdir -p $(RUNS_DIR)
+	@echo "command: $(CAL_ROWS_RUN)" > $(RUNS_DIR)/calibration_rows.log
+	@{ $(CAL_ROWS_RUN); echo $$? > $(RUNS_DIR)/calibration_rows.status; } 2>&1 | tee -a $(RUNS_DIR)/calibration_rows.log
+	@exit $$(cat $(RUNS_DIR)/calibration_rows.status)

@@ -25,7 +25,9 @@ FUNDAMENTAL = 100.0
 HARMONICS_DB = {2: -50.0, 3: -40.0, 5: -66.0, 9: -80.0}
 WINDOW = (0.02, 0.06)
 UNITY = 60e3
-SETTLE_US = 3.0 * math.log(10.0)
+TAIL = 2e-6
+SETTLE_US = TAIL * 1e6 * math.log(10.0)
+CYCLES = 9
 EXTRACTED = "* The cells of bench x\n* gf_buffer, extracted by Magic\n"
 
 
@@ -48,6 +50,15 @@ def png_size(path):
 # model run with known harmonics
 
 
+def model_log(folder, lines):
+    """Add lines to the model bench's command.log, which holds both the THD and the transistor tones."""
+    folder.mkdir(parents=True, exist_ok=True)
+    log = folder / "command.log"
+    text = log.read_text() if log.is_file() else "model: running ngspice\n"
+    log.write_text(text + "\n".join(lines) + "\n")
+    (folder / "command.log.cmd").write_text("cd . && python3 benches/model.py\n")
+
+
 def model_run(root, corner="tt", source_peak=0.25, window=WINDOW, lines=None, garble=False):
     folder = root / "spec" / "model" / corner
     t = np.linspace(0.0, 0.065, 26001)
@@ -63,8 +74,7 @@ def model_run(root, corner="tt", source_peak=0.25, window=WINDOW, lines=None, ga
         (folder / "thd.txt").write_text("\n".join(text) + "\n")
     if lines is None:
         lines = [f"thd_window_start_s = {window[0]}", f"thd_window_stop_s = {window[1]}"]
-    (folder / "command.log").write_text("model: running ngspice\n" + "\n".join(lines) + "\n")
-    (folder / "command.log.cmd").write_text("cd . && python3 benches/model.py\n")
+    model_log(folder, lines)
     return folder
 
 
@@ -150,23 +160,29 @@ def loop_gain(freq):
     return UNITY / freq, -105.0 - 20.0 * math.log10(freq / UNITY)
 
 
-def loop_run(root, corner="tt", skew=None, drop=None, tone_line=None, figures=True):
-    folder = root / "spec" / "loop" / corner
+def tone_line(name, freq, magnitude, phase, vd=0.015):
+    return (f"{name}: {freq / 1e3:.2f} kHz, source 20.00 mV, |vD| {vd * 1e3:.2f} mV, "
+            f"|L| {magnitude:.4f}, phase {phase:.2f} deg")
+
+
+def loop_run(root, corner="tt", skew=None, drop=None, garbled=None, figures=True):
+    folder = root / "spec" / "model" / corner
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(EXTRACTED)
 
     # Write the sequence deck as the bench does, with the half tone last
-    tones = [(f"point_{factor:.1f}", UNITY * factor, 0.02) for factor in (0.7, 1.0, 1.4)]
-    tones.append(("half", UNITY, 0.01))
+    tones = [(f"transistor_point_{factor:.1f}", UNITY * factor, 0.02) for factor in (0.7, 1.0, 1.4)]
+    tones.append(("transistor_half", UNITY, 0.01))
     schedule = loop.tone_schedule(tones, plots.PERIODS_SETTLE, plots.PERIODS_MEASURE)
-    deck = ["* points", "vdc mid 0 pwl(0 0 10u {vdd/2})", loop.tone_source(schedule), ".end", ""]
-    (folder / "points.sp").write_text("\n".join(deck))
+    deck = ["* transistor_points", "vdc mid 0 {vdd/2}", loop.tone_source(schedule), ".end", ""]
+    (folder / "transistor_points.sp").write_text("\n".join(deck))
 
-    # Play each tone over its own span with the known loop gain
+    # Play each tone over its own span with the known loop gain, after the first pass
     vd_peak = 0.015
-    times, inputs, outputs, lines = [np.linspace(0.0, loop.SETTLE, 201)], [], [], []
+    times, inputs, outputs = [np.linspace(0.0, loop.SETTLE, 201)], [], []
     inputs.append(0.6 + 0 * times[0])
     outputs.append(0.6 + 0 * times[0])
+    lines = [tone_line("transistor_pass0", loop.FIRST_GUESS, *loop_gain(loop.FIRST_GUESS))]
     for name, freq, _, begin, _, stop in schedule:
         magnitude, phase = loop_gain(freq)
         # Keep the end of each tone, so that the sample after it belongs to the next one
@@ -179,16 +195,20 @@ def loop_run(root, corner="tt", skew=None, drop=None, tone_line=None, figures=Tr
         outputs.append(out)
         if skew and name in skew:
             magnitude += skew[name]
-        lines.append(f"{name}: {freq / 1e3:.2f} kHz, source 20.00 mV, |vD| {vd_peak * 1e3:.2f} mV, "
-                     f"|L| {magnitude:.4f}, phase {phase:.2f} deg")
-    write_wrdata(folder / "points.txt", {"time": np.concatenate(times), "v(inp)": np.concatenate(inputs),
-                                         "v(out)": np.concatenate(outputs)})
-    if tone_line:
-        lines[1] = tone_line
+        lines.append(tone_line(name, freq, magnitude, phase, vd_peak))
+    write_wrdata(folder / "transistor_points.txt", {"time": np.concatenate(times), "v(inp)": np.concatenate(inputs),
+                                                    "v(out)": np.concatenate(outputs)})
+    if garbled:
+        lines[2] = garbled
+
+    # Print the model's own tones a fifth off the transistors, which the plot must leave out
+    for name, freq, *_ in schedule[:3]:
+        magnitude, phase = loop_gain(freq)
+        lines.append(tone_line(name.replace("transistor_", "model_"), freq, 1.2 * magnitude, phase - 10))
     if figures:
-        lines += [f"gbw_khz = {UNITY / 1e3:.4g}", "phase_margin_deg = 75"]
-    (folder / "command.log").write_text("\n".join(lines) + "\n")
-    (folder / "command.log.cmd").write_text("cd . && python3 benches/loop.py\n")
+        lines += [f"transistor_gbw_khz = {UNITY / 1e3:.4g}", "transistor_phase_margin_deg = 75"]
+    lines += [f"model_gbw_khz = {1.2 * UNITY / 1e3:.4g}", "model_phase_margin_deg = 65"]
+    model_log(folder, lines)
     if drop:
         (folder / drop).unlink()
     return folder
@@ -197,6 +217,7 @@ def loop_run(root, corner="tt", skew=None, drop=None, tone_line=None, figures=Tr
 def test_loop_points_measured_again(tmp_path):
     loop_run(tmp_path)
     result = plots.read_loop(tmp_path, "tt")
+    assert len(result["freqs"]) == 3
     assert result["gbw"] == pytest.approx(UNITY, rel=1e-5)
     assert result["margin"] == pytest.approx(75.0, abs=1e-3)
     for freq, magnitude, phase in zip(result["freqs"], result["magnitudes"], result["phases"]):
@@ -205,68 +226,86 @@ def test_loop_points_measured_again(tmp_path):
 
 
 def test_loop_log_disagrees(tmp_path):
-    loop_run(tmp_path, skew={"point_1.0": 0.01})
-    with pytest.raises(RunError, match=r"command\.log: point_1\.0 \|L\| is printed as"):
+    loop_run(tmp_path, skew={"transistor_point_1.0": 0.01})
+    with pytest.raises(RunError, match=r"command\.log: transistor_point_1\.0 \|L\| is printed as"):
         plots.read_loop(tmp_path, "tt")
 
 
 def test_loop_waveform_missing(tmp_path):
-    loop_run(tmp_path, drop="points.txt")
-    with pytest.raises(RunError, match=r"points\.txt is missing"):
+    loop_run(tmp_path, drop="transistor_points.txt")
+    with pytest.raises(RunError, match=r"transistor_points\.txt is missing"):
         plots.read_loop(tmp_path, "tt")
 
 
 def test_loop_deck_missing(tmp_path):
-    loop_run(tmp_path, drop="points.sp")
-    with pytest.raises(RunError, match=r"points\.sp is missing"):
+    loop_run(tmp_path, drop="transistor_points.sp")
+    with pytest.raises(RunError, match=r"transistor_points\.sp is missing"):
         plots.read_loop(tmp_path, "tt")
 
 
 def test_loop_tone_missing_from_deck(tmp_path):
     folder = loop_run(tmp_path)
-    deck = folder / "points.sp"
-    deck.write_text("\n".join(line for line in deck.read_text().splitlines() if "tone point_1.4 " not in line))
-    with pytest.raises(RunError, match=r"points\.sp: no tone point_1\.4, command\.log prints it"):
+    deck = folder / "transistor_points.sp"
+    deck.write_text("\n".join(line for line in deck.read_text().splitlines() if "tone transistor_point_1.4 " not in line))
+    with pytest.raises(RunError, match=r"transistor_points\.sp: no tone transistor_point_1\.4, command\.log prints it"):
         plots.read_loop(tmp_path, "tt")
 
 
 def test_loop_tone_garbled_in_deck(tmp_path):
     folder = loop_run(tmp_path)
-    deck = folder / "points.sp"
+    deck = folder / "transistor_points.sp"
     text = deck.read_text().splitlines()
-    text = [line.replace("sin(0 ", "sin(") if "tone point_1.0 " in line else line for line in text]
+    text = [line.replace("sin(0 ", "sin(") if "tone transistor_point_1.0 " in line else line for line in text]
     deck.write_text("\n".join(text))
-    with pytest.raises(RunError, match=r"tone point_1\.0 has 3 values"):
+    with pytest.raises(RunError, match=r"tone transistor_point_1\.0 has 3 values"):
         plots.read_loop(tmp_path, "tt")
 
 
 def test_loop_tone_line_garbled(tmp_path):
-    loop_run(tmp_path, tone_line="point_1.0: 60.00 kHz, source 20.00 mV, |vD| 15.00 mV, |L| one, phase -105 deg")
-    with pytest.raises(RunError, match=r"command\.log:2: cannot parse the tone line"):
+    # Line 4 follows the header, the first pass and transistor_point_0.7
+    loop_run(tmp_path, garbled="transistor_point_1.0: 60.00 kHz, source 20.00 mV, |vD| 15.00 mV, |L| one, "
+                               "phase -105 deg")
+    with pytest.raises(RunError, match=r"command\.log:4: cannot parse the tone line"):
         plots.read_loop(tmp_path, "tt")
 
 
 def test_loop_figures_missing(tmp_path):
     loop_run(tmp_path, figures=False)
-    with pytest.raises(RunError, match=r"command\.log: no 'gbw_khz = \.\.\.' line"):
+    with pytest.raises(RunError, match=r"command\.log: no 'transistor_gbw_khz = \.\.\.' line"):
         plots.read_loop(tmp_path, "tt")
 
 
 # start-up run with a known settling time
 
 
-def startup_run(root, corner="tt", settle_us=SETTLE_US, vdd="1.2", second_vdd=None):
-    folder = root / "spec" / "startup" / corner
+def startup_run(root, corner="tt", settle_us=SETTLE_US, vdd="1.2", second_vdd=None, ramp="10u", cycles=CYCLES):
+    folder = root / "spec" / "follow" / corner
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(EXTRACTED)
+
+    # Write the run deck as signoff does, the corner's parameters around the deck's own lines
+    ramp_line = [f".param supply_ramp={ramp}"] if ramp else []
     (folder / "run.sp").write_text("\n".join([
-        f"* run at {corner}, {vdd} V, 27 C", f".param vdd={vdd}", "vdd vdd 0 pwl(0 0 10u {vdd})",
-        "tran 5n 60u 0 2n uic", f".param vdd={second_vdd or vdd}", ".end", ""]))
-    t = np.linspace(0.0, 60e-6, 6001)
-    out = np.where(t < 10e-6, 0.55 * t / 10e-6, 0.6 - 0.05 * np.exp(-(t - 10e-6) / 3e-6))
-    write_wrdata(folder / "startup.txt", {"time": t, "v(out)": out, "v(xdut.xbuf.xp)": 0.3 + 0.01 * np.sin(2e6 * np.pi * t)})
-    (folder / "post.log").write_text(f"final 0.600000 V over 20 cycles\nsettle_us = {settle_us:.4g}\n")
-    (folder / "post.log.cmd").write_text("cd . && python3 benches/startup.py\n")
+        f"* run at {corner}, {vdd} V, 27 C", f".param vdd={vdd}", ".include cells.spice", *ramp_line,
+        "vdd vdd 0 pwl(0 0 {supply_ramp} {vdd})", "vss vss 0 0",
+        "vsrc src 0 pwl(0 0 10u {vdd/2} 50u {vdd/2} 51u {vdd/2+0.25} 100u {vdd/2+0.25})",
+        ".control", "tran 5n 100u 0 2n uic", ".endc", f".param vdd={second_vdd or vdd}",
+        ".param " + " ".join(f"signoff_spare{n}=0" for n in range(3)), ".end", ""]))
+
+    # Settle after the ramp, then step up by 250 mV at 50 us as the deck's input does
+    t = np.linspace(0.0, 100e-6, 10001)
+    step = 0.25 * np.clip((t - 50e-6) / 1e-6, 0.0, 1.0)
+    source = np.minimum(t / 10e-6, 1.0) * 0.6 + step
+    out = np.where(t < 10e-6, 0.55 * t / 10e-6, 0.6 - 0.05 * np.exp(-(t - 10e-6) / TAIL)) + step
+    write_wrdata(folder / "follow.txt", {
+        "time": t, "v(src)": source, "v(inp)": out + 1e-5, "v(out)": out,
+        "v(xdut.xbuf.xp)": 0.3 + 0.01 * np.sin(2e6 * np.pi * (t - 0.25e-6)),
+        "i(vdd)": -50e-6 + 0 * t, "v(vdd)": np.minimum(t / 10e-6, 1.0) * 1.2})
+    (folder / "post.log").write_text("\n".join([
+        f"level mid: {cycles} cycles, out 0.600000 V, vD +0.0100 mV, error +0.000 mV",
+        "error_mid_mv = 0", "loop_gain_db = 61.2", "ripple mid: 1.500 mVpp", "ripple_mvpp = 1.5",
+        "power_uw = 60", f"final 0.600000 V over {cycles} cycles", f"settle_us = {settle_us:.4g}", ""]))
+    (folder / "post.log.cmd").write_text("cd . && python3 benches/follow.py\n")
     return folder
 
 
@@ -283,13 +322,20 @@ def test_supply_parameters_disagree(tmp_path):
         plots.supply_ramp(folder / "run.sp")
 
 
+def test_supply_ramp_parameter_missing(tmp_path):
+    folder = startup_run(tmp_path, ramp=None)
+    with pytest.raises(RunError, match=r"run\.sp: found 0 different \.param supply_ramp values"):
+        plots.supply_ramp(folder / "run.sp")
+
+
 def test_startup_settling_measured_again(tmp_path):
     startup_run(tmp_path)
     result = plots.read_startup(tmp_path, "tt")
-    # The made-up 3 us tail is still 80 nV below 0.6 V when the 50 to 60 us window opens
+    # The made-up 2 us tail is still 15 nV below 0.6 V when the 40 to 50 us window opens
     assert result["final"] == pytest.approx(0.6, abs=1e-7)
     assert result["settle"] * 1e6 == pytest.approx(SETTLE_US, rel=1e-3)
     assert result["ramp_end"] == pytest.approx(10e-6)
+    assert result["time"][-1] <= 50e-6
 
 
 def test_startup_log_disagrees(tmp_path):
@@ -298,12 +344,18 @@ def test_startup_log_disagrees(tmp_path):
         plots.read_startup(tmp_path, "tt")
 
 
+def test_startup_cycles_disagree(tmp_path):
+    startup_run(tmp_path, cycles=CYCLES + 1)
+    with pytest.raises(RunError, match=rf"post\.log: the final value is printed over {CYCLES + 1} cycles"):
+        plots.read_startup(tmp_path, "tt")
+
+
 def test_startup_waveform_garbled(tmp_path):
     folder = startup_run(tmp_path)
-    lines = (folder / "startup.txt").read_text().splitlines()
+    lines = (folder / "follow.txt").read_text().splitlines()
     lines[10] = lines[10] + " 0.5"
-    (folder / "startup.txt").write_text("\n".join(lines) + "\n")
-    with pytest.raises(RunError, match=r"startup\.txt:11: 4 columns, header has 3"):
+    (folder / "follow.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(RunError, match=r"follow\.txt:11: 8 columns, header has 7"):
         plots.read_startup(tmp_path, "tt")
 
 
@@ -358,9 +410,9 @@ def test_offset_sigma_disagrees(tmp_path):
 def whole_run(root):
     run, mismatch = root / "run", root / "mismatch"
     for corner in CORNERS:
+        model_run(run, corner)
         loop_run(run, corner)
         startup_run(run, corner)
-        model_run(run, corner)
     mismatch_run(mismatch)
     return run, mismatch
 
@@ -382,15 +434,16 @@ def test_every_plot_drawn(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert f"wrote {output / 'thd.png'}" in printed
     assert f"read {run / 'spec' / 'model' / 'fast_hot'}" in printed
+    assert f"read {run / 'spec' / 'follow' / 'fast_hot'}" in printed
 
 
 def test_no_plot_drawn_when_a_run_is_missing(tmp_path, capsys):
     run, mismatch = whole_run(tmp_path)
-    (run / "spec" / "startup" / "fast_hot" / "startup.txt").unlink()
+    (run / "spec" / "follow" / "fast_hot" / "follow.txt").unlink()
     output = tmp_path / "plots"
     assert plots.main(arguments(run, mismatch, output, "loop", "startup")) == 1
     assert not output.exists()
-    assert "fast_hot/startup.txt: waveform file not found" in capsys.readouterr().err
+    assert "fast_hot/follow.txt: waveform file not found" in capsys.readouterr().err
 
 
 def test_unknown_figure_refused(tmp_path):

@@ -10,13 +10,13 @@ from runlib import RunError, SimLog, bench_figures, netlist_sentence, write  # n
 
 # bench, figure and column heading
 COLUMNS = [
-    ("dc_gain", "loop_gain_db", "loop gain (dB)"),
+    ("follow", "loop_gain_db", "loop gain (dB)"),
     ("loop", "gbw_khz", "GBW (kHz)"),
     ("loop", "phase_margin_deg", "PM (deg)"),
     ("loop_unloaded", "gbw_khz", "GBW unloaded (kHz)"),
     ("loop_unloaded", "phase_margin_deg", "PM unloaded (deg)"),
-    ("ripple", "ripple_mvpp", "ripple (mVpp)"),
-    ("ripple", "ripple_full_scale_mvpp", "full-scale ripple (mVpp)"),
+    ("follow", "ripple_mvpp", "ripple (mVpp)"),
+    ("follow", "ripple_full_scale_mvpp", "full-scale ripple (mVpp)"),
     ("node", "tau_x_us", "tau_x (us)"),
     ("delay", "t_d_ns", "t_d (ns)"),
     ("cm_loop", "dead_zone_mv", "dead zone (mV)"),
@@ -91,8 +91,8 @@ def main():
         "ss_hot_res_bcs and ff_cold_res_wcs, through `signoff/crossings_ci.toml`. The corners below cross the ranges of the "
         "specification in the other directions: fast transistors at low supply, the rhigh resistors and MIM "
         "capacitors skewed against the transistors at both ends of the temperature range, and the two mixed "
-        "process corners. Each block's shortest bench runs once at each of them, with `dc_gain`, `loop`, "
-        "`loop_unloaded` and `ripple` on the whole follower. A cell that reads failed gives the reason that the run printed.",
+        "process corners. Each block's shortest bench runs once at each of them, with `follow`, `loop` and "
+        "`loop_unloaded` on the whole follower. A cell that reads failed gives the reason that the run printed.",
         "",
         netlist,
         "",

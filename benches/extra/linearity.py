@@ -4,7 +4,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import block_fit, model_thd, report_blocks, supply  # noqa: E402
+from model import OSDI_FILE, block_fit, model_thd, report_blocks, supply  # noqa: E402
+from ngspice_run import write_spiceinit  # noqa: E402
 from postlib import gm, report  # noqa: E402
 
 # THD against the peak at 100 Hz, then against the frequency at 250 mV
@@ -20,6 +21,7 @@ def label(value):
 
 def main():
     vdd = supply()
+    write_spiceinit([OSDI_FILE])
     p, cm = block_fit(vdd)
     report_blocks(p, cm)
 

@@ -25,11 +25,12 @@ WIDTH, HEIGHT, DPI = 800, 500, 100
 SIZE_LIMIT = 100_000
 PALETTE = 64
 
-# sequence run of benches/loop.py
-POINTS_RUN = "points"
+# transistor tones of benches/model.py, run through benches/loop.py
+TONE_PREFIX = "transistor_"
+POINTS_RUN = f"{TONE_PREFIX}points"
 
-# final value and band of benches/startup.py
-FINAL_WINDOW = (50e-6, 60e-6)
+# final value and band of benches/follow.py
+FINAL_WINDOW = (40e-6, 50e-6)
 BAND = 5e-3
 
 OFFSET_CORNER = "tt"
@@ -49,7 +50,8 @@ SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmun
 TONE_SOURCE = re.compile(r"^\*\s+tone\s+(\S+)\s+sin\(([^)]*)\)\s*$", re.IGNORECASE | re.MULTILINE)
 TONE = re.compile(r"^([\w.]+): (\S+) kHz, source (\S+) mV, \|vD\| (\S+) mV, \|L\| (\S+), phase (\S+) deg$")
 SUPPLY = re.compile(r"^vdd\s+vdd\s+0\s+pwl\(([^)]*)\)\s*$", re.IGNORECASE | re.MULTILINE)
-VDD_PARAM = re.compile(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+PARAM_LINE = re.compile(r"^\.param\s+(.*)$", re.IGNORECASE | re.MULTILINE)
+PARAM_NAME = re.compile(r"^\{(\w+)\}$")
 CONDITIONS = re.compile(r"^\* run at (.+)$")
 FINAL = re.compile(r"^final (\S+) V over (\d+) cycles$", re.MULTILINE)
 
@@ -105,7 +107,7 @@ def netlist_word(run, bench):
 
 
 def tone_lines(log):
-    """{run name: (kHz, source mV, |vD| mV, |L|, phase deg)} of the tone lines of the loop bench's command.log."""
+    """{run name: (kHz, source mV, |vD| mV, |L|, phase deg)} of the tone lines of a command.log."""
     found = {}
     for number, line in enumerate(text_of(log).splitlines(), 1):
         if " kHz, source " not in line:
@@ -155,15 +157,16 @@ def loop_point(wave, data, source):
 
 
 def read_loop(run, corner):
-    folder = folder_of(Path(run) / "spec" / "loop" / corner)
+    folder = folder_of(Path(run) / "spec" / "model" / corner)
     log = folder / "command.log"
     lines = tone_lines(log)
 
-    # Pair every point tone of the sequence run with its command.log line
+    # Pair every transistor point of the sequence run with its command.log line, leaving out the model's own tones
     deck, data = folder / f"{POINTS_RUN}.sp", folder / f"{POINTS_RUN}.txt"
     sources = tone_sources(deck)
-    names = sorted(name for name in sources if name.startswith("point_"))
-    logged = sorted(name for name in lines if name.startswith("point_"))
+    point = f"{TONE_PREFIX}point_"
+    names = sorted(name for name in sources if name.startswith(point))
+    logged = sorted(name for name in lines if name.startswith(point))
     for name in logged:
         if name not in names:
             raise RunError(f"{deck}: no tone {name}, command.log prints it")
@@ -196,8 +199,9 @@ def read_loop(run, corner):
         raise RunError(f"{folder}: {error}") from None
     margin = gm.phase_margin(phase_at_unity)
     values = figures(log)
-    check_agrees(log, "gbw_khz", gbw / 1e3, printed(log, values, "gbw_khz"), 1e-3 * gbw / 1e3)
-    check_agrees(log, "phase_margin_deg", margin, printed(log, values, "phase_margin_deg"), 0.01)
+    gbw_name, margin_name = f"{TONE_PREFIX}gbw_khz", f"{TONE_PREFIX}phase_margin_deg"
+    check_agrees(log, gbw_name, gbw / 1e3, printed(log, values, gbw_name), 1e-3 * gbw / 1e3)
+    check_agrees(log, margin_name, margin, printed(log, values, margin_name), 0.01)
     print(f"read {folder}: {len(points)} points, GBW {gbw / 1e3:.2f} kHz, PM {margin:.2f} deg, "
           "as command.log prints", flush=True)
     return {"freqs": freqs, "magnitudes": magnitudes, "phases": phases, "gbw": gbw,
@@ -221,7 +225,7 @@ def draw_loop(plt, data, caption):
                             textcoords="offset points", xytext=(6, 6), color=color, fontsize=8)
     gain_axes.axhline(0, color="black", linewidth=0.8)
     gain_axes.set_ylabel("|L| (dB)")
-    gain_axes.set_title(f"Loop gain from the transient points ({caption})", fontsize=10)
+    gain_axes.set_title(f"Loop gain from the transistor tones ({caption})", fontsize=10)
     gain_axes.legend(fontsize=8)
     phase_axes.set_ylabel("phase of L (deg)")
     phase_axes.set_xlabel("frequency (kHz)")
@@ -235,6 +239,25 @@ def draw_loop(plt, data, caption):
 # start-up
 
 
+def parameter(text, name, deck):
+    """Value of a .param of the deck, which every line that sets it must give alike."""
+    values = set()
+    for line in PARAM_LINE.findall(text):
+        for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+            if key.lower() == name.lower():
+                values.add(spice_number(value, deck))
+    if len(values) != 1:
+        raise RunError(f"{deck}: found {len(values)} different .param {name} values, expected one")
+    return values.pop()
+
+
+def pwl_value(token, text, deck):
+    match = PARAM_NAME.fullmatch(token)
+    if match:
+        return parameter(text, match[1], deck)
+    return spice_number(token, deck)
+
+
 def supply_ramp(deck):
     """(conditions, [(time, volts)]) of the supply ramp in a start-up deck."""
     text = text_of(deck)
@@ -244,37 +267,38 @@ def supply_ramp(deck):
         raise RunError(f"{deck}: the title line does not give the corner")
     conditions = match[1]
 
-    # Take VDD from its parameter lines, which must agree
-    levels = {spice_number(value, deck) for value in VDD_PARAM.findall(text)}
-    if len(levels) != 1:
-        raise RunError(f"{deck}: found {len(levels)} different .param vdd values, expected one")
-    vdd = levels.pop()
-
-    # Read the pwl pairs, with {vdd} for the level
+    # Read the pwl pairs, each {name} from its .param lines
     sources = SUPPLY.findall(text)
     if len(sources) != 1:
         raise RunError(f"{deck}: found {len(sources)} pwl supply sources, expected one")
     words = sources[0].split()
     if len(words) < 4 or len(words) % 2:
         raise RunError(f"{deck}: the supply pwl holds {len(words)} values, expected time and value pairs")
-    ramp = []
-    for time, value in zip(words[::2], words[1::2]):
-        level = vdd if value.lower() == "{vdd}" else spice_number(value, deck)
-        ramp.append((spice_number(time, deck), level))
+    ramp = [(pwl_value(time, text, deck), pwl_value(value, text, deck))
+            for time, value in zip(words[::2], words[1::2])]
+
+    # Check that the level is VDD
+    vdd = parameter(text, "vdd", deck)
+    if ramp[-1][1] != vdd:
+        raise RunError(f"{deck}: the supply ends at {ramp[-1][1]:g} V, not at .param vdd={vdd:g}")
     return conditions, ramp
 
 
 def read_startup(run, corner):
-    folder = folder_of(Path(run) / "spec" / "startup" / corner)
+    folder = folder_of(Path(run) / "spec" / "follow" / corner)
     conditions, ramp = supply_ramp(folder / "run.sp")
     ramp_end = ramp[-1][0]
-    data = folder / "startup.txt"
-    wave = waveform(data, ["time", "v(out)", "v(xdut.xbuf.xp)"])
+    data = folder / "follow.txt"
+    wave = waveform(data, ["time", "v(src)", "v(inp)", "v(out)", "v(xdut.xbuf.xp)", "i(vdd)", "v(vdd)"])
+
+    # Cut the run at the end of the VDD/2 window, because the input steps after it
+    span = wave["time"] <= FINAL_WINDOW[1]
+    time, out = wave["time"][span], wave["v(out)"][span]
 
     # Settle as the post script does
     try:
         final, cycles = postlib.settled(wave, "v(out)", *FINAL_WINDOW)
-        settle = gm.settling_time(wave["time"], wave["v(out)"], final, BAND, ramp_end)
+        settle = gm.settling_time(time, out, final, BAND, ramp_end)
     except gm.MeasureError as error:
         raise RunError(f"{data}: {error}") from None
 
@@ -285,11 +309,13 @@ def read_startup(run, corner):
     if len(finals) != 1:
         raise RunError(f"{log}: found {len(finals)} 'final ... V over ... cycles' lines, expected one")
     check_agrees(log, "final (V)", final, float(finals[0][0]), 2e-6)
+    if int(finals[0][1]) != cycles[2]:
+        raise RunError(f"{log}: the final value is printed over {finals[0][1]} cycles, the waveform holds {cycles[2]}")
     shown = printed(log, figures(log), "settle_us")
     check_agrees(log, "settle_us", settle * 1e6, shown, max(1e-3 * shown, 1e-3))
     print(f"read {folder}: final {final:.6f} V over {cycles[2]} cycles, settled {settle * 1e6:.2f} us after "
           "the ramp, as post.log prints", flush=True)
-    return {"time": wave["time"], "out": wave["v(out)"], "ramp": ramp, "final": final, "settle": settle,
+    return {"time": time, "out": out, "ramp": ramp, "final": final, "settle": settle,
             "ramp_end": ramp_end, "conditions": conditions}
 
 
@@ -501,10 +527,10 @@ def main(argv=None):
         inputs = {}
         if "loop" in chosen:
             inputs["loop"] = ({corner: read_loop(run, corner) for corner in corners},
-                              f"{netlist_word(run, 'loop')}, run {run}")
+                              f"{netlist_word(run, 'model')}, run {run}")
         if "startup" in chosen:
             inputs["startup"] = ({corner: read_startup(run, corner) for corner in corners},
-                                 f"{netlist_word(run, 'startup')}, run {run}")
+                                 f"{netlist_word(run, 'follow')}, run {run}")
         if "offset" in chosen:
             mismatch = Path(args.mismatch)
             inputs["offset"] = (read_offset(mismatch, OFFSET_CORNER, args.samples),

@@ -25,6 +25,7 @@ def main():
 
     # Replace the fixture's 10 us supply ramp, with the input following VDD/2 as in the startup bench
     fixture = "\n".join([include_fixture(ROOT / "benches" / "follower.inc", ("vdd ",)),
+                         include_fixture(ROOT / "benches" / "logic_idle.inc"),
                          include_fixture(ROOT / "benches" / "at_rest.inc", ("vrst ",))])
     body = "\n".join([
         "* supply and input ramps",

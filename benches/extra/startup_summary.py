@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from runlib import RunError, SimLog, bench_figures, netlist_sentence, write  # noqa: E402
 
 # ramp, bench and the row that judges it
-RAMPS = [("1 us", "startup_1us", "startup_ramp_1us"), ("10 us", "startup", "startup"),
+RAMPS = [("1 us", "startup_1us", "startup_ramp_1us"), ("10 us", "follow", "startup"),
          ("1 ms", "startup_1ms", "startup_ramp_1ms")]
 FIGURE = "settle_us"
 
@@ -48,8 +48,9 @@ def main():
         "The follower has no start-up circuit, so it must come up from any supply ramp on its own. "
         "Each bench ramps the supply from 0 V to VDD, with the input following VDD/2, and measures the time from "
         "the end of the ramp until `out` stays within 5 mV of its final value. The final value is the average of "
-        "`out` over whole limit cycles at the end of the run. The 10 us ramp is the `startup` bench of "
-        "`signoff/follower.toml` that CI runs, which stops at 60 us and takes its final value from the last 10 us. "
+        "`out` over whole limit cycles in a late window. The 10 us ramp is the `follow` bench of "
+        "`signoff/follower.toml` that CI runs. It holds the input at VDD/2 until 50 us and takes the final value "
+        "from 40 to 50 us, before the input steps to its DC levels. "
         "The 1 us and 1 ms ramps are the benches of `signoff/extra/ramps.toml`, which run for 250 us after the ramp "
         "and take the last 20 us.",
         "",
