@@ -1,5 +1,5 @@
 # follow post script
-from postlib import gm, limit_cycles, load, report, settled
+from postlib import gm, load, report, settled
 
 RAMP_END = 10e-6
 BAND = 5e-3

@@ -1,7 +1,7 @@
 * follow: start-up, VDD/2 window and four DC levels in one transient
 .include benches/follower.inc
-.include benches/at_rest.inc
 .include benches/logic_idle.inc
+.include benches/at_rest.inc
 
 * cold start, the startup row's own supply ramp
 .param supply_ramp=10u

@@ -99,33 +99,26 @@ def source_for(freq, ref_freq, ref_mag, ref_phase):
     return TARGET_VD * abs(1 + loop)
 
 
-def crossing_points(loaded, prefix="", half=False, first_pass=None):
-    """First pass, then three tones about the crossing at |vD| near 15 mV, in one run after the first pass.
+def crossing_points(loaded, prefix=""):
+    """First pass, then three tones about the crossing at |vD| near 15 mV and the middle one at half its
+    source amplitude, in one run after the first pass.
 
-    With half, a tone at the middle frequency and half its source amplitude closes the run.
-    first_pass, as (magnitude, phase) at FIRST_GUESS from another follower, takes the place of the first pass.
-    Returns the first pass as (magnitude, phase), for each factor (freq, magnitude, phase, |vD|, source),
-    and the half tone as (magnitude, phase, |vD|) or None.
+    Returns, for each factor, (freq, magnitude, phase, |vD|, source), and the half tone as
+    (magnitude, phase, |vD|).
     """
-    if first_pass is None:
-        mag0, phase0, _ = tone_run(f"{prefix}pass0", FIRST_GUESS, 20e-3, loaded)
-    else:
-        mag0, phase0 = first_pass
-        print(f"{prefix}pass0 taken from another run: |L| {mag0:.4f}, phase {phase0:.2f} deg at "
-              f"{FIRST_GUESS / 1e3:.0f} kHz", flush=True)
+    mag0, phase0, _ = tone_run(f"{prefix}pass0", FIRST_GUESS, 20e-3, loaded)
     crossing = FIRST_GUESS * mag0
     tones = []
     for factor in FACTORS:
         freq = crossing * factor
         tones.append((f"{prefix}point_{factor:.1f}", freq, source_for(freq, FIRST_GUESS, mag0, phase0)))
-    if half:
-        _, freq, amplitude = tones[FACTORS.index(1.0)]
-        tones.append((f"{prefix}half", freq, amplitude / 2))
+    _, freq, amplitude = tones[FACTORS.index(1.0)]
+    tones.append((f"{prefix}half", freq, amplitude / 2))
 
     results = tone_sequence(f"{prefix}points", tones, loaded)
     points = {factor: (freq, *result, amplitude)
               for factor, (_, freq, amplitude), result in zip(FACTORS, tones, results)}
-    return (mag0, phase0), points, results[len(FACTORS)] if half else None
+    return points, results[len(FACTORS)]
 
 
 def crossing_figures(points, half):
@@ -155,7 +148,7 @@ def main():
     loaded = not parser.parse_args().unloaded
 
     # first pass, then three points about the crossing and the half tone in one run
-    _, points, half = crossing_points(loaded, half=True)
+    points, half = crossing_points(loaded)
     gbw, phase, gbw_half = crossing_figures(points, half)
 
     report("gbw_khz", gbw / 1e3)

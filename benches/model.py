@@ -465,7 +465,7 @@ def report_blocks(p, cm):
 
 def transistor_crossing():
     """The transistors' first pass, three tones about the crossing and the half-amplitude tone."""
-    _, points, half = crossing_points(True, prefix="transistor_", half=True)
+    points, half = crossing_points(True, prefix="transistor_")
     return points, crossing_figures(points, half)
 
 
@@ -476,11 +476,10 @@ def main():
 
     # Run the transistor tones beside the block runs, because neither needs the other and the
     # two together are the longest chain of runs in the sign-off
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=1) as pool:
         tones = None if fit_only else pool.submit(transistor_crossing)
         p, cm = block_fit(vdd)
         thd, start, stop = model_thd(vdd, p)
-        points, (gbw_transistor, phase_transistor, gbw_half) = (None, (None,) * 3) if fit_only else tones.result()
     print(f"thd_window_start_s = {start:.9g}", flush=True)
     print(f"thd_window_stop_s = {stop:.9g}", flush=True)
 
@@ -491,6 +490,7 @@ def main():
         return 0
 
     # The model's crossing at the transistors' frequencies and |vD|
+    points, (gbw_transistor, phase_transistor, gbw_half) = tones.result()
     gbw_model, phase_model = model_loop(vdd, p, points)
 
     report_blocks(p, cm)

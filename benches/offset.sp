@@ -1,7 +1,7 @@
 * offset: input offset at VDD/2, one mismatch sample a run
 .include benches/follower.inc
+.include benches/logic.inc
 .include benches/at_rest.inc
-.include benches/logic_idle.inc
 .include benches/warm_start.inc
 
 vsrc src 0 {vdd/2}
