@@ -243,7 +243,7 @@ The plan of the pulse-width calibration was read against the extracted design po
      - With ``inn`` on ``inp`` during a decision, the ``inn`` leg no longer loads ``out``, so the search nulls the open OTA and leaves every part at -(inp - V_T)/(R Gm) plus the source drop, -0.53 mV at tt.
      - serious
      - A copy of one network leg is switched from ``out`` to ``cmp`` during decisions, and the sense inverter is a copy of gf_inv_in, so ``out`` rests at V_T. At VDD/2 a full copy put the decision's null within 0.02 mV of the closed-loop offset, against 0.21 mV without it (design notes, Null point at full scale, which also records the 1 mV left at the full-scale levels). The copy is four fifths of the leg, so that the search also leaves ``out`` above ``inp`` by the source's drop where Gm is 25 uS (design notes, Source drop in the search).
-     - ``cal_residual_decision`` (bench ``decision``, one decision from a loaded code on the extracted follower) at every corner in ``make calibration-rows``, outside CI; ``cal_residual`` of ``make calibration`` (bench ``calibrate``, three samples at tt): +0.204, +0.005 and -0.232 mV in the CI run of c522e59, and -0.065 and +0.026 mV on samples 1 and 3 after the chain-delay change (design notes, Chain delay with the trim delay)
+     - ``cal_residual_decision`` (bench ``decision``, one decision from a loaded code on the extracted follower) at every corner in ``make calibration-rows``, outside CI; ``cal_residual`` of ``make calibration`` (bench ``calibrate``, three samples at tt): -0.065, -0.097 and +0.026 mV on eb4ac3b
    * - CR3
      - A calibration at power-up keeps ``out`` at the sense trip point or integrating for 0.27 to 0.53 ms, against the 200 us start-up row.
      - serious
@@ -259,3 +259,43 @@ The plan of the pulse-width calibration was read against the extracted design po
      - minor
      - One decision from a loaded code runs at every corner, through a refresh mode of gf_cal (``trim_load`` high at the request), in ``make calibration-rows``. The whole sequence on transistors at tt, on three samples, is ``make calibration``. Both are outside CI. The model's calibration at every corner and the mismatch run of the calibrated follower are pending.
      - ``cal_residual_decision`` and ``cal_time_corners`` at every corner (``make calibration-rows``); ``cal_residual`` and ``cal_time`` of ``make calibration``; pending ``cal_model_trim`` and ``cal_mismatch``
+
+Review of the CI time and the model calibration
+-----------------------------------------------
+
+After the calibration's first cut CI ran past its two hours. The plan was changed and read again against the lock and the benches, and nothing was simulated for the review. CM1 and CM4 concern the model's calibration bench, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - CM1
+     - A search with the half step H leaves up to max(H, S - H) for a measured code step S, and the trim bench read its steps about one closed-loop time constant after each change.
+     - serious
+     - Every trim window starts five time constants after its change, and the model's calibration bench places offsets just below and above each decision threshold.
+     - not built: pending ``cal_model_trim``
+   * - CM2
+     - One follower transient that also carries the code-end windows runs about 370 us, past signoff's time for one run at fast_hot.
+     - serious
+     - ``follow`` keeps the code-0 windows (192 us with the start-up), and ``ripple_trim`` is a deck of its own with the code loaded at reset, now in ``make calibration-rows``.
+     - run times in the design notes (One follower transient, and CI within the hour)
+   * - CM3
+     - A bound on wall time alone lets through a run that a 2-core machine would take past two hours.
+     - serious
+     - The budget is 30 minutes and 150 CPU-minutes. The clean-clone run of 6d40731 took 34 minutes and 238 CPU-minutes, so the item stays open.
+     - wall and CPU time printed by ``make test``; pending ``ci:cpu_minutes``
+   * - CM4
+     - With the whole calibration out of CI, gf_cal's refresh from a loaded code was the only transistor decision left in CI, and it cannot start a full search.
+     - minor
+     - The trim transfer and one decision at every corner run in ``make calibration-rows``, the whole search at tt in ``make calibration``, both outside CI. The model's calibration with the transistor front end is pending.
+     - ``make calibration-rows``, ``make calibration``; pending ``cal_model_trim`` and ``ci:calibration_rows``
+   * - DS1
+     - The datasheet and README described the buffer before the trim delays: no trim pins, 8.19 uW, and 6.6 ns of chain-delay slack that the trim had taken.
+     - minor
+     - Both give the figures of the clean-clone run of 6d40731 and name the run of every other figure.
+     - ``doc/datasheet.md``, ``README.md``

@@ -23,7 +23,7 @@ def main():
     if args.after_us * 1e-6 <= 2 * FINAL_WINDOW:
         raise gm.MeasureError(f"{args.after_us} us after the ramp leaves no room before the final-value window")
 
-    # Replace the fixture's 10 us supply ramp, with the input following VDD/2 as in the startup bench
+    # Replace the fixture's 10 us supply ramp, with the input following VDD/2 as in the follow bench
     fixture = "\n".join([include_fixture(ROOT / "benches" / "follower.inc", ("vdd ",)),
                          include_fixture(ROOT / "benches" / "logic_idle.inc"),
                          include_fixture(ROOT / "benches" / "at_rest.inc", ("vrst ",))])

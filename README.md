@@ -30,32 +30,32 @@ These are the ports of `gf_buffer`. The follower with the offset calibration is 
 
 ## Results
 
-Every row is taken in the follower with the 10 kOhm source and the 20 pF load, on the extracted buffer (Magic extraction, capacitance only, 2 ns step ceiling). The figures come from the `signoff run signoff/follower.toml` of `make test` in the clean-clone `.ci/run` of commit 9618614, the release candidate before the calibration. The trim delays and the follower top moved some of them, and the section on the offset calibration gives the figures measured since. The model rows come from the `model` bench of that run, which fits the averaged Verilog-A model from block runs on the same extracted netlist.
+Every row is taken in the follower with the 10 kOhm source and the 20 pF load, on gf_follower with the drawn buffer extracted (Magic extraction, capacitance only, 2 ns step ceiling) and the calibration's leaf cells (`gf_inv`, `gf_inv_in`, `gf_cal_switch`, `gf_cal_sense_in`) from their schematics, at code 0 with `cal` low. The figures come from the clean-clone `.ci/run` of commit 6d40731 (its `signoff run` of `signoff/follower.toml`, `typical.toml` and `crossings_ci.toml`), except the offset sigma, which comes from `signoff sim signoff/follower.toml offset --corner tt` on commit eb4ac3b, after the offset deck went back to gf_cal through d_cosim. The model rows come from the `model` bench of the same run, which fits the averaged Verilog-A model from block runs on the same extracted netlist.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| follow error (mV) | at most 20 | 4.57 | 4.28 | 5.47 | met |
-| DC loop gain, two-level (dB) | at least 30 | 37.5 | 37.3 | 37.8 | met |
-| GBW (kHz) | at least 20 | 76.4 | 53.3 | 108.8 | met |
-| phase margin (deg) | at least 60 | 77.0 | 78.6 | 76.8 | met |
-| phase margin, load disconnected (deg) | at least 60 | 70.7 | 73.3 | 69.8 | met |
-| offset sigma, 30 samples (mV) | at most 4 (stretch 2) | 2.69 | | | met, stretch missed |
-| ripple at VDD/2 (mVpp) | at most 3 | 0.30 | 0.26 | 0.47 | met |
-| ripple at VDD/2 +- 250 mV (mVpp) | at most 3 | 1.26 | 1.26 | 1.57 | met |
-| power (uW) | at most 30 (stretch 10) | 8.19 | | | met, stretch met |
-| start-up settling (us) | at most 200 | 9.7 | 14.4 | 7.0 | met |
-| THD of the model, 250 mV peak at 100 Hz (%) | at most 1 | 0.109 | 0.092 | 0.185 | met |
-| model GBW against the transistors (%) | at most 15 | 4.09 | 2.96 | 3.62 | met |
-| chain delay t_d for 5 mV (ns) | at most 100 | 55.0 | 93.4 | 28.3 | met |
-| dead zone in vD (mV) | at most 0.3 at slow_cold | | 0.088 | | met |
+| follow error (mV) | at most 20 | 4.163 | 3.800 | 5.544 | met |
+| DC loop gain, two-level (dB) | at least 30 | 37.98 | 38.94 | 36.66 | met |
+| GBW (kHz) | at least 20 | 81.19 | 56.45 | 115.4 | met |
+| phase margin (deg) | at least 60 | 75.86 | 77.25 | 75.76 | met |
+| phase margin, load disconnected (deg) | at least 60 | 69.14 | 71.51 | 68.14 | met |
+| offset sigma, 30 samples (mV) | at most 4 (stretch 2) | 3.242 | | | met, stretch missed |
+| ripple at VDD/2 (mVpp) | at most 3 | 0.245 | 0.227 | 0.716 | met |
+| ripple at VDD/2 +- 250 mV (mVpp) | at most 3 | 1.334 | 1.262 | 1.734 | met |
+| power (uW) | at most 30 (stretch 10) | 8.827 | | | met, stretch met |
+| start-up settling (us) | at most 200 | 9.689 | 14.45 | 6.522 | met |
+| THD of the model, 250 mV peak at 100 Hz (%) | at most 1 | 0.1006 | 0.0922 | 0.1287 | met |
+| model GBW against the transistors (%) | at most 15 | 2.093 | 1.399 | 1.569 | met |
+| chain delay t_d for 5 mV (ns) | at most 100 | 61.16 | 104.2 | 34.02 | missed at slow_cold, pending |
+| dead zone in vD (mV) | at most 0.3 at slow_cold | | -0.004 | | met |
 | I_up at VDD/2 + 250 mV over VDD/2 | at least 0.85 at slow_cold | | 0.774 | | out of reach, pending |
 | I_dn at VDD/2 - 250 mV over VDD/2 | at least 0.85 at slow_cold | | 0.694 | | out of reach, pending |
 
-The rows that bind at the crossings of the ranges also run in CI, through `signoff/crossings_ci.toml`: 32.43 dB of two-level loop gain and 1.96 mV of full-scale ripple at ss, 1.08 V, 70 C with rhigh and MIM at bcs, and 63.9 deg of phase margin without the load at ff, 1.32 V, 0 C with rhigh and MIM at wcs, all met in the same CI run. `make crossings` runs the whole crossing table (`doc/crossings.md`), where every row is met at all seven crossings. Over 300 fixed-seed samples (`make mismatch`, `doc/mismatch.md`, run on the buffer before the chain-delay change, whose input pair is the same) the offset sigma is 2.86 mV with a mean of -0.44 mV. Start-up after supply ramps of 1 us, 10 us and 1 ms at slow_cold is in `doc/startup.md`, also from that earlier buffer.
+The power of the drawn buffer alone, through `signoff/gf_buffer.toml` on its extracted netlist, is 8.815 uW at tt in the same run. The rows that bind at the crossings of the ranges also run in CI, through `signoff/crossings_ci.toml`: 33.84 dB of two-level loop gain, 0.231 mVpp of ripple and 1.968 mVpp of full-scale ripple at ss, 1.08 V, 70 C with rhigh and MIM at bcs, and 62.18 deg of phase margin without the load at ff, 1.32 V, 0 C with rhigh and MIM at wcs, all met. `make crossings` runs the whole crossing table (`doc/crossings.md`), which was last run on the buffer before the trim delays. Over 300 fixed-seed samples (`make mismatch`, `doc/mismatch.md`) the offset sigma is 2.86 mV with a mean of -0.44 mV, also on the buffer before the trim delays, whose input pair is the same. Start-up after supply ramps of 1 us, 10 us and 1 ms at slow_cold (`doc/startup.md`) is from that earlier buffer too.
 
-The chain delay runs on the extracted buffer with `cmp` held at its own trip point, up to the labelled pull-up gate. It leaves 6.6 ns of its 100 ns budget at slow_cold for the code-0 delay of the calibration's trim (`doc/design_notes.md`, Chain delay attempts). The drive ratios are out of reach with a rail-driven gate, which keeps the driver in triode over the whole output range, and the three attempts of each are recorded in `doc/attempts/`.
+The chain delay runs on the extracted buffer with `cmp` held at its own trip point, up to the labelled pull-up gate. At slow_cold it misses its 100 ns budget by 4.2 ns, because the trim delays add their code-0 delay to the path, and it stays on the pending list with its attempts (`doc/design_notes.md`, Chain delay with the trim delay). The drive ratios are out of reach with a rail-driven gate, which keeps the driver in triode over the whole output range, and the three attempts of each are recorded in `doc/attempts/`.
 
-CI ran in 1,715 s of wall time and 152 CPU-minutes on an 8-core machine. The wall time is within the 30 minutes aimed at, and the CPU time is over the 120 CPU-minutes.
+That CI run took 33 min 57 s of wall time and 238 CPU-minutes on an 8-core machine. Both are over the 30 minutes and 150 CPU-minutes aimed at, and the item stays on the pending list (`doc/design_notes.md`, One follower transient, and CI within the hour).
 
 The model's parameters at each corner come from the same run:
 
@@ -64,12 +64,12 @@ The model's parameters at each corner come from the same run:
 | R, one leg (MOhm) | 2.74 | 3.64 | 1.80 |
 | C at `out`, with the supply off (pF) | 38.6 | 42.4 | 34.8 |
 | C_cmp (pF) | 3.77 | 4.14 | 3.39 |
-| limit-cycle period T (us) | 0.99 | 1.36 | 0.69 |
-| V_eff from the slope of `xp` (mV) | 59.9 | 59.5 | 56.3 |
-| Gm (uS) | 28.6 | 21.1 | 38.9 |
-| delay from the node crossing to the drive current (ns) | 33.3 | 54.8 | 23.3 |
-| tau_x from the limit-cycle condition (us) | 0.74 | 0.84 | 0.51 |
-| model GBW (kHz) | 73.3 | 51.7 | 104.8 |
+| limit-cycle period T (us) | 0.98 | 1.35 | 0.67 |
+| V_eff from the slope of `xp` (mV) | 57.1 | 58.5 | 52.7 |
+| Gm (uS) | 30.9 | 22.7 | 41.3 |
+| delay from the node crossing to the drive current (ns) | 36.9 | 60.8 | 25.6 |
+| tau_x from the limit-cycle condition (us) | 0.64 | 0.74 | 0.44 |
+| model GBW (kHz) | 79.5 | 55.7 | 113.6 |
 
 `make blocks` runs the block benches `node`, `cm_loop` and `drive` on the hand-written levels with estimated wire loads, and `delay` on the extracted buffer. `doc/datasheet.md` gathers the results with their curves, and `doc/linearity.md` gives the model's THD against the peak and the frequency.
 
@@ -89,20 +89,20 @@ The second release adds a pulse-width offset calibration under a new top, `gf_fo
 | trim6..trim0 | output | the code in use |
 | vdd, vss | supply | as the buffer |
 
-The figures below come from `signoff sim` runs of the benches on gf_follower (or on the buffer alone for the trim bench), named in `doc/design_notes.md`, with the drawn buffer extracted unless the row says schematic. The clean-clone CI run of each landing judges every row at every corner.
+The calibration's transistor runs stand outside CI: `make calibration-rows` runs the trim transfer on the buffer alone and the ripple at the code ends and one decision from a loaded code on gf_follower, at every corner, and `make calibration` runs the whole search at tt on three mismatch samples. The figures below come from those two targets on commit eb4ac3b and from the clean-clone CI run of 6d40731, all with the drawn buffer extracted and the calibration's leaf cells from their schematics.
 
 | item | limit | figure |
 |---|---|---|
-| trim LSB (mV) | at most 0.25 at every corner and at tt 1.08 V and 1.32 V | 0.223 tt, 0.214 and 0.232 at tt 1.08 V and 1.32 V, 0.237 slow_cold, 0.226 fast_hot |
-| trim range (mV) | at least 12 each way, at the same points | 13.33 (tt 1.08 V, positive codes) at the least |
-| trim steps (mV a code) | none below 0 | 0.21 to 0.43, largest at the +31 to +32 carry; the first step from code 0 is 0.22 to 0.25 |
-| residual after one decision from a loaded code (mV) | at most 0.3 at every corner | -0.041 tt (code -1), -0.044 slow_cold (code -1), +0.140 fast_hot (code 0), each from the pair that the bench's survey picks (runs `dec_final`) |
-| residual after a whole calibration (mV), `make calibration` | at most 0.3 at tt, every sample | -0.065 (code -5) and +0.026 (code -3) on samples 1 and 3; sample 2 ran out of time in a crowded run (+0.204, +0.005 and -0.232 in the CI run of c522e59, before the chain-delay change) |
-| calibration time (us) | at most 1000 at every corner | 327.5 and 327.9 for the whole search at tt; 327.8 tt, 455.2 slow_cold and 224.7 fast_hot from one decision and the clock period (runs `dec_final`) |
-| ripple at VDD/2 and at full scale, code -63 and +63 (mVpp) | at most 3 | 0.559 and 1.783 at the worst, both at fast_hot (CI run of c522e59) |
-| power, `cal` low (uW) | | 9.125 for gf_follower against 9.122 for the buffer alone (tt, CI run of c522e59) |
-| start-up, `cal` low (us) | at most 200 | 14.45 (slow_cold, CI run of c522e59) |
-| chain delay t_d at code 0 (ns) | at most 100 | 61.2 tt, 104.2 slow_cold, 34.0 fast_hot: missed at slow_cold after three attempts, pending |
+| trim LSB (mV) | at most 0.25 at every corner and at tt 1.08 V and 1.32 V | 0.2226 tt, 0.2137 and 0.2316 at tt 1.08 V and 1.32 V, 0.2370 slow_cold, 0.2262 fast_hot |
+| trim range (mV) | at least 12 each way, at the same points | positive and negative codes: 13.91 and 14.14 tt, 13.33 and 13.60 at tt 1.08 V, 14.42 and 14.76 at tt 1.32 V, 14.75 and 15.12 slow_cold, 14.04 and 14.46 fast_hot |
+| trim steps (mV a code) | none below 0 | 0.205 to 0.444, largest at the +31 to +32 carry; the first step from code 0 is 0.222 to 0.257, and the half step 0.117 to 0.127 |
+| residual after one decision from a loaded code (mV) | at most 0.3 at every corner | -0.041 tt (code -1), -0.044 slow_cold (code -1), +0.140 fast_hot (code 0), each from the pair that the bench's survey picks |
+| residual after a whole calibration (mV) | at most 0.3 at tt, every sample | -0.065 (code -5), -0.097 (code -23) and +0.026 (code -3) on samples 1 to 3 |
+| calibration time (us) | at most 1000 at every corner | 327.5, 330.9 and 327.9 for the whole search at tt; 327.8 tt, 455.2 slow_cold and 224.7 fast_hot from one decision and the clock period |
+| ripple at VDD/2 and at full scale, code -63 and +63 (mVpp) | at most 3 | 0.604 at VDD/2 (code +63) and 1.752 at full scale (code -63) at the worst, both at fast_hot |
+| power, `cal` low (uW) | | 8.827 for gf_follower against 8.815 for the buffer alone (tt, CI run) |
+| start-up, `cal` low (us) | at most 200 | 14.45 at slow_cold, the slowest corner (CI run) |
+| chain delay t_d at code 0 (ns) | at most 100 | 61.16 tt, 104.2 slow_cold, 34.02 fast_hot (CI run): missed at slow_cold after three attempts, pending |
 | added area (um2) | at most 6,000 with the logic | 2,850 for the trim delays; the logic is not through the kit's flow yet |
 
 gf_cal reads cleanly in Yosys (`make logic-synth`: 153 generic cells, 28 flip-flops, the clock gate's latch the only one). Its reset test (160 cases over every combination of `cal`, `trim_load` and `sense`, five values of `trim_in` and four clock modes) and its sequence test (15 offsets at zero, one LSB, across and beyond the range, and 9 refreshes from a loaded code) run as the rows `cal_reset` and `cal_sequence` of the bench `cal_logic`, and the planted fault `gf_cal_code_sync_reset` (the code register left out of the asynchronous reset) fails `cal_reset`. The drawing of the switches, the leg copy and the sense, the logic's flow, the model's trim with the whole calibration on the model at every corner, the mismatch run of the calibrated follower and the drift are on the pending list.
@@ -144,16 +144,17 @@ The project needs these tools on the machine:
 | command | what it does |
 |---|---|
 | `make` | netlists the cells, draws the layout and runs the follow bench at typical on the extracted netlist |
-| `make test` | builds its venv with the test packages when it is missing, runs the measurement tests and the kit-rule check, then `signoff run` whole on each configuration in `signoff/` side by side (the follower at tt, slow_cold and fast_hot, the binding crossings in `crossings_ci.toml`, and the drawn buffer), each with its log in `build/signoff/logs/`, and prints the logs, the exit status of each run and the wall and CPU time of them all; it fails if any run fails |
+| `make test` | builds its venv with the test packages when it is missing, runs the measurement tests and the kit-rule check, then `signoff run` whole on each configuration in `signoff/` side by side (the follower at tt, slow_cold and fast_hot, the planted faults with the rows at tt that catch them in `typical.toml`, the binding crossings in `crossings_ci.toml`, and the drawn buffer), each with its log in `build/signoff/logs/`, and prints the logs, the exit status of each run and the wall and CPU time of them all; it fails if any run fails |
 | `make run-times RUN=build/signoff/follower` | prints the time of each bench run of a sign-off run, from the files of its run folders, with the faults phase fault by fault |
 | `make layout` | builds `build/layout/gf_buffer.gds` and the LVS schematic `build/lvs/gf_buffer.spice` |
 | `make layout-plot` | redraws `doc/layout.png` from the GDS |
 | `make bench BENCH=loop CORNER=slow_cold` | runs one bench at one corner |
 | `make blocks CORNER=tt` | runs the block benches that measure the design point |
-| `make crossings` | runs dc_gain, loop, ripple and the block benches at the corners of `signoff/extra/crossings.toml` and writes `doc/crossings.md`, outside CI |
+| `make crossings` | runs follow, loop, loop_unloaded and the block benches at the corners of `signoff/extra/crossings.toml` and writes `doc/crossings.md`, outside CI |
 | `make mismatch` | runs the offset bench at tt with 300 fixed-seed mismatch samples (`SAMPLES`, on `JOBS` cores, default 4) and writes `doc/mismatch.md`, outside CI |
 | `make startup-ramps` | runs start-up after 1 us, 10 us and 1 ms supply ramps at slow_cold and writes `doc/startup.md`, outside CI |
 | `make calibration` | runs the whole calibration on transistors at tt with gf_cal in the loop, on 3 fixed-seed mismatch samples (`CAL_SAMPLES`, on `JOBS` cores), through `signoff/extra/calibration.toml`, outside CI |
+| `make calibration-rows` | runs the trim transfer (`trim`), the ripple with the code at -63 and +63 (`ripple_trim`) and one decision from a loaded code (`decision`) on transistors at every corner, through `signoff/extra/calibration.toml`, outside CI; it fails when a row is missed |
 | `make linearity` | fits the model at each corner and runs its THD against the peak (50 to 300 mV) and the frequency (0.5 to 250 Hz), and writes `doc/linearity.md`, outside CI |
 | `make model` | compiles `model/gf_buffer.va` with OpenVAF |
 | `make logic` | compiles `rtl/gf_cal.sv` into `build/logic/gf_cal.vvp` for d_cosim |
@@ -161,7 +162,7 @@ The project needs these tools on the machine:
 | `make kit-rules` | runs the project's own check of LU.b and the wide-metal spacing rules on the drawn buffer into `build/kit_rules/report.txt`; `make test` runs it too |
 | `make plots` | draws the datasheet's curves into `doc/plots/` from a sign-off run (`RUN`, default `build/signoff/follower`) and the mismatch run (`MISMATCH`) |
 
-Each of the five runs outside CI keeps its runs in `build/signoff/NAME/` and the output of `signoff sim` in `build/signoff/NAME.log`. It fails when a figure is missing, and its table still records the failures.
+Each of the six runs outside CI keeps its runs in `build/signoff/NAME/` and the output of `signoff sim` in `build/signoff/NAME.log`. It fails when a figure is missing, and its table still records the failures.
 
 `.ci/run` installs what the build needs and calls `make test`.
 
@@ -176,7 +177,7 @@ Each of the five runs outside CI keeps its runs in `build/signoff/NAME/` and the
 | `model/` | the averaged Verilog-A model of `gf_buffer` |
 | `benches/` | ngspice decks, post scripts and the command benches; `benches/blocks/` holds the block benches, `benches/extra/` the runs outside CI |
 | `python/glowmeasure/` | measurement package (cycle averaging, tone gain and phase, two-level loop gain, ripple, settling) |
-| `signoff/` | sign-off configurations (`follower.toml` and `crossings_ci.toml` of kind models, `gf_buffer.toml` of kind analog), the locked limits and the pending list; `signoff/extra/` holds the configurations run outside CI |
+| `signoff/` | sign-off configurations (`follower.toml`, `typical.toml` and `crossings_ci.toml` of kind models, `gf_buffer.toml` of kind analog), the locked limits and the pending list; `signoff/extra/` holds the configurations run outside CI |
 | `tests/` | measurement tests, the Icarus testbenches of gf_cal in `tests/gf_cal/`, `tests/cases/` for inputs written here, `tests/faults/` for planted faults |
 | `doc/` | datasheet, design review table, design notes, the tables of the runs outside CI, the curves and the layout plot |
 

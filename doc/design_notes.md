@@ -790,3 +790,60 @@ The decision then leaves the residuals below (the same runs). At tt the whole ca
 At fast_hot the decision keeps code 0 (+0.140 mV) against +1 (-0.096 mV), because the search aims `out` above the source by the source's drop (Source drop in the search).
 
 The steps next to code 0 are uneven, 0.23 to 0.43 mV against an LSB of 0.22 to 0.24 mV over the whole range. Each code is read 3 us after the step, so part of this may be settling. The trim bench measures only the positive side next to code 0, so its first-step figure does not show it. The LSB row, over the whole range, is not affected.
+
+## One follower transient, and CI within the hour
+
+The clean-clone run of the recovered benches took 7,900 s here, past CI's 7,200 s, and the locked rows now read the DC figures (`loop_gain_db`, `ripple_mvpp`, `power_uw`, `settle_us`) from one `follow` bench and GBW and phase margin from the transistor tones of the `model` bench. The changes below follow from both.
+
+| change | why |
+|---|---|
+| `dc_gain`, `ripple`, `power`, `startup` and `follow` become one `follow` deck a corner: the 10 us supply ramp of the start-up row, VDD/2 until 50 us, then +250, +100, -100 and -250 mV for 35 to 36 us each | 192 us of transient a corner against 434 us for the five decks; each level is read over its last 10 us, the power over 30 to 50 us and the start-up against the VDD/2 level |
+| the `loop` bench leaves CI, and the `model` bench plays the transistor tones from its own first pass, with the half-amplitude tone and the 5 % spread check that `loop` made | one set of loaded tones a corner |
+| the `model` bench runs its transistor tones beside its block runs, and the CM-loop staircase beside the drive run | the tones and the staircase were the two longest chains of runs in the sign-off |
+| decks that never raise `cal` hold gf_cal's outputs at their reset levels through 1 kOhm (`benches/logic_idle.inc`) instead of running it through d_cosim | its A devices held trtol at 1, about a third more CPU time for every follower run |
+| the planted faults and the rows at tt that catch them move to `signoff/typical.toml`, which runs beside the follower | the faults phase no longer waits for the follower's corners |
+| `trim`, `ripple_trim` and `decision` move to `make calibration-rows`, outside CI | with them CI ran past two hours, and the specification puts calibration records on the model |
+
+### Solver options that stopped decks
+
+`.option xtrtol=7 klu`, which keeps trtol at 7 beside gf_cal's A devices, was tried first on every follower deck. It saved about a third of the CPU time (the follow deck at tt took 620 s against 944 s), but it stopped five decks with "timestep too small" (cause unrecorded): the follow deck at fast_hot at 109.0 us, offset sample 22 at 19.9 us and the unloaded tones at ff_cold_res_wcs at 32.1 us (clean-clone run of 13d0048), a `calibrate` sample at tt at 63.3 us and `ripple_trim` at fast_hot with code -63 at 5.4 us. Holding gf_cal at its reset levels keeps trtol at 7 with no A device in the circuit, and both CI decks that had stopped ran through that way. The decks in which the logic acts (`calibrate`, `decision`, `ripple_trim` with its code loaded through `trim_load`) keep gf_cal and the default options. The CM-loop staircase at a 2 ns ceiling with KLU stopped at tt at 63.6 us at node `xp`, so it keeps its 1 ns ceiling.
+
+### Figures before and after
+
+The locked rows of the clean-clone run of 843473c (the recovered benches, each on its own deck, gf_cal through d_cosim) against the clean-clone run of 6d40731 (one `follow` deck, the tones in the `model` bench, gf_cal idle in both). Both are on the extracted buffer, at tt, slow_cold and fast_hot.
+
+| row | 843473c | 6d40731 |
+|---|---|---|
+| `follow_corners` (mV) | 4.166, 3.801, 5.551 | 4.163, 3.800, 5.544 |
+| `dc_loop_gain` (dB) | 37.94, 38.91, 36.62 | 37.98, 38.94, 36.66 |
+| `gbw` (kHz) | 81.1, 56.39, 115.3 | 81.19, 56.45, 115.4 |
+| `phase_margin` (deg) | 75.78, 77.17, 75.75 | 75.86, 77.25, 75.76 |
+| `phase_margin_unloaded` (deg) | 69.12, 71.56, 68.10 | 69.14, 71.51, 68.14 |
+| `ripple` (mVpp) | 0.2386, 0.2263, 0.7139 | 0.2450, 0.2274, 0.7160 |
+| `ripple_full_scale` (mVpp) | 1.331, 1.261, 1.731 | 1.334, 1.262, 1.734 |
+| `power`, tt (uW) | 8.825 | 8.827 |
+| `startup` (us) | 9.692, 14.44, 6.551 | 9.689, 14.45, 6.522 |
+| `thd` (%) | 0.1006, 0.09224, 0.1287 | 0.1006, 0.09224, 0.1287 |
+| `model_gbw_agreement` (%) | 2.448, 1.782, 1.556 | 2.093, 1.399, 1.569 |
+| crossings: loop gain, ripple, full-scale ripple at ss_hot_res_bcs; unloaded margin at ff_cold_res_wcs | 33.82 dB, 0.2292, 1.966 mVpp; 62.13 deg | 33.84 dB, 0.2305, 1.968 mVpp; 62.18 deg |
+
+The largest moves are 0.04 dB of loop gain and 8 uV of ripple. The GBW of 843473c came from the `loop` bench and that of 6d40731 from the model bench's own tones, which now start from a transistor first pass where they started from the model's, so the model's GBW error moved by up to 0.4 points. In the run of 6d40731 one offset sample (seed 7) stopped with "timestep too small" at node `inp` at 21.2 us with gf_cal held, so the offset deck runs gf_cal through d_cosim again, as in every CI run before it.
+
+### Cost
+
+Each run's time from its first to its last file in the clean-clone run of 6d40731, with every configuration side by side on eight cores:
+
+| bench | tt (s) | slow_cold (s) | fast_hot (s) |
+|---|---|---|---|
+| follow | 1,351 | 1,158 | 1,576 |
+| model | 1,415 | 1,272 | 1,612 |
+| loop_unloaded | 468 | 507 | 494 |
+| delay | 98 | 83 | 74 |
+| model_fit (`typical.toml`) | 1,425 | | |
+| follow at ss_hot_res_bcs, loop_unloaded at ff_cold_res_wcs (`crossings_ci.toml`) | 1,379, 946 | | |
+| power (`gf_buffer.toml`) | 371 | | |
+| faults: pull_down_length (model_fit), swapped_decoder (follow) | 562, 313 | | |
+
+The 30 offset samples took 60 to 160 s each. The whole `.ci/run` took 33 min 57 s of wall time and 238 CPU-minutes, against the 7,900 s of the run of 843473c. `signoff/typical.toml` ended last, after its model fit (1,425 s) and its faults phase (570 s). The aims of 30 minutes and 150 CPU-minutes are still missed, and the item stays on the pending list.
+
+In that run `swapped_decoder` still stood in `typical.toml`, beside a second `follow` run at tt (1,352 s) that only it needed. It is back in `follower.toml` on `follow_typical`, so the follower's faults phase holds one follow run under the fault (313 s above), and `typical.toml` keeps the model and logic faults.
