@@ -287,7 +287,7 @@ After the calibration's first cut CI ran past its two hours. The plan was change
    * - CM3
      - A bound on wall time alone lets through a run that a 2-core machine would take past two hours.
      - serious
-     - The budget is 30 minutes and 150 CPU-minutes. The clean-clone run of 6d40731 took 34 minutes and 238 CPU-minutes, so the item stays open.
+     - The budget is 30 minutes and 150 CPU-minutes. The clean-clone run of a75a570 took 37 minutes and 231 CPU-minutes, so the item stays open.
      - wall and CPU time printed by ``make test``; pending ``ci:cpu_minutes``
    * - CM4
      - With the whole calibration out of CI, gf_cal's refresh from a loaded code was the only transistor decision left in CI, and it cannot start a full search.
@@ -297,5 +297,5 @@ After the calibration's first cut CI ran past its two hours. The plan was change
    * - DS1
      - The datasheet and README described the buffer before the trim delays: no trim pins, 8.19 uW, and 6.6 ns of chain-delay slack that the trim had taken.
      - minor
-     - Both give the figures of the clean-clone run of 6d40731 and name the run of every other figure.
+     - Both give the figures of the clean-clone run of a75a570 and name the run of every other figure.
      - ``doc/datasheet.md``, ``README.md``

@@ -30,7 +30,7 @@ These are the ports of `gf_buffer`. The follower with the offset calibration is 
 
 ## Results
 
-Every row is taken in the follower with the 10 kOhm source and the 20 pF load, on gf_follower with the drawn buffer extracted (Magic extraction, capacitance only, 2 ns step ceiling) and the calibration's leaf cells (`gf_inv`, `gf_inv_in`, `gf_cal_switch`, `gf_cal_sense_in`) from their schematics, at code 0 with `cal` low. The figures come from the clean-clone `.ci/run` of commit 6d40731 (its `signoff run` of `signoff/follower.toml`, `typical.toml` and `crossings_ci.toml`), except the offset sigma, which comes from `signoff sim signoff/follower.toml offset --corner tt` on commit eb4ac3b, after the offset deck went back to gf_cal through d_cosim. The model rows come from the `model` bench of the same run, which fits the averaged Verilog-A model from block runs on the same extracted netlist.
+Every row is taken in the follower with the 10 kOhm source and the 20 pF load, on gf_follower with the drawn buffer extracted (Magic extraction, capacitance only, 2 ns step ceiling) and the calibration's leaf cells (`gf_inv`, `gf_inv_in`, `gf_cal_switch`, `gf_cal_sense_in`) from their schematics, at code 0 with `cal` low. The figures come from the clean-clone `.ci/run` of commit a75a570 (its `signoff run` of `signoff/follower.toml`, `typical.toml` and `crossings_ci.toml`). The model rows come from the `model` bench of the same run, which fits the averaged Verilog-A model from block runs on the same extracted netlist.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ The power of the drawn buffer alone, through `signoff/gf_buffer.toml` on its ext
 
 The chain delay runs on the extracted buffer with `cmp` held at its own trip point, up to the labelled pull-up gate. At slow_cold it misses its 100 ns budget by 4.2 ns, because the trim delays add their code-0 delay to the path, and it stays on the pending list with its attempts (`doc/design_notes.md`, Chain delay with the trim delay). The drive ratios are out of reach with a rail-driven gate, which keeps the driver in triode over the whole output range, and the three attempts of each are recorded in `doc/attempts/`.
 
-That CI run took 33 min 57 s of wall time and 238 CPU-minutes on an 8-core machine. Both are over the 30 minutes and 150 CPU-minutes aimed at, and the item stays on the pending list (`doc/design_notes.md`, One follower transient, and CI within the hour).
+That CI run took 36 min 35 s of wall time and 231 CPU-minutes on an 8-core machine. Both are over the 30 minutes and 150 CPU-minutes aimed at, and the item stays on the pending list (`doc/design_notes.md`, One follower transient, and CI within the hour).
 
 The model's parameters at each corner come from the same run:
 
@@ -89,7 +89,7 @@ The second release adds a pulse-width offset calibration under a new top, `gf_fo
 | trim6..trim0 | output | the code in use |
 | vdd, vss | supply | as the buffer |
 
-The calibration's transistor runs stand outside CI: `make calibration-rows` runs the trim transfer on the buffer alone and the ripple at the code ends and one decision from a loaded code on gf_follower, at every corner, and `make calibration` runs the whole search at tt on three mismatch samples. The figures below come from those two targets on commit eb4ac3b and from the clean-clone CI run of 6d40731, all with the drawn buffer extracted and the calibration's leaf cells from their schematics.
+The calibration's transistor runs stand outside CI: `make calibration-rows` runs the trim transfer on the buffer alone and the ripple at the code ends and one decision from a loaded code on gf_follower, at every corner, and `make calibration` runs the whole search at tt on three mismatch samples. The figures below come from those two targets on commit eb4ac3b, whose benches a75a570 keeps, and from the clean-clone CI run of a75a570, all with the drawn buffer extracted and the calibration's leaf cells from their schematics.
 
 | item | limit | figure |
 |---|---|---|

@@ -1,6 +1,6 @@
 # glow-follower datasheet
 
-The figures and curves below come from the clean-clone CI run of commit 6d40731 unless a row or caption says otherwise.
+The figures and curves below come from the clean-clone CI run of commit a75a570 unless a row or caption says otherwise.
 
 glow-follower is a biasless unity-gain buffer on IHP SG13G2 for the 10-bit converter of an ECG and respiration patch. It is a digital-based OTA. A summing network in rhigh feeds two matched inverter chains, and their outputs switch a NOR-driven tri-state output stage and a common-mode extractor that charges a cap_cmim capacitor. The buffer needs no reference, bias current or start-up circuit, and it comes up from the supply ramp on its own. You connect `inn` to `out` to make the follower, drive `inp` from the signal source and load `out` with the converter's sampling capacitor.
 
@@ -50,8 +50,7 @@ The figures come from the runs below. The layout is the one that `make layout` d
 
 | run | command | contents |
 |---|---|---|
-| CI | `make test` in a clean clone of commit 6d40731 with an empty HOME, through `.ci/run`; its `signoff run` of `signoff/follower.toml`, `signoff/typical.toml`, `signoff/crossings_ci.toml` and `signoff/gf_buffer.toml` | every row at its corners; the model rows from the `model` bench, which fits the model from block runs on the same extracted netlist and plays the transistor loop tones; `chain_delay` from the `delay` bench on the extracted layout, from `xp` crossing its trip point to the pull-up gate of the first output unit, with `cmp` held |
-| offset | `signoff sim signoff/follower.toml offset --corner tt` on commit eb4ac3b | the 30 fixed-seed samples of `offset_sigma`, after the offset deck went back to gf_cal through d_cosim (one sample of the CI run above stopped without it) |
+| CI | `make test` in a clean clone of commit a75a570 with an empty HOME, through `.ci/run`; its `signoff run` of `signoff/follower.toml`, `signoff/typical.toml`, `signoff/crossings_ci.toml` and `signoff/gf_buffer.toml` | every row at its corners; the model rows from the `model` bench, which fits the model from block runs on the same extracted netlist and plays the transistor loop tones; `chain_delay` from the `delay` bench on the extracted layout, from `xp` crossing its trip point to the pull-up gate of the first output unit, with `cmp` held |
 | mismatch | `make mismatch` on commit ab35e4f | 300 fixed-seed mismatch samples of the `offset` bench at tt, on the buffer before the trim delays, with the same input pair and an earlier chain |
 | linearity | `make linearity` | the model's THD against the peak and the frequency at each corner, in `doc/linearity.md`, on the buffer before the trim delays |
 
@@ -62,8 +61,8 @@ The figures come from the runs below. The layout is the one that `make layout` d
 | `gbw` | unity crossing of the loop gain (kHz) | at least 20 | 81.19 | 56.45 | 115.4 | extracted layout | CI | met |
 | `phase_margin` | phase margin (deg) | at least 60 | 75.86 | 77.25 | 75.76 | extracted layout | CI | met |
 | `phase_margin_unloaded` | phase margin, 20 pF disconnected (deg) | at least 60 | 69.14 | 71.51 | 68.14 | extracted layout | CI | met |
-| `offset_sigma` | offset sigma before trim, 30 samples (mV) | at most 4, tt | 3.242 | | | extracted layout | offset | met |
-| `offset_sigma_stretch` | the same, stretch goal (mV) | at most 2, tt | 3.242 | | | extracted layout | offset | missed |
+| `offset_sigma` | offset sigma before trim, 30 samples (mV) | at most 4, tt | 3.242 | | | extracted layout | CI | met |
+| `offset_sigma_stretch` | the same, stretch goal (mV) | at most 2, tt | 3.242 | | | extracted layout | CI | missed |
 | `ripple` | output ripple at VDD/2 (mVpp) | at most 3 | 0.245 | 0.227 | 0.716 | extracted layout | CI | met |
 | `ripple_full_scale` | output ripple at VDD/2 +- 250 mV, the larger (mVpp) | at most 3 | 1.334 | 1.262 | 1.734 | extracted layout | CI | met |
 | `power` | supply power at VDD/2 (uW) | at most 30, tt | 8.827 | | | extracted layout | CI | met |
@@ -77,13 +76,13 @@ The figures come from the runs below. The layout is the one that `make layout` d
 | `pull_up_full_scale` | pull-up current at VDD/2 + 250 mV over VDD/2 | at least 0.85, slow_cold | 0.752 | 0.774 | 0.744 | extracted layout | CI | out of reach, open |
 | `pull_down_full_scale` | pull-down current at VDD/2 - 250 mV over VDD/2 | at least 0.85, slow_cold | 0.697 | 0.694 | 0.705 | extracted layout | CI | out of reach, open |
 
-The `follow_typical` row judges the tt figure of `follow_corners` alone, and `thd_typical` (in `signoff/typical.toml`) is the short run on which the planted model faults are judged. Power is specified at tt only, and the offset at tt with 30 fixed seeds. The dead zone and the drive ratios are judged at slow_cold, and the figures at tt and fast_hot are printed by the same `model` bench. A dead zone below zero means that the two drive pulses overlap. The 30 samples of the offset run have a mean of -1.17 mV. Over the 300 samples of the mismatch run, on the buffer before the trim delays, the offset has a mean of -0.44 mV and a sigma of 2.86 mV.
+The `follow_typical` row judges the tt figure of `follow_corners` alone, and `thd_typical` (in `signoff/typical.toml`) is the short run on which the planted model faults are judged. Power is specified at tt only, and the offset at tt with 30 fixed seeds. The dead zone and the drive ratios are judged at slow_cold, and the figures at tt and fast_hot are printed by the same `model` bench. A dead zone below zero means that the two drive pulses overlap. The 30 samples of the CI run have a mean of -1.17 mV. Over the 300 samples of the mismatch run, on the buffer before the trim delays, the offset has a mean of -0.44 mV and a sigma of 2.86 mV.
 
 The two drive ratios are out of reach. A driver whose gate is pulled to the rail works in triode over the whole output range, and the three attempts to raise each ratio are recorded in `doc/attempts/`. The follow error, the loop gain and the THD rows are met with the present ratios.
 
 The chain delay misses its 100 ns budget at slow_cold by 4.2 ns, because the trim delays at the output decoder's inputs add their code-0 delay to the path. Its attempts are recorded in `doc/attempts/`, and the follow error, the loop gain and the phase margin are met with it.
 
-The sign-off command is `signoff`. CI runs `signoff run` on each configuration in `signoff/`, and only a last line of SIGNOFF PASS is signed off. In the CI run of 6d40731, `signoff/typical.toml` ended in SIGNOFF OPEN, because the listed fault below is open, and `signoff/crossings_ci.toml` and `signoff/gf_buffer.toml` ended in SIGNOFF PASS. `signoff/follower.toml` ended in SIGNOFF FAIL, because one of the 30 offset samples stopped with "timestep too small" in a deck that held gf_cal at its reset levels. The offset deck runs gf_cal through d_cosim again since then, and its other open items are the chain delay and the two drive ratios.
+The sign-off command is `signoff`. CI runs `signoff run` on each configuration in `signoff/`, and only a last line of SIGNOFF PASS is signed off. In the CI run of a75a570, `signoff/follower.toml` ended in SIGNOFF OPEN, because the chain delay and the two drive ratios are open, `signoff/typical.toml` ended in SIGNOFF OPEN, because the listed fault below is open, and `signoff/crossings_ci.toml` and `signoff/gf_buffer.toml` ended in SIGNOFF PASS.
 
 ## Model
 
@@ -120,11 +119,11 @@ The degeneration slip stays in as a listed miss. The output stage and the CM ext
 
 ### Outside the locked corners
 
-The rows that bind where the specification's ranges cross run in CI through `signoff/crossings_ci.toml`. At ss, 1.08 V, 70 C with rhigh and MIM at bcs, where R falls to about 0.68 of typical, the CI run of 6d40731 gives 33.84 dB of two-level loop gain, 0.231 mVpp of ripple and 1.968 mVpp of full-scale ripple. At ff, 1.32 V, 0 C with rhigh and MIM at wcs it gives 62.18 deg of phase margin without the load. All are met. `make crossings` runs the loop, follow and delay benches on the extracted layout, and the block benches on the schematic, at every crossing of `signoff/extra/crossings.toml` (`doc/crossings.md`). That table was last made on the buffer before the trim delays, where every row was met at all seven crossings.
+The rows that bind where the specification's ranges cross run in CI through `signoff/crossings_ci.toml`. At ss, 1.08 V, 70 C with rhigh and MIM at bcs, where R falls to about 0.68 of typical, the CI run of a75a570 gives 33.84 dB of two-level loop gain, 0.231 mVpp of ripple and 1.968 mVpp of full-scale ripple. At ff, 1.32 V, 0 C with rhigh and MIM at wcs it gives 62.18 deg of phase margin without the load. All are met. `make crossings` runs the loop, follow and delay benches on the extracted layout, and the block benches on the schematic, at every crossing of `signoff/extra/crossings.toml` (`doc/crossings.md`). That table was last made on the buffer before the trim delays, where every row was met at all seven crossings.
 
 ## Curves
 
-`make plots` draws the curves below from recorded runs into `doc/plots/`. The curves here were drawn with `make plots RUN=build/signoff/ci MISMATCH=build/signoff/offset OFFSET_SAMPLES=30`, where `build/signoff/ci` holds the follower's sign-off folder of the CI run named above and `build/signoff/offset` the folder of the offset run, so the offset histogram shows the 30 samples of `offset_sigma`. It reads the follower benches from `RUN` (default `build/signoff/follower`, which `make signoff` writes) and the offset samples from `MISMATCH` (default `build/signoff/mismatch`). The script measures every figure again from the waveforms with the project's measurement package and checks it against the bench's printed lines. It reads every run before it draws, and it exits with an error that names the file when a run, file or figure is missing or cannot be read.
+`make plots` draws the curves below from recorded runs into `doc/plots/`. The curves here were drawn with `make plots RUN=build/signoff/ci MISMATCH=build/signoff/ci OFFSET_SAMPLES=30`, where `build/signoff/ci` holds the follower's sign-off folder of the CI run named above, so the offset histogram shows the 30 samples of `offset_sigma`. It reads the follower benches from `RUN` (default `build/signoff/follower`, which `make signoff` writes) and the offset samples from `MISMATCH` (default `build/signoff/mismatch`). The script measures every figure again from the waveforms with the project's measurement package and checks it against the bench's printed lines. It reads every run before it draws, and it exits with an error that names the file when a run, file or figure is missing or cannot be read.
 
 ![Loop gain and phase against frequency](plots/loop.png)
 
@@ -136,7 +135,7 @@ Loop gain magnitude and phase at each corner, from the three transient sine poin
 
 ![Offset histogram](plots/offset.png)
 
-Signed input offset (`out` less the source, averaged over whole limit cycles) of the 30 fixed-seed mismatch samples of `offset_sigma` at tt, with the 4 mV limit on the sigma marked. Extracted layout, run offset.
+Signed input offset (`out` less the source, averaged over whole limit cycles) of the 30 fixed-seed mismatch samples of `offset_sigma` at tt, with the 4 mV limit on the sigma marked. Extracted layout, run CI.
 
 ![Harmonics of the model](plots/thd.png)
 

@@ -847,3 +847,5 @@ Each run's time from its first to its last file in the clean-clone run of 6d4073
 The 30 offset samples took 60 to 160 s each. The whole `.ci/run` took 33 min 57 s of wall time and 238 CPU-minutes, against the 7,900 s of the run of 843473c. `signoff/typical.toml` ended last, after its model fit (1,425 s) and its faults phase (570 s). The aims of 30 minutes and 150 CPU-minutes are still missed, and the item stays on the pending list.
 
 In that run `swapped_decoder` still stood in `typical.toml`, beside a second `follow` run at tt (1,352 s) that only it needed. It is back in `follower.toml` on `follow_typical`, so the follower's faults phase holds one follow run under the fault (313 s above), and `typical.toml` keeps the model and logic faults.
+
+The clean-clone run of a75a570 holds both changes and the documents. It took 36 min 35 s of wall time and 231 CPU-minutes (13,795 s user and 67 s system), and its `.ci/run` exited 0. `follower.toml` ended after 2,150 s (its faults phase 262 s), `typical.toml` after 1,836 s, `crossings_ci.toml` after 1,268 s and `gf_buffer.toml` after 343 s. Every row figure equals that of the run of 6d40731, and the 30 offset samples give a sigma of 3.242 mV, as in the run of 843473c.
